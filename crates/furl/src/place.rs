@@ -1,0 +1,1 @@
+//! (placeholder, filled by the stick/placer work)
