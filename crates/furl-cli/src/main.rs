@@ -1,1 +1,55 @@
-fn main() {}
+//! `furl`: the command line.  `furl build` generates every cell and view.
+
+use std::path::PathBuf;
+
+use anyhow::{bail, Context, Result};
+use furl::cells::{max_tap_pitch_sites, physical_cells};
+use furl::tech::{default_path, Tech};
+use furl::write::{cells_json, gds_bytes, lef_cells, lef_site, write_atomic};
+
+const USAGE: &str = "usage: furl build [--root DIR] [--out DIR]\n\
+  build   generate every cell: OUT/gds/<cell>.gds, OUT/gds/furl.gds, OUT/cells.json,\n\
+          ROOT/views/lef/furl.lef and ROOT/views/lef/furl_tech.lef";
+
+fn main() -> Result<()> {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let mut root = PathBuf::from(".");
+    let mut out: Option<PathBuf> = None;
+    let mut cmd = None;
+    let mut it = args.iter();
+    while let Some(a) = it.next() {
+        match a.as_str() {
+            "--root" => root = it.next().context("--root needs a directory")?.into(),
+            "--out" => out = Some(it.next().context("--out needs a directory")?.into()),
+            "-h" | "--help" => {
+                println!("{USAGE}");
+                return Ok(());
+            }
+            c if cmd.is_none() && !c.starts_with('-') => cmd = Some(c.to_string()),
+            o => bail!("unknown argument '{o}'\n{USAGE}"),
+        }
+    }
+    let out = out.unwrap_or_else(|| root.join("build"));
+    match cmd.as_deref() {
+        Some("build") => build(&root, &out),
+        _ => bail!("{USAGE}"),
+    }
+}
+
+fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
+    let tech = Tech::load(default_path(root))?;
+    let cells = physical_cells(&tech);
+    let tap = cells.iter().find(|c| c.cell.name == "furl_tap").context("no tap cell")?;
+    let pitch = max_tap_pitch_sites(&tech, tap);
+    for lc in &cells {
+        let bytes = gds_bytes(&tech, &lc.cell.name, &[&lc.cell])?;
+        write_atomic(&out.join("gds").join(format!("{}.gds", lc.cell.name)), &bytes)?;
+    }
+    let all: Vec<_> = cells.iter().map(|c| &c.cell).collect();
+    write_atomic(&out.join("gds/furl.gds"), &gds_bytes(&tech, "furl", &all)?)?;
+    write_atomic(&out.join("cells.json"), cells_json(&tech, &cells, pitch).as_bytes())?;
+    write_atomic(&root.join("views/lef/furl.lef"), lef_cells(&tech, &cells)?.as_bytes())?;
+    write_atomic(&root.join("views/lef/furl_tech.lef"), lef_site(&tech)?.as_bytes())?;
+    println!("furl: {} cells, max tap pitch {} sites -> {}", cells.len(), pitch, out.display());
+    Ok(())
+}

@@ -4,6 +4,8 @@
 //! write (GDS, LEF, cell list).  Later stages (stick parser, placer,
 //! router) plug in between.
 
+pub mod cells;
 pub mod tech;
+pub mod write;
 pub mod stick;
 pub mod place;

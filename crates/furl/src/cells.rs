@@ -1,0 +1,320 @@
+//! Cell generators drawn by code from the template: the physical-only cells
+//! (tap, fills, endcap) and the row frame every cell shares (rails, NWell,
+//! pSD band).
+//!
+//! In: [`Tech`].  Out: [`LibCell`]s (a geometry [`Cell`] plus library facts).
+//!
+//! The frame of a cell `w` wide (y up, x right, all from `tech/`):
+//! ```text
+//!  y=H+rw/2 ┌──────────────── VDDV rail (Metal1) ───────────────┐
+//!  y=H      ├ ─ ─ ─ ─ ─ ─ ─ ─ cell edge ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ┤
+//!           │  NWell + pSD band (PMOS line pmos_y0..pmos_y1)     │
+//!  y=nwell_y├────────────────────────────────────────────────────┤
+//!           │  PWell (NMOS line nmos_y0..nmos_y1)                │
+//!  y=0      ├ ─ ─ ─ ─ ─ ─ ─ ─ cell edge ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ┤
+//!  y=-rw/2  └──────────────── VSS rail (Metal1) ────────────────┘
+//! ```
+//! The tap ties the PWell to VSS (bottom) and the NWell to the true VDD
+//! through a Metal2 strap on the track at its centre, from edge to edge so
+//! that taps stacked in a column (alternate rows flipped) join their straps.
+
+use furl_geom::{Cell, Direction, Label, Layer, Pin, PinUse, Rect};
+use serde::Serialize;
+
+use crate::tech::Tech;
+
+/// LEF class of a cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum CellClass {
+    Core,
+    Welltap,
+    Spacer,
+    Endcap,
+    Tiehigh,
+    Tielow,
+}
+
+/// A library cell: its geometry and the facts the views and checks need.
+#[derive(Clone, Debug)]
+pub struct LibCell {
+    pub cell: Cell,
+    pub class: CellClass,
+    pub sites: i64,
+    /// Has no well/substrate tie of its own (needs taps in its row).
+    pub tapless: bool,
+    pub has_devices: bool,
+}
+
+/// Width in nm of `sites` sites.
+fn width(t: &Tech, sites: i64) -> i64 {
+    t.template.site_width.0 * sites
+}
+
+/// A new cell with the row frame: outline, rails with pins and labels,
+/// NWell, and (if `psd_band`) the pSD band over the PMOS line.
+pub fn frame(t: &Tech, name: &str, sites: i64, psd_band: bool) -> Cell {
+    let tp = &t.template;
+    let w = width(t, sites);
+    let h = tp.height.0;
+    let hr = tp.rail_width.0 / 2;
+    let mut c = Cell::new(name, Rect::new(0, 0, w, h));
+    let vss = Rect::new(0, -hr, w, hr);
+    let vddv = Rect::new(0, h - hr, w, h + hr);
+    c.add(Layer::Metal1, vss, Some("VSS"));
+    c.add(Layer::Metal1, vddv, Some("VDDV"));
+    add_pin(&mut c, "VSS", Direction::Inout, PinUse::Ground, Layer::Metal1, vss);
+    add_pin(&mut c, "VDDV", Direction::Inout, PinUse::Power, Layer::Metal1, vddv);
+    let top = h + tp.well_top_ext.0;
+    c.add(Layer::NWell, Rect::new(0, tp.nwell_y.0, w, top), Some("VDD"));
+    if psd_band {
+        c.add(Layer::PSD, Rect::new(0, tp.psd_y.0, w, top), None);
+    }
+    c
+}
+
+/// Add a pin shape (and its LVS label at the shape's centre).
+pub fn add_pin(c: &mut Cell, name: &str, dir: Direction, use_: PinUse, layer: Layer, r: Rect) {
+    let pin = c.pins.entry(name.to_string()).or_insert_with(|| Pin {
+        name: name.to_string(),
+        direction: dir,
+        use_,
+        shapes: Vec::new(),
+    });
+    if pin.shapes.is_empty() {
+        c.labels.push(Label { layer, text: name.to_string(), at: r.center() });
+    }
+    pin.shapes.push((layer, r));
+}
+
+/// A column of contacts centred on `cx`, as many as fit in `y0..y1` with the
+/// given enclosure, centred in the span.  Returns the contact rects.
+pub fn contact_column(t: &Tech, cx: i64, y0: i64, y1: i64, enc: i64) -> Vec<Rect> {
+    let r = &t.rules;
+    let (s, sp) = (r.cnt_size.0, r.cnt_space.0);
+    let avail = y1 - y0 - 2 * enc;
+    if avail < s {
+        return Vec::new();
+    }
+    let n = (avail - s) / (s + sp) + 1;
+    let span = n * s + (n - 1) * sp;
+    let start = y0 + enc + (avail - span) / 2;
+    (0..n).map(|k| Rect::new(cx - s / 2, start + k * (s + sp), cx + s / 2, start + k * (s + sp) + s)).collect()
+}
+
+/// A row of contacts centred on `cy` within `x0..x1`.
+pub fn contact_row(t: &Tech, cy: i64, x0: i64, x1: i64, enc: i64) -> Vec<Rect> {
+    contact_column(t, cy, x0, x1, enc)
+        .into_iter()
+        .map(|r| Rect::new(r.p0.y.0, r.p0.x.0, r.p1.y.0, r.p1.x.0))
+        .collect()
+}
+
+/// `furl_tap`: substrate tie to VSS, NWell tie to the true VDD on Metal2.
+///
+/// ```text
+///   x: 0      160 330  480  630 800   960
+///      |  NWell  [N+ tie]           |  VDD Metal2 strap 330..630, full height
+///      |         [ M1 ][Via1]       |  (tie pad kept M1.b clear of VDDV)
+///      |                            |
+///      |   pSD [ P+ tie, 2 Cont ]   |  Metal1 tab to the VSS rail
+/// ```
+pub fn tap(t: &Tech) -> LibCell {
+    let r = &t.rules;
+    let tp = &t.template;
+    let sites = 2;
+    let w = width(t, sites);
+    let h = tp.height.0;
+    let cx = w / 2;
+    let mut c = frame(t, "furl_tap", sites, false);
+    let enc = r.cnt_act_enc.0;
+    let cs = r.cnt_size.0;
+
+    // Substrate tie: two contacts side by side, Activ kept Act.b/2 off the
+    // row edge below, pSD island enclosing it.
+    let ptie_y0 = tp.edge_act.0 + 15; // 120: mirrored tie below is 240 >= Act.b away
+    let ptie = Rect::new(cx - 320, ptie_y0, cx + 320, ptie_y0 + cs + 2 * enc);
+    c.add(Layer::Activ, ptie, Some("VSS"));
+    let conts = contact_row(t, ptie.center().y.0, ptie.p0.x.0, ptie.p1.x.0, enc);
+    let top = conts.iter().map(|k| k.p1.y.0).max().unwrap_or(ptie.p1.y.0);
+    for k in &conts {
+        c.add(Layer::Cont, *k, Some("VSS"));
+    }
+    c.add(Layer::Metal1, Rect::new(cx - 280, 0, cx + 280, top + r.m1_cnt_endcap.0), Some("VSS"));
+    c.add(Layer::PSD, Rect::new(tp.edge_psd.0, tp.psd_tie_y0.0, w - tp.edge_psd.0, 480), None);
+
+    // NWell tie (N+: outside pSD), strapped to the true-VDD Metal2 track.
+    let ntie = Rect::new(cx - 150, 2290, cx + 150, 2930);
+    c.add(Layer::Activ, ntie, Some("VDD"));
+    for k in contact_column(t, cx, ntie.p0.y.0, ntie.p1.y.0, enc) {
+        c.add(Layer::Cont, k, Some("VDD"));
+    }
+    c.add(Layer::Metal1, ntie, Some("VDD"));
+    let v = r.v1_size.0;
+    c.add(Layer::Via1, Rect::centered(cx, ntie.center().y.0, v, v), Some("VDD"));
+    let hw = tp.vdd_m2_width.0 / 2;
+    let strap = Rect::new(cx - hw, 0, cx + hw, h);
+    c.add(Layer::Metal2, strap, Some("VDD"));
+    add_pin(&mut c, "VDD", Direction::Inout, PinUse::Power, Layer::Metal2, strap);
+    LibCell { cell: c, class: CellClass::Welltap, sites, tapless: false, has_devices: false }
+}
+
+/// `furl_fill_<n>`: the row frame only (rails, NWell, pSD band), `n` sites.
+pub fn fill(t: &Tech, sites: i64) -> LibCell {
+    let c = frame(t, &format!("furl_fill_{sites}"), sites, true);
+    LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false }
+}
+
+/// `furl_endcap`: one site closing a row; its NWell and pSD band carry the
+/// well past the last cell's PMOS (NW.c, pSD.c).
+pub fn endcap(t: &Tech) -> LibCell {
+    let c = frame(t, "furl_endcap", 1, true);
+    LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false }
+}
+
+/// `furl_inv_1`, drawn directly (until the stick flow of the router issue
+/// draws it from `cells/furl_inv_1.stick`): Wn 0.74, Wp 1.12, L 0.13, three
+/// sites.  Source columns on the left strap to the rails, the drain column on
+/// the right is the output; the gate contact sits left of the gate, between
+/// the lines, so the input pad clears the output strip by more than M1.b.
+pub fn inv_1(t: &Tech) -> LibCell {
+    let r = &t.rules;
+    let tp = &t.template;
+    let sites = 3;
+    let h = tp.height.0;
+    let mut c = frame(t, "furl_inv_1", sites, true);
+    let (wn, wp) = (740, 1120);
+    let enc = r.cnt_act_enc.0;
+    let cs = r.cnt_size.0;
+    let gx = 720; // gate centre
+    let gl = 130;
+    let xs = gx - gl / 2 - r.cnt_act_to_gat.0 - cs / 2; // source contact centre
+    let xd = gx + gl / 2 + r.cnt_act_to_gat.0 + cs / 2; // drain contact centre
+    let ax0 = xs - cs / 2 - enc;
+    let ax1 = xd + cs / 2 + enc;
+    let n = Rect::new(ax0, tp.nmos_y0.0, ax1, tp.nmos_y0.0 + wn);
+    let p = Rect::new(ax0, tp.pmos_y1.0 - wp, ax1, tp.pmos_y1.0);
+    c.add(Layer::Activ, n, None);
+    c.add(Layer::Activ, p, None);
+    // Gate and its contact pad.
+    c.add(Layer::GatPoly, Rect::new(gx - gl / 2, n.p0.y.0 - r.gat_endcap.0, gx + gl / 2, p.p1.y.0 + r.gat_endcap.0), Some("A"));
+    let gc = Rect::centered(xs, tp.gate_cnt_y.0, cs, cs);
+    c.add(Layer::GatPoly, gc.grow(r.cnt_gat_enc.0).union_bbox(&Rect::new(gx - gl / 2, gc.p0.y.0 - enc, gx + gl / 2, gc.p1.y.0 + enc)), Some("A"));
+    c.add(Layer::Cont, gc, Some("A"));
+    let ec = r.m1_cnt_endcap.0;
+    // Input pad: covers the Metal2 track x = 480 and Metal1 track y = 1680.
+    let a = Rect::new(350, 1480, 600, 1860); // 0.095 um2 >= M1.d
+    c.add(Layer::Metal1, a, Some("A"));
+    add_pin(&mut c, "A", Direction::Input, PinUse::Signal, Layer::Metal1, a);
+    // Sources to the rails.
+    let ns = contact_column(t, xs, n.p0.y.0, n.p1.y.0, enc);
+    let ps = contact_column(t, xs, p.p0.y.0, p.p1.y.0, enc);
+    for k in &ns {
+        c.add(Layer::Cont, *k, Some("VSS"));
+    }
+    for k in &ps {
+        c.add(Layer::Cont, *k, Some("VDDV"));
+    }
+    let ntop = ns.iter().map(|k| k.p1.y.0).max().unwrap_or(n.p1.y.0);
+    let pbot = ps.iter().map(|k| k.p0.y.0).min().unwrap_or(p.p0.y.0);
+    c.add(Layer::Metal1, Rect::new(xs - cs / 2, 0, xs + cs / 2, ntop + ec), Some("VSS"));
+    c.add(Layer::Metal1, Rect::new(xs - cs / 2, pbot - ec, xs + cs / 2, h), Some("VDDV"));
+    // Drains: one strip, the output, wide enough for a Via1 on x = 960.
+    let nd = contact_column(t, xd, n.p0.y.0, n.p1.y.0, enc);
+    let pd = contact_column(t, xd, p.p0.y.0, p.p1.y.0, enc);
+    for k in nd.iter().chain(pd.iter()) {
+        c.add(Layer::Cont, *k, Some("Y"));
+    }
+    let y0 = nd.iter().map(|k| k.p0.y.0).min().unwrap_or(n.p0.y.0) - ec;
+    let y1 = pd.iter().map(|k| k.p1.y.0).max().unwrap_or(p.p1.y.0) + ec;
+    let y = Rect::new(855, y0, 1065, y1);
+    c.add(Layer::Metal1, y, Some("Y"));
+    add_pin(&mut c, "Y", Direction::Output, PinUse::Signal, Layer::Metal1, y);
+    LibCell { cell: c, class: CellClass::Core, sites, tapless: true, has_devices: true }
+}
+
+/// All cells drawn directly by code.
+pub fn physical_cells(t: &Tech) -> Vec<LibCell> {
+    let mut v = vec![tap(t)];
+    for n in [1, 2, 4, 8] {
+        v.push(fill(t, n));
+    }
+    v.push(endcap(t));
+    v.push(inv_1(t));
+    v
+}
+
+/// Largest tap pitch in sites (see [`Tech::max_tap_pitch_sites`]), measured
+/// on the tap itself: each tie against the device band of its well.
+pub fn max_tap_pitch_sites(t: &Tech, tap: &LibCell) -> i64 {
+    let tp = &t.template;
+    let mut worst = i64::MAX;
+    for s in tap.cell.on(Layer::Activ) {
+        let (b0, b1) = match s.net.as_deref() {
+            Some("VSS") => (tp.nmos_y0.0, tp.nmos_y1.0),
+            Some("VDD") => (tp.pmos_y0.0, tp.pmos_y1.0),
+            _ => continue,
+        };
+        // farthest vertical distance from the tie's span to any point of the band
+        let dy = (s.rect.p0.y.0 - b0).max(b1 - s.rect.p1.y.0).max(0);
+        worst = worst.min(t.max_tap_pitch_sites(s.rect.width(), furl_geom::Dbu(dy)));
+    }
+    worst
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn tech() -> Tech {
+        Tech::load(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml")).unwrap()
+    }
+
+    #[test]
+    fn contacts_fit_with_rules() {
+        let t = tech();
+        let cs = contact_column(&t, 0, 0, 740, 70);
+        assert_eq!(cs.len(), 2);
+        for w in cs.windows(2) {
+            assert!(w[1].p0.y.0 - w[0].p1.y.0 >= t.rules.cnt_space.0);
+        }
+        assert!(cs[0].p0.y.0 >= 70 && cs[1].p1.y.0 <= 740 - 70);
+        assert!(contact_column(&t, 0, 0, 250, 70).is_empty());
+    }
+
+    #[test]
+    fn tap_keeps_vdd_off_the_vddv_rail() {
+        let t = tech();
+        let tap = tap(&t);
+        let rail = tap.cell.pins["VDDV"].shapes[0].1;
+        for s in tap.cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some("VDD")) {
+            let gap = rail.p0.y.0 - s.rect.p1.y.0;
+            assert!(gap >= t.rules.m1_space.0, "VDD Metal1 {gap} nm from VDDV rail");
+        }
+        // Strap from edge to edge so that a column of taps joins.
+        let strap = tap.cell.pins["VDD"].shapes[0].1;
+        assert_eq!((strap.p0.y.0, strap.p1.y.0), (0, t.template.height.0));
+        // On a Metal2 track (x = k * pitch).
+        assert_eq!(strap.center().x.0 % t.template.m2_pitch.0, 0);
+    }
+
+    #[test]
+    fn tap_pitch_is_within_latchup() {
+        let t = tech();
+        let n = max_tap_pitch_sites(&t, &tap(&t));
+        // 2*(20 - 0.91) + 0.30 = 38.48 um -> 80 sites of 0.48
+        assert_eq!(n, 80);
+    }
+
+    #[test]
+    fn frames_share_rails_when_flipped() {
+        let t = tech();
+        let f = fill(&t, 2).cell;
+        let vss = f.pins["VSS"].shapes[0].1;
+        let vddv = f.pins["VDDV"].shapes[0].1;
+        // Rails are centred on the edges, so a flipped row reuses them.
+        assert_eq!(vss.center().y.0, 0);
+        assert_eq!(vddv.center().y.0, t.template.height.0);
+    }
+}
