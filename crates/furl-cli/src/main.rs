@@ -38,7 +38,10 @@ fn main() -> Result<()> {
 
 fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     let tech = Tech::load(default_path(root))?;
-    let cells = physical_cells(&tech);
+    let mut cells = physical_cells(&tech);
+    for d in [1, 2, 4, 8, 16] {
+        cells.push(furl::switch::header(&tech, d).0);
+    }
     let tap = cells.iter().find(|c| c.cell.name == "furl_tap").context("no tap cell")?;
     let pitch = max_tap_pitch_sites(&tech, tap);
     for lc in &cells {

@@ -33,6 +33,8 @@ pub enum CellClass {
     Endcap,
     Tiehigh,
     Tielow,
+    /// Power switch (header/footer): dont_use for synthesis.
+    Switch,
 }
 
 /// A library cell: its geometry and the facts the views and checks need.
@@ -44,6 +46,8 @@ pub struct LibCell {
     /// Has no well/substrate tie of its own (needs taps in its row).
     pub tapless: bool,
     pub has_devices: bool,
+    /// Output pin -> Liberty function of the inputs (e.g. `Y` -> `!A`).
+    pub functions: std::collections::BTreeMap<String, String>,
 }
 
 /// Width in nm of `sites` sites.
@@ -102,6 +106,17 @@ pub fn contact_column(t: &Tech, cx: i64, y0: i64, y1: i64, enc: i64) -> Vec<Rect
     (0..n).map(|k| Rect::new(cx - s / 2, start + k * (s + sp), cx + s / 2, start + k * (s + sp) + s)).collect()
 }
 
+/// Contacts of `net` on an Activ span `y0..y1` at `cx`: like
+/// [`contact_column`], but a net other than a rail's keeps its contacts (and
+/// so its Metal1) M1.b clear of the VSS and VDDV rails.
+pub fn sd_contacts(t: &Tech, cx: i64, y0: i64, y1: i64, net: &str) -> Vec<Rect> {
+    let enc = t.rules.cnt_act_enc.0;
+    let tp = &t.template;
+    let hi = if net == "VDDV" { y1 } else { y1.min(tp.sig_m1_top.0 + enc) };
+    let lo = if net == "VSS" { y0 } else { y0.max(tp.sig_m1_bot.0 - enc) };
+    contact_column(t, cx, lo, hi, enc)
+}
+
 /// A row of contacts centred on `cy` within `x0..x1`.
 pub fn contact_row(t: &Tech, cy: i64, x0: i64, x1: i64, enc: i64) -> Vec<Rect> {
     contact_column(t, cy, x0, x1, enc)
@@ -132,7 +147,7 @@ pub fn tap(t: &Tech) -> LibCell {
 
     // Substrate tie: two contacts side by side, Activ kept Act.b/2 off the
     // row edge below, pSD island enclosing it.
-    let ptie_y0 = tp.edge_act.0 + 15; // 120: mirrored tie below is 240 >= Act.b away
+    let ptie_y0 = tp.psd_tie_y0.0 + r.psd_enc_pact_pw.0; // inside its pSD island
     let ptie = Rect::new(cx - 320, ptie_y0, cx + 320, ptie_y0 + cs + 2 * enc);
     c.add(Layer::Activ, ptie, Some("VSS"));
     let conts = contact_row(t, ptie.center().y.0, ptie.p0.x.0, ptie.p1.x.0, enc);
@@ -141,7 +156,7 @@ pub fn tap(t: &Tech) -> LibCell {
         c.add(Layer::Cont, *k, Some("VSS"));
     }
     c.add(Layer::Metal1, Rect::new(cx - 280, 0, cx + 280, top + r.m1_cnt_endcap.0), Some("VSS"));
-    c.add(Layer::PSD, Rect::new(tp.edge_psd.0, tp.psd_tie_y0.0, w - tp.edge_psd.0, 480), None);
+    c.add(Layer::PSD, Rect::new(tp.edge_psd.0, tp.psd_tie_y0.0, w - tp.edge_psd.0, ptie.p1.y.0 + r.psd_enc_pact_pw.0 + 5), None);
 
     // NWell tie (N+: outside pSD), strapped to the true-VDD Metal2 track.
     let ntie = Rect::new(cx - 150, 2290, cx + 150, 2930);
@@ -156,20 +171,20 @@ pub fn tap(t: &Tech) -> LibCell {
     let strap = Rect::new(cx - hw, 0, cx + hw, h);
     c.add(Layer::Metal2, strap, Some("VDD"));
     add_pin(&mut c, "VDD", Direction::Inout, PinUse::Power, Layer::Metal2, strap);
-    LibCell { cell: c, class: CellClass::Welltap, sites, tapless: false, has_devices: false }
+    LibCell { cell: c, class: CellClass::Welltap, sites, tapless: false, has_devices: false, functions: Default::default() }
 }
 
 /// `furl_fill_<n>`: the row frame only (rails, NWell, pSD band), `n` sites.
 pub fn fill(t: &Tech, sites: i64) -> LibCell {
     let c = frame(t, &format!("furl_fill_{sites}"), sites, true);
-    LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false }
+    LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false, functions: Default::default() }
 }
 
 /// `furl_endcap`: one site closing a row; its NWell and pSD band carry the
 /// well past the last cell's PMOS (NW.c, pSD.c).
 pub fn endcap(t: &Tech) -> LibCell {
     let c = frame(t, "furl_endcap", 1, true);
-    LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false }
+    LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false, functions: Default::default() }
 }
 
 /// `furl_inv_1`, drawn directly (until the stick flow of the router issue
@@ -207,8 +222,8 @@ pub fn inv_1(t: &Tech) -> LibCell {
     c.add(Layer::Metal1, a, Some("A"));
     add_pin(&mut c, "A", Direction::Input, PinUse::Signal, Layer::Metal1, a);
     // Sources to the rails.
-    let ns = contact_column(t, xs, n.p0.y.0, n.p1.y.0, enc);
-    let ps = contact_column(t, xs, p.p0.y.0, p.p1.y.0, enc);
+    let ns = sd_contacts(t, xs, n.p0.y.0, n.p1.y.0, "VSS");
+    let ps = sd_contacts(t, xs, p.p0.y.0, p.p1.y.0, "VDDV");
     for k in &ns {
         c.add(Layer::Cont, *k, Some("VSS"));
     }
@@ -220,8 +235,8 @@ pub fn inv_1(t: &Tech) -> LibCell {
     c.add(Layer::Metal1, Rect::new(xs - cs / 2, 0, xs + cs / 2, ntop + ec), Some("VSS"));
     c.add(Layer::Metal1, Rect::new(xs - cs / 2, pbot - ec, xs + cs / 2, h), Some("VDDV"));
     // Drains: one strip, the output, wide enough for a Via1 on x = 960.
-    let nd = contact_column(t, xd, n.p0.y.0, n.p1.y.0, enc);
-    let pd = contact_column(t, xd, p.p0.y.0, p.p1.y.0, enc);
+    let nd = sd_contacts(t, xd, n.p0.y.0, n.p1.y.0, "Y");
+    let pd = sd_contacts(t, xd, p.p0.y.0, p.p1.y.0, "Y");
     for k in nd.iter().chain(pd.iter()) {
         c.add(Layer::Cont, *k, Some("Y"));
     }
@@ -230,7 +245,14 @@ pub fn inv_1(t: &Tech) -> LibCell {
     let y = Rect::new(855, y0, 1065, y1);
     c.add(Layer::Metal1, y, Some("Y"));
     add_pin(&mut c, "Y", Direction::Output, PinUse::Signal, Layer::Metal1, y);
-    LibCell { cell: c, class: CellClass::Core, sites, tapless: true, has_devices: true }
+    LibCell {
+        cell: c,
+        class: CellClass::Core,
+        sites,
+        tapless: true,
+        has_devices: true,
+        functions: [("Y".to_string(), "!A".to_string())].into(),
+    }
 }
 
 /// All cells drawn directly by code.
@@ -303,8 +325,8 @@ mod tests {
     fn tap_pitch_is_within_latchup() {
         let t = tech();
         let n = max_tap_pitch_sites(&t, &tap(&t));
-        // 2*(20 - 0.91) + 0.30 = 38.48 um -> 80 sites of 0.48
-        assert_eq!(n, 80);
+        // substrate tie: 2*(20 - (1.33-0.485)) + 0.64 = 38.95 um -> 81 sites of 0.48
+        assert_eq!(n, 81);
     }
 
     #[test]

@@ -6,6 +6,7 @@
 
 pub mod cells;
 pub mod tech;
+pub mod switch;
 pub mod write;
 pub mod stick;
 pub mod place;

@@ -113,7 +113,7 @@ pub fn lef_macro(tech: &Tech, lc: &LibCell) -> Result<LefMacro, WriteError> {
     let c = &lc.cell;
     let mut m = LefMacro::new(c.name.clone());
     m.class = Some(match lc.class {
-        CellClass::Core => LefMacroClass::Core { tp: None },
+        CellClass::Core | CellClass::Switch => LefMacroClass::Core { tp: None },
         CellClass::Welltap => LefMacroClass::Core { tp: Some(lef21::LefCoreClassType::WellTap) },
         CellClass::Spacer => LefMacroClass::Core { tp: Some(lef21::LefCoreClassType::Spacer) },
         CellClass::Tiehigh => LefMacroClass::Core { tp: Some(lef21::LefCoreClassType::TieHigh) },
@@ -244,6 +244,7 @@ struct JsonCell<'a> {
     sites: i64,
     tapless: bool,
     has_devices: bool,
+    functions: &'a std::collections::BTreeMap<String, String>,
     pins: Vec<JsonPin<'a>>,
 }
 
@@ -278,6 +279,7 @@ pub fn cells_json(tech: &Tech, cells: &[LibCell], max_tap_pitch_sites: i64) -> S
                 sites: lc.sites,
                 tapless: lc.tapless,
                 has_devices: lc.has_devices,
+                functions: &lc.functions,
                 pins: lc
                     .cell
                     .pins

@@ -1,0 +1,53 @@
+# FURL: standard cells for IHP SG13G2.  `make` builds every cell and view,
+# `make check` runs every test.  `make help` lists the targets.
+SHELL := /bin/bash
+PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+export PDK_ROOT ?= /opt/pdk
+BUILD ?= build
+FURL := target/release/furl
+SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
+RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
+CHECK_LOG := $(BUILD)/check
+
+.PHONY: all help deps cells rust-test signoff drc lvs pins damaged check clean
+
+all: deps cells ## build every cell and view (GDS in build/gds, LEF in views/lef)
+
+help: ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+deps: $(BUILD)/.deps ## install what the build and the tests need
+$(BUILD)/.deps: scripts/setup/deps.sh
+	bash scripts/setup/deps.sh
+	@mkdir -p $(BUILD) && touch $@
+
+$(FURL): $(RUST_SRC)
+	cargo build --release -q -p furl-cli
+
+cells: $(BUILD)/cells.json ## generate build/gds/<cell>.gds, build/gds/furl.gds, views/lef/*.lef
+$(BUILD)/cells.json: $(FURL) tech/sg13g2.toml $(wildcard cells/*)
+	$(FURL) build --root . --out $(BUILD)
+
+rust-test: ## cargo unit tests
+	cargo test -q --workspace
+
+rows: cells
+	$(SIGNOFF) rows
+
+drc: cells ## kit DRC on every cell in rows between taps and on the abutment array
+	$(SIGNOFF) rows && $(SIGNOFF) drc
+
+lvs: cells ## kit LVS of every cell in a row against the hand-written CDL
+	$(SIGNOFF) rows && $(SIGNOFF) lvs
+
+pins: cells ## LEF/GDS pin consistency
+	$(SIGNOFF) pins
+
+damaged: cells ## damaged copies that the checks must catch
+	$(PY) -m pytest -q tests/signoff
+
+check: deps ## run every test: cargo tests, sign-off (DRC, LVS, pins), damaged copies; ends "N passed, N failed"
+	@bash scripts/ci/check.sh
+
+clean: ## remove build/
+	rm -rf $(BUILD) target

@@ -1,0 +1,9 @@
+* furl_hdr_4: PMOS header switch x4, written by hand.
+* x1 = 2.0 um of sg13_lv_pmos at L = 0.13 um; x4 = 8 um as 8 fingers of 1.0 um.
+* SLEEP high turns the switch off.  Source on the true VDD (Metal2 strap),
+* drain on the switched rail VDDV, body (NWell, tied in the cell) on VDD.
+* VSS only passes through on its rail.
+.SUBCKT furl_hdr_4 SLEEP VDD VDDV VSS
+*.PININFO SLEEP:I VDD:B VDDV:B VSS:B
+MP0 VDDV SLEEP VDD VDD sg13_lv_pmos m=1 w=8u l=130n ng=8
+.ENDS

@@ -1,0 +1,61 @@
+#!/usr/bin/env bash
+# `make check`: every test, each step logged to build/check/<step>.log; the
+# closing line counts tests (cargo and pytest cases, sign-off rows) as
+# "N passed, N failed".  Every step runs even when an earlier one fails.
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+PY="${PY:-${PYTHON_EXE:-/opt/eda/bin/python3}}"
+B="${BUILD:-build}"
+L="$B/check"
+mkdir -p "$L"
+pass=0; fail=0
+t0=$(date +%s)
+step() { # name, command...
+  local name=$1; shift
+  local s=$(date +%s)
+  if "$@" >"$L/$name.log" 2>&1; then r=ok; else r=FAILED; fi
+  echo "== $name: $r ($(( $(date +%s) - s )) s)"
+  [ "$r" = ok ]
+}
+count_cargo() { # sums "test result: ... N passed; M failed"
+  local p f
+  p=$(grep -Eo '[0-9]+ passed' "$L/$1.log" | awk '{s+=$1} END {print s+0}')
+  f=$(grep -Eo '[0-9]+ failed' "$L/$1.log" | awk '{s+=$1} END {print s+0}')
+  pass=$((pass+p)); fail=$((fail+f))
+}
+if ! step build make -s cells; then
+  fail=$((fail+1)); tail -20 "$L/build.log"
+else
+  pass=$((pass+1))
+fi
+# Determinism: a second build into another folder gives the same bytes.
+det() {
+  local d; d=$(mktemp -d)
+  mkdir -p "$d/views/lef" && cp -r tech cells "$d/"
+  target/release/furl build --root "$d" --out "$d/build" || return 1
+  local bad=0
+  for f in "$B"/gds/*.gds; do cmp "$f" "$d/build/gds/$(basename "$f")" || bad=1; done
+  for f in views/lef/*.lef; do cmp "$f" "$d/views/lef/$(basename "$f")" || bad=1; done
+  git diff --quiet -- views/lef || { echo "views/lef differs from the committed LEF"; git diff --stat -- views/lef; bad=1; }
+  rm -rf "$d"; return $bad
+}
+if step determinism det; then pass=$((pass+1)); else fail=$((fail+1)); cat "$L/determinism.log"; fi
+step cargo cargo test --workspace --release; rc=$?
+count_cargo cargo
+[ $rc -ne 0 ] && [ "$(grep -c 'test result' "$L/cargo.log")" = 0 ] && fail=$((fail+1)) && tail -20 "$L/cargo.log"
+step signoff $PY scripts/signoff/signoff.py all --build "$B" --repo .; rc=$?
+# one result per sign-off check (row x stage), written by the harness
+if [ -f "$B/signoff/results.tsv" ]; then
+  p=$(awk -F'\t' '$3=="pass"' "$B/signoff/results.tsv" | wc -l)
+  f=$(awk -F'\t' '$3!="pass"' "$B/signoff/results.tsv" | wc -l)
+  pass=$((pass+p)); fail=$((fail+f))
+  awk -F'\t' '$3!="pass" {print "   FAIL " $1 " " $2 ": " $4}' "$B/signoff/results.tsv"
+fi
+[ $rc -ne 0 ] && [ ! -f "$B/signoff/results.tsv" ] && fail=$((fail+1))
+[ $rc -ne 0 ] && tail -30 "$L/signoff.log"
+step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff; rc=$?
+count_cargo damaged
+[ $rc -ne 0 ] && tail -30 "$L/damaged.log"
+echo "check took $(( $(date +%s) - t0 )) s on $(nproc) cores"
+echo "$pass passed, $fail failed"
+[ $fail -eq 0 ]
