@@ -4,5 +4,5 @@
 .SUBCKT furl_inv_1 A Y VDD VDDV VNB VSS
 *.PININFO A:I Y:O VDD:B VDDV:B VNB:B VSS:B
 MN0 Y A VSS VNB sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Y A VDDV VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0 Y A VDDV VDD sg13_lv_pmos m=1 w=1.10u l=130.00n ng=1
 .ENDS

@@ -14,7 +14,7 @@ import klayout.db as kdb
 from common import (L_M1_TEXT, L_M2_TEXT, L_PRB, Library, cell_labels, load_library,
                     prboundary, signoff_dir, write_json)
 
-SEGMENTS_PER_ROW = 3  # tap pitches per abutment-array row
+SEGMENTS_PER_ROW = 1  # tap pitches per abutment-array row (short rows: more N/FS stacking)
 TAP_COLUMN_ROWS = 8
 
 

@@ -43,6 +43,33 @@ def cdl_subckts(text: str):
     return out
 
 
+def lef_from_gds(name, cell, ly, pb):
+    """A MACRO whose PIN rects are the cell's 8/2 pin shapes (split into rects)."""
+    dbu = ly.dbu
+    f = lambda v: f"{v * dbu:.3f}"
+    out = [f"MACRO {name}\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN {name} 0 0 ;\n",
+           f"  SIZE {f(pb.width())} BY {f(pb.height())} ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"]
+    pin_li = ly.layer(8, 2)
+    texts = [(s.text.string, kdb.Point(s.text.x, s.text.y)) for s in cell.shapes(ly.layer(8, 25)).each(kdb.Shapes.STexts)]
+    pins = {}
+    for s in cell.shapes(pin_li).each():
+        p = s.polygon
+        if p is None:
+            continue
+        names = [n for n, pt in texts if p.inside(pt) or any(e.contains(pt) for e in p.each_edge())]
+        if names:
+            pins.setdefault(names[0], []).extend(p.decompose_trapezoids(kdb.Polygon.TD_simple))
+    for n, polys in pins.items():
+        use = "GROUND" if n == "VSS" else "POWER" if n == "VDD" else "SIGNAL"
+        out.append(f"  PIN {n}\n    USE {use} ;\n    PORT\n      LAYER Metal1 ;\n")
+        for q in polys:
+            b = q.bbox()
+            out.append(f"        RECT {f(b.left)} {f(b.bottom)} {f(b.right)} {f(b.top)} ;\n")
+        out.append(f"    END\n  END {n}\n")
+    out.append(f"END {name}\n\n")
+    return "".join(out)
+
+
 def make(outdir: Path) -> Path:
     build = outdir / "build"
     (build / "gds").mkdir(parents=True, exist_ok=True)
@@ -76,7 +103,7 @@ def make(outdir: Path) -> Path:
         cells.append({"name": name, "class": cls, "width_nm": pb.width(), "height_nm": pb.height(),
                       "sites": pb.width() // 480, "tapless": False, "has_devices": has_dev, "pins": pins})
         (outdir / "cells" / f"{name}.cdl").write_text(re.sub(rf"\b{kit}\b", name, sub))
-        lef.append(re.sub(rf"\b{kit}\b", name, macros[kit]) + "\n")
+        lef.append(lef_from_gds(name, kc, src, pb))
     lib.write(str(build / "gds" / "furl.gds"))
     lef.append("END LIBRARY\n")
     (outdir / "views/lef/furl.lef").write_text("".join(lef))

@@ -37,8 +37,8 @@ MACRO furl_tap ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.2 0 0.76 0.465 ; 
-            RECT 0.33 2.29 0.63 2.93 ; 
+            RECT 0.33 0 0.63 0.805 ; 
+            RECT 0.335 2.29 0.63 2.93 ; 
     END 
 END furl_tap 
 MACRO furl_fill_1 ; 
@@ -183,7 +183,7 @@ MACRO furl_inv_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.35 1.48 0.6 1.86 ; 
+                RECT 0.35 1.46 0.6 1.84 ; 
         END 
     END A 
     PIN VDDV 
@@ -209,13 +209,13 @@ MACRO furl_inv_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.855 0.36 1.065 2.98 ; 
+                RECT 0.855 0.36 1.065 2.97 ; 
         END 
     END Y 
     OBS 
         LAYER Metal1 ;
             RECT 0.385 0 0.545 0.94 ; 
-            RECT 0.385 2.06 0.545 3.36 ; 
+            RECT 0.385 2.03 0.545 3.36 ; 
     END 
 END furl_inv_1 
 MACRO furl_hdr_1 ; 
@@ -230,7 +230,7 @@ MACRO furl_hdr_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.15 1.49 1.525 1.87 ; 
+                RECT 1.21 1.49 1.605 1.87 ; 
         END 
     END SLEEP 
     PIN VDD 
@@ -262,11 +262,11 @@ MACRO furl_hdr_1 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 0.4 0.335 2.87 ; 
-            RECT 0.175 0.4 1.865 1.25 ; 
-            RECT 0.685 0.4 0.845 2.87 ; 
-            RECT 1.195 2.12 1.355 3.36 ; 
-            RECT 1.705 0.4 1.865 2.87 ; 
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 1.945 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
     END 
 END furl_hdr_1 
 MACRO furl_hdr_2 ; 
@@ -281,7 +281,7 @@ MACRO furl_hdr_2 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.15 1.49 1.525 1.87 ; 
+                RECT 1.21 1.49 1.605 1.87 ; 
         END 
     END SLEEP 
     PIN VDD 
@@ -314,13 +314,13 @@ MACRO furl_hdr_2 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 0.4 0.335 2.87 ; 
-            RECT 0.175 0.4 2.885 1.25 ; 
-            RECT 0.685 0.4 0.845 2.87 ; 
-            RECT 1.195 2.12 1.355 3.36 ; 
-            RECT 1.705 0.4 1.865 2.87 ; 
-            RECT 2.215 2.12 2.375 3.36 ; 
-            RECT 2.725 0.4 2.885 2.87 ; 
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 2.965 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
+            RECT 2.295 2.08 2.455 3.36 ; 
+            RECT 2.805 0.4 2.965 3.02 ; 
     END 
 END furl_hdr_2 
 MACRO furl_hdr_4 ; 
@@ -335,7 +335,7 @@ MACRO furl_hdr_4 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.13 1.49 3.565 1.87 ; 
+                RECT 3.145 1.49 3.59 1.87 ; 
         END 
     END SLEEP 
     PIN VDD 
@@ -369,17 +369,17 @@ MACRO furl_hdr_4 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 0.4 0.335 2.87 ; 
-            RECT 0.175 0.4 4.925 1.25 ; 
-            RECT 0.685 0.4 0.845 2.87 ; 
-            RECT 1.195 2.12 1.355 3.36 ; 
-            RECT 1.705 0.4 1.865 2.87 ; 
-            RECT 2.215 2.12 2.375 3.36 ; 
-            RECT 2.725 0.4 2.885 2.87 ; 
-            RECT 3.235 2.12 3.395 3.36 ; 
-            RECT 3.745 0.4 3.905 2.87 ; 
-            RECT 4.255 2.12 4.415 3.36 ; 
-            RECT 4.765 0.4 4.925 2.87 ; 
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 5.005 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
+            RECT 2.295 2.08 2.455 3.36 ; 
+            RECT 2.805 0.4 2.965 3.02 ; 
+            RECT 3.315 2.08 3.475 3.36 ; 
+            RECT 3.825 0.4 3.985 3.02 ; 
+            RECT 4.335 2.08 4.495 3.36 ; 
+            RECT 4.845 0.4 5.005 3.02 ; 
     END 
 END furl_hdr_4 
 MACRO furl_hdr_8 ; 
@@ -394,7 +394,7 @@ MACRO furl_hdr_8 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.13 1.49 3.565 1.87 ; 
+                RECT 3.145 1.49 3.59 1.87 ; 
         END 
     END SLEEP 
     PIN VDD 
@@ -430,25 +430,25 @@ MACRO furl_hdr_8 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 0.4 0.335 2.87 ; 
-            RECT 0.175 0.4 9.005 1.25 ; 
-            RECT 0.685 0.4 0.845 2.87 ; 
-            RECT 1.195 2.12 1.355 3.36 ; 
-            RECT 1.705 0.4 1.865 2.87 ; 
-            RECT 2.215 2.12 2.375 3.36 ; 
-            RECT 2.725 0.4 2.885 2.87 ; 
-            RECT 3.235 2.12 3.395 3.36 ; 
-            RECT 3.745 0.4 3.905 2.87 ; 
-            RECT 4.255 2.12 4.415 3.36 ; 
-            RECT 4.765 0.4 4.925 2.87 ; 
-            RECT 5.275 2.12 5.435 3.36 ; 
-            RECT 5.785 0.4 5.945 2.87 ; 
-            RECT 6.295 2.12 6.455 3.36 ; 
-            RECT 6.805 0.4 6.965 2.87 ; 
-            RECT 7.315 2.12 7.475 3.36 ; 
-            RECT 7.825 0.4 7.985 2.87 ; 
-            RECT 8.335 2.12 8.495 3.36 ; 
-            RECT 8.845 0.4 9.005 2.87 ; 
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 9.085 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
+            RECT 2.295 2.08 2.455 3.36 ; 
+            RECT 2.805 0.4 2.965 3.02 ; 
+            RECT 3.315 2.08 3.475 3.36 ; 
+            RECT 3.825 0.4 3.985 3.02 ; 
+            RECT 4.335 2.08 4.495 3.36 ; 
+            RECT 4.845 0.4 5.005 3.02 ; 
+            RECT 5.355 2.08 5.515 3.36 ; 
+            RECT 5.865 0.4 6.025 3.02 ; 
+            RECT 6.375 2.08 6.535 3.36 ; 
+            RECT 6.885 0.4 7.045 3.02 ; 
+            RECT 7.395 2.08 7.555 3.36 ; 
+            RECT 7.905 0.4 8.065 3.02 ; 
+            RECT 8.415 2.08 8.575 3.36 ; 
+            RECT 8.925 0.4 9.085 3.02 ; 
     END 
 END furl_hdr_8 
 MACRO furl_hdr_16 ; 
@@ -463,7 +463,7 @@ MACRO furl_hdr_16 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 12.25 1.49 12.71 1.87 ; 
+                RECT 10.33 1.49 10.785 1.87 ; 
         END 
     END SLEEP 
     PIN VDD 
@@ -503,41 +503,41 @@ MACRO furl_hdr_16 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.175 0.4 0.335 2.87 ; 
-            RECT 0.175 0.4 17.165 1.25 ; 
-            RECT 0.685 0.4 0.845 2.87 ; 
-            RECT 1.195 2.12 1.355 3.36 ; 
-            RECT 1.705 0.4 1.865 2.87 ; 
-            RECT 2.215 2.12 2.375 3.36 ; 
-            RECT 2.725 0.4 2.885 2.87 ; 
-            RECT 3.235 2.12 3.395 3.36 ; 
-            RECT 3.745 0.4 3.905 2.87 ; 
-            RECT 4.255 2.12 4.415 3.36 ; 
-            RECT 4.765 0.4 4.925 2.87 ; 
-            RECT 5.275 2.12 5.435 3.36 ; 
-            RECT 5.785 0.4 5.945 2.87 ; 
-            RECT 6.295 2.12 6.455 3.36 ; 
-            RECT 6.805 0.4 6.965 2.87 ; 
-            RECT 7.315 2.12 7.475 3.36 ; 
-            RECT 7.825 0.4 7.985 2.87 ; 
-            RECT 8.335 2.12 8.495 3.36 ; 
-            RECT 8.845 0.4 9.005 2.87 ; 
-            RECT 9.355 2.12 9.515 3.36 ; 
-            RECT 9.865 0.4 10.025 2.87 ; 
-            RECT 10.375 2.12 10.535 3.36 ; 
-            RECT 10.885 0.4 11.045 2.87 ; 
-            RECT 11.395 2.12 11.555 3.36 ; 
-            RECT 11.905 0.4 12.065 2.87 ; 
-            RECT 12.415 2.12 12.575 3.36 ; 
-            RECT 12.925 0.4 13.085 2.87 ; 
-            RECT 13.435 2.12 13.595 3.36 ; 
-            RECT 13.945 0.4 14.105 2.87 ; 
-            RECT 14.455 2.12 14.615 3.36 ; 
-            RECT 14.965 0.4 15.125 2.87 ; 
-            RECT 15.475 2.12 15.635 3.36 ; 
-            RECT 15.985 0.4 16.145 2.87 ; 
-            RECT 16.495 2.12 16.655 3.36 ; 
-            RECT 17.005 0.4 17.165 2.87 ; 
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 17.245 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
+            RECT 2.295 2.08 2.455 3.36 ; 
+            RECT 2.805 0.4 2.965 3.02 ; 
+            RECT 3.315 2.08 3.475 3.36 ; 
+            RECT 3.825 0.4 3.985 3.02 ; 
+            RECT 4.335 2.08 4.495 3.36 ; 
+            RECT 4.845 0.4 5.005 3.02 ; 
+            RECT 5.355 2.08 5.515 3.36 ; 
+            RECT 5.865 0.4 6.025 3.02 ; 
+            RECT 6.375 2.08 6.535 3.36 ; 
+            RECT 6.885 0.4 7.045 3.02 ; 
+            RECT 7.395 2.08 7.555 3.36 ; 
+            RECT 7.905 0.4 8.065 3.02 ; 
+            RECT 8.415 2.08 8.575 3.36 ; 
+            RECT 8.925 0.4 9.085 3.02 ; 
+            RECT 9.435 2.08 9.595 3.36 ; 
+            RECT 9.945 0.4 10.105 3.02 ; 
+            RECT 10.455 2.08 10.615 3.36 ; 
+            RECT 10.965 0.4 11.125 3.02 ; 
+            RECT 11.475 2.08 11.635 3.36 ; 
+            RECT 11.985 0.4 12.145 3.02 ; 
+            RECT 12.495 2.08 12.655 3.36 ; 
+            RECT 13.005 0.4 13.165 3.02 ; 
+            RECT 13.515 2.08 13.675 3.36 ; 
+            RECT 14.025 0.4 14.185 3.02 ; 
+            RECT 14.535 2.08 14.695 3.36 ; 
+            RECT 15.045 0.4 15.205 3.02 ; 
+            RECT 15.555 2.08 15.715 3.36 ; 
+            RECT 16.065 0.4 16.225 3.02 ; 
+            RECT 16.575 2.08 16.735 3.36 ; 
+            RECT 17.085 0.4 17.245 3.02 ; 
     END 
 END furl_hdr_16 
 END LIBRARY 

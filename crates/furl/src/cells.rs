@@ -56,8 +56,14 @@ fn width(t: &Tech, sites: i64) -> i64 {
 }
 
 /// A new cell with the row frame: outline, rails with pins and labels,
-/// NWell, and (if `psd_band`) the pSD band over the PMOS line.
-pub fn frame(t: &Tech, name: &str, sites: i64, psd_band: bool) -> Cell {
+/// NWell, and the pSD band over the PMOS line.  The band stops exactly at
+/// the top edge and runs the full width, so no implant edge crosses or meets
+/// a row or cell edge (two bands can then never touch corner to corner or
+/// form a neck).  An NWell tie `ntie` gets an opening kept pSD.d1 clear,
+/// inside the band: at least pSD.a/2 of band remains beside it up to each
+/// side edge (with the neighbour's band, at least pSD.a), at least pSD.a
+/// below it, and above it up to the top edge.
+pub fn frame(t: &Tech, name: &str, sites: i64, ntie: Option<Rect>) -> Cell {
     let tp = &t.template;
     let w = width(t, sites);
     let h = tp.height.0;
@@ -69,10 +75,23 @@ pub fn frame(t: &Tech, name: &str, sites: i64, psd_band: bool) -> Cell {
     c.add(Layer::Metal1, vddv, Some("VDDV"));
     add_pin(&mut c, "VSS", Direction::Inout, PinUse::Ground, Layer::Metal1, vss);
     add_pin(&mut c, "VDDV", Direction::Inout, PinUse::Power, Layer::Metal1, vddv);
-    let top = h + tp.well_top_ext.0;
-    c.add(Layer::NWell, Rect::new(0, tp.nwell_y.0, w, top), Some("VDD"));
-    if psd_band {
-        c.add(Layer::PSD, Rect::new(0, tp.psd_y.0, w, top), None);
+    c.add(Layer::NWell, Rect::new(0, tp.nwell_y.0, w, h), Some("VDD"));
+    let band = Rect::new(0, tp.psd_y.0, w, h);
+    match ntie {
+        None => c.add(Layer::PSD, band, None),
+        Some(tie) => {
+            let o = tie.grow(t.rules.psd_space_nact_nw.0);
+            for r in [
+                Rect::new(band.p0.x.0, band.p0.y.0, o.p0.x.0, band.p1.y.0),
+                Rect::new(o.p1.x.0, band.p0.y.0, band.p1.x.0, band.p1.y.0),
+                Rect::new(o.p0.x.0, band.p0.y.0, o.p1.x.0, o.p0.y.0),
+                Rect::new(o.p0.x.0, o.p1.y.0, o.p1.x.0, band.p1.y.0),
+            ] {
+                if !r.is_empty() {
+                    c.add(Layer::PSD, r, None);
+                }
+            }
+        }
     }
     c
 }
@@ -85,10 +104,8 @@ pub fn add_pin(c: &mut Cell, name: &str, dir: Direction, use_: PinUse, layer: La
         use_,
         shapes: Vec::new(),
     });
-    if pin.shapes.is_empty() {
-        c.labels.push(Label { layer, text: name.to_string(), at: r.center() });
-    }
     pin.shapes.push((layer, r));
+    c.labels.push(Label { layer, text: name.to_string(), at: r.center() });
 }
 
 /// A column of contacts centred on `cx`, as many as fit in `y0..y1` with the
@@ -141,31 +158,35 @@ pub fn tap(t: &Tech) -> LibCell {
     let w = width(t, sites);
     let h = tp.height.0;
     let cx = w / 2;
-    let mut c = frame(t, "furl_tap", sites, false);
+    // The NWell tie sits under the strap, its pSD opening leaving 0.30 um of
+    // band on each side (0.60 with a neighbouring tap's) and NW.e to the edge.
+    let tie_w = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
+    let ntie = Rect::new(cx - tie_w / 2, 2290, cx + tie_w / 2, 2930);
+    let mut c = frame(t, "furl_tap", sites, Some(ntie));
     let enc = r.cnt_act_enc.0;
     let cs = r.cnt_size.0;
 
-    // Substrate tie: two contacts side by side, Activ kept Act.b/2 off the
-    // row edge below, pSD island enclosing it.
-    let ptie_y0 = tp.psd_tie_y0.0 + r.psd_enc_pact_pw.0; // inside its pSD island
-    let ptie = Rect::new(cx - 320, ptie_y0, cx + 320, ptie_y0 + cs + 2 * enc);
+    // Substrate tie: a column of contacts in P+ Activ inside a pSD island
+    // that keeps pSD.b/2 off every edge (psd_tie_y0).
+    let isl = tp.psd_tie_y0.0;
+    let ptie = Rect::new(cx - 150, isl + r.psd_enc_pact_pw.0, cx + 150, isl + r.psd_enc_pact_pw.0 + 2 * cs + r.cnt_space.0 + 2 * enc);
     c.add(Layer::Activ, ptie, Some("VSS"));
-    let conts = contact_row(t, ptie.center().y.0, ptie.p0.x.0, ptie.p1.x.0, enc);
+    let conts = contact_column(t, cx, ptie.p0.y.0, ptie.p1.y.0, enc);
     let top = conts.iter().map(|k| k.p1.y.0).max().unwrap_or(ptie.p1.y.0);
     for k in &conts {
         c.add(Layer::Cont, *k, Some("VSS"));
     }
-    c.add(Layer::Metal1, Rect::new(cx - 280, 0, cx + 280, top + r.m1_cnt_endcap.0), Some("VSS"));
-    c.add(Layer::PSD, Rect::new(tp.edge_psd.0, tp.psd_tie_y0.0, w - tp.edge_psd.0, ptie.p1.y.0 + r.psd_enc_pact_pw.0 + 5), None);
+    c.add(Layer::Metal1, Rect::new(cx - 150, 0, cx + 150, top + r.m1_cnt_endcap.0), Some("VSS"));
+    c.add(Layer::PSD, Rect::new(isl, isl, w - isl, ptie.p1.y.0 + r.psd_enc_pact_pw.0), None);
 
-    // NWell tie (N+: outside pSD), strapped to the true-VDD Metal2 track.
-    let ntie = Rect::new(cx - 150, 2290, cx + 150, 2930);
+    // NWell tie (N+: in the pSD band's opening), strapped to the true-VDD Metal2 track.
     c.add(Layer::Activ, ntie, Some("VDD"));
-    for k in contact_column(t, cx, ntie.p0.y.0, ntie.p1.y.0, enc) {
+    for k in contact_column(t, ntie.center().x.0, ntie.p0.y.0, ntie.p1.y.0, enc) {
         c.add(Layer::Cont, k, Some("VDD"));
     }
-    c.add(Layer::Metal1, ntie, Some("VDD"));
+    // Metal1 pad from the tie to the Via1 under the strap.
     let v = r.v1_size.0;
+    c.add(Layer::Metal1, Rect::new(cx - v / 2 - r.v1_m1_endcap.0, ntie.p0.y.0, ntie.p1.x.0, ntie.p1.y.0), Some("VDD"));
     c.add(Layer::Via1, Rect::centered(cx, ntie.center().y.0, v, v), Some("VDD"));
     let hw = tp.vdd_m2_width.0 / 2;
     let strap = Rect::new(cx - hw, 0, cx + hw, h);
@@ -176,19 +197,19 @@ pub fn tap(t: &Tech) -> LibCell {
 
 /// `furl_fill_<n>`: the row frame only (rails, NWell, pSD band), `n` sites.
 pub fn fill(t: &Tech, sites: i64) -> LibCell {
-    let c = frame(t, &format!("furl_fill_{sites}"), sites, true);
+    let c = frame(t, &format!("furl_fill_{sites}"), sites, None);
     LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false, functions: Default::default() }
 }
 
 /// `furl_endcap`: one site closing a row; its NWell and pSD band carry the
 /// well past the last cell's PMOS (NW.c, pSD.c).
 pub fn endcap(t: &Tech) -> LibCell {
-    let c = frame(t, "furl_endcap", 1, true);
+    let c = frame(t, "furl_endcap", 1, None);
     LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false, functions: Default::default() }
 }
 
 /// `furl_inv_1`, drawn directly (until the stick flow of the router issue
-/// draws it from `cells/furl_inv_1.stick`): Wn 0.74, Wp 1.12, L 0.13, three
+/// draws it from `cells/furl_inv_1.stick`): Wn 0.74, Wp 1.10, L 0.13, three
 /// sites.  Source columns on the left strap to the rails, the drain column on
 /// the right is the output; the gate contact sits left of the gate, between
 /// the lines, so the input pad clears the output strip by more than M1.b.
@@ -197,8 +218,8 @@ pub fn inv_1(t: &Tech) -> LibCell {
     let tp = &t.template;
     let sites = 3;
     let h = tp.height.0;
-    let mut c = frame(t, "furl_inv_1", sites, true);
-    let (wn, wp) = (740, 1120);
+    let mut c = frame(t, "furl_inv_1", sites, None);
+    let (wn, wp) = (740, 1100);
     let enc = r.cnt_act_enc.0;
     let cs = r.cnt_size.0;
     let gx = 720; // gate centre
@@ -218,7 +239,7 @@ pub fn inv_1(t: &Tech) -> LibCell {
     c.add(Layer::Cont, gc, Some("A"));
     let ec = r.m1_cnt_endcap.0;
     // Input pad: covers the Metal2 track x = 480 and Metal1 track y = 1680.
-    let a = Rect::new(350, 1480, 600, 1860); // 0.095 um2 >= M1.d
+    let a = Rect::new(350, 1460, 600, 1840); // 0.095 um2 >= M1.d
     c.add(Layer::Metal1, a, Some("A"));
     add_pin(&mut c, "A", Direction::Input, PinUse::Signal, Layer::Metal1, a);
     // Sources to the rails.
@@ -325,7 +346,7 @@ mod tests {
     fn tap_pitch_is_within_latchup() {
         let t = tech();
         let n = max_tap_pitch_sites(&t, &tap(&t));
-        // substrate tie: 2*(20 - (1.33-0.485)) + 0.64 = 38.95 um -> 81 sites of 0.48
+        // substrate tie 0.30 wide, top at 0.825: 2*(20 - (1.33-0.825)) + 0.30 = 39.29 um -> 81 sites
         assert_eq!(n, 81);
     }
 

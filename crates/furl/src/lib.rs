@@ -10,3 +10,4 @@ pub mod switch;
 pub mod write;
 pub mod stick;
 pub mod place;
+pub mod route;

@@ -57,7 +57,10 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     // An NWell tie at the left end joins the header's NWell to its own VDD,
     // so the body of the switch never waits for a tap: N+ Activ, one contact
     // column, pSD kept pSD.d1 off it; the PMOS line starts Act.b further.
-    let ntie = Rect::new(tp.edge_act.0, tp.pmos_y1.0 - HEADER_FINGER_W, tp.edge_act.0 + cs + 2 * enc, tp.pmos_y1.0);
+    // The tie stays pSD.a clear of the band's edges, so the band keeps its
+    // width around the opening (below: 1.64 + 0.31 + pSD.d1; above: to 2.90).
+    let tx0 = r.psd_width.0 / 2 + r.psd_space_nact_nw.0; // band strip pSD.a/2 at the edge
+    let ntie = Rect::new(tx0, tp.psd_y.0 + r.psd_width.0 + r.psd_space_nact_nw.0, tx0 + cs + 2 * enc, 2900);
     let ax0 = ntie.p1.x.0 + r.act_space.0;
     let cx0 = ax0 + enc + cs / 2;
     let cols: Vec<i64> = (0..=nf).map(|i| cx0 + i * pitch).collect();
@@ -65,9 +68,7 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     let site = tp.site_width.0;
     let sites = (ax1 + tp.edge_pact.0 + site - 1) / site;
     let name = format!("furl_hdr_{drive}");
-    let mut c = frame(t, &name, sites, false);
-    let psd_x0 = ax0 - tp.edge_pact.0; // pSD.c around the PMOS line, pSD.d1 off the tie
-    c.add(Layer::PSD, Rect::new(psd_x0, tp.psd_y.0, sites * site, h + tp.well_top_ext.0), None);
+    let mut c = frame(t, &name, sites, Some(ntie));
     c.add(Layer::Activ, ntie, Some("VDD"));
     let tx = ntie.center().x.0;
     for k in sd_contacts(t, tx, ntie.p0.y.0, ntie.p1.y.0, "VDD") {

@@ -113,6 +113,8 @@ pub struct Rules {
     pub nw_enc_ntie: Dbu,
     pub psd_enc_pact_pw: Dbu,
     pub psd_space_nact: Dbu,
+    pub psd_width: Dbu,
+    pub psd_space_nact_nw: Dbu,
     pub latchup_max: Dbu,
 }
 
@@ -130,7 +132,6 @@ pub struct Template {
     pub nmos_y1: Dbu,
     pub pmos_y0: Dbu,
     pub pmos_y1: Dbu,
-    pub well_top_ext: Dbu,
     pub psd_tie_y0: Dbu,
     pub sig_m1_top: Dbu,
     pub sig_m1_bot: Dbu,
@@ -247,6 +248,8 @@ impl Tech {
             nw_enc_ntie: r("nw_enc_ntie")?,
             psd_enc_pact_pw: r("psd_enc_pact_pw")?,
             psd_space_nact: r("psd_space_nact")?,
+            psd_width: r("psd_width")?,
+            psd_space_nact_nw: r("psd_space_nact_nw")?,
             latchup_max: r("latchup_max")?,
         };
         let t = |k: &str| c.get("template", &raw.template, k);
@@ -262,7 +265,6 @@ impl Tech {
             nmos_y1: t("nmos_y1")?,
             pmos_y0: t("pmos_y0")?,
             pmos_y1: t("pmos_y1")?,
-            well_top_ext: t("well_top_ext")?,
             psd_tie_y0: t("psd_tie_y0")?,
             sig_m1_top: t("sig_m1_top")?,
             sig_m1_bot: t("sig_m1_bot")?,

@@ -1,0 +1,42 @@
+# FURL: extract one cell with Magic for the views flow (issue 7).
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         scripts/magic/extract.tcl
+# Environment: FURL_GDS (labelled GDS copy), FURL_CELL, FURL_PORTS (labels to
+# turn into ports: the body pins the views flow added, e.g. "VDD VNB"),
+# FURL_SIM (output: simulation netlist with every capacitance, cthresh 0),
+# FURL_LVS (output: the same netlist without capacitances, for netgen).
+# Run it in the output folder: Magic writes <cell>.ext beside it.
+# Magic's Tcl stops silently on an error, so every step is caught and the
+# script exits non-zero with a line "FURL-MAGIC-ERROR: ..." on stderr; the
+# caller also requires "FURL-MAGIC-OK" on stdout.
+
+proc furl_fail {step msg} {
+    puts stderr "FURL-MAGIC-ERROR: $step: $msg"
+    flush stderr
+    exit 2
+}
+
+foreach v {FURL_GDS FURL_CELL FURL_SIM FURL_LVS} {
+    if {![info exists ::env($v)]} { furl_fail env "$v not set" }
+}
+set gds  $::env(FURL_GDS)
+set cell $::env(FURL_CELL)
+set ports [expr {[info exists ::env(FURL_PORTS)] ? $::env(FURL_PORTS) : ""}]
+
+if {[catch {gds read $gds} e]} { furl_fail "gds read" $e }
+if {[lsearch -exact [cellname list allcells] $cell] < 0} { furl_fail load "cell $cell not in $gds" }
+if {[catch {load $cell} e]} { furl_fail load $e }
+if {[catch {select top cell} e]} { furl_fail select $e }
+
+# Body pins (NWell / substrate labels added by the views flow) become ports.
+foreach p $ports {
+    if {[catch {findlabel $p} e]} { furl_fail "findlabel $p" $e }
+    if {[catch {port make} e]} { furl_fail "port make $p" $e }
+}
+
+if {[catch {extract all} e]} { furl_fail extract $e }
+if {[catch {ext2spice lvs; ext2spice -o $::env(FURL_LVS)} e]} { furl_fail "ext2spice lvs" $e }
+if {[catch {ext2spice default; ext2spice cthresh 0; ext2spice -o $::env(FURL_SIM)} e]} { furl_fail "ext2spice" $e }
+puts "FURL-MAGIC-OK"
+quit -noprompt

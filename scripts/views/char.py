@@ -1,0 +1,450 @@
+"""FURL characterizer (views flow, step 2): NLDM tables from ngspice.
+
+One ngspice process per (cell, corner), all run in a process pool of nproc
+workers.  Every sweep point is written out inside one `.control` block (the
+Python side unrolls the loops: `alterparam` does not take ngspice variables),
+results are appended by `echo ... >> results.txt` and parsed here into
+`build/char/<cell>/<corner>/raw.json`.
+
+What is measured, per cell in build/cells.json that has `functions`:
+  * arcs from the boolean function (common.arcs_of): for every input the
+    output depends on, every sensitizing side vector; the unateness comes from
+    the truth table;
+  * for every arc, side vector, input slew and load of the kit's
+    sg13g2_inv_1 index (7 x 7): one transient with the input switching away
+    from and back to its start value, giving both output edges:
+    delay 50 % -> 50 %, output transition 20 % -> 80 % (the kit's thresholds,
+    slew_derate 1), the input's charge (input capacitance = Q / V) and the
+    supply energy (internal energy of an edge = (E_supplies + E_ground) / 2 -
+    C_load V^2 / 2, static power over the window subtracted: the load's
+    switching energy is counted by the power tools, the mean of the supply and
+    ground sides splits the short-circuit and internal charge between the two
+    edges);
+  * leakage: an operating point for every input state, total static power of
+    every source (supplies and the inputs' drivers: gate leakage is dissipated
+    in the cell, as in the kit's tables).
+
+Input waveform: a linear ramp whose 20-80 % time is the table slew (0-100 %
+in slew / 0.6).  Supplies: VDD = VDDV = corner voltage, VSS = VNB = 0.
+The windows are sized from the slew and load; a point whose output did not
+settle (or whose measurement failed) is re-simulated with a 4x longer window.
+
+Cache: raw.json holds the SHA-256 of everything that determines it (this
+file, the netlist, the corner, the indices, ngspice's version, the kit's model
+files, .spiceinit); a matching raw.json is reused unless `force`.
+
+Sequential cells (ff / latch groups in cells.json) are the extension point
+`characterize_sequential` below: not implemented, they raise.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common as C  # noqa: E402
+
+SETTLE_RETRIES = 2
+SUPPLY_NODES = {C.SUPPLY_TRUE: "vdd", C.SUPPLY_SWITCHED: "vddv", C.GROUND: "vss", C.SUBSTRATE: "vnb"}
+POWER_SOURCES = ("vvdd", "vvddv")
+# per output edge, in the order echoed to results.txt
+MEAS = ("d", "s", "qi", "qa", "qb", "qv", "qn", "ye", "ias", "ibs", "iae", "ibe")
+NM = len(MEAS)
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    r = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for ln in r.stdout.splitlines():
+        m = re.search(r"ngspice-\S+", ln)
+        if m:
+            return m.group(0)
+    raise RuntimeError("ngspice -v: no version")
+
+
+@lru_cache(maxsize=None)
+def environment_hash() -> str:
+    files = [Path(__file__), C.SPICEINIT] + sorted(C.MODELS.glob("cornerMOS*.lib")) + \
+        sorted(C.MODELS.glob("sg13g2_mos*_mod.lib")) + sorted(C.MODELS.glob("sg13g2_mos*_parm.lib")) + \
+        sorted((C.KIT / "libs.tech/ngspice/osdi").glob("psp103*.osdi"))
+    return C.sha256_text(ngspice_version(), *[f.read_bytes() for f in files])
+
+
+def ngspice_env() -> dict:
+    # .spiceinit loads the PSP OSDI models from $PDK_ROOT/$PDK: a PDK of another
+    # kit left in the environment (e.g. PDK=sky130A) makes ngspice fail to load
+    # psp103 -- set both.  One thread per process: the pool runs nproc of them.
+    return dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+BAD_OUTPUT = ("Unknown model type", "psp103va - ignored", "couldn't be loaded", "Error opening osdi",
+              "Could not find include file", "Error:", "error:", "ERROR")
+# a failed `meas` is not fatal: the point is simulated again with a longer window
+BENIGN = ("measure", "meas ")
+
+
+def run_ngspice(deck: Path, timeout: float = 3600) -> str:
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=ngspice_env(),
+                       capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    log = r.stdout + "\n--- stderr ---\n" + r.stderr
+    (deck.parent / (deck.stem + ".log")).write_text(log)
+    lines = [l for l in log.splitlines()
+             if any(b in l for b in BAD_OUTPUT) and not any(b in l.lower() for b in BENIGN)]
+    if r.returncode != 0 or lines:
+        raise RuntimeError(f"ngspice {deck}: rc {r.returncode}, {lines[:5]}")
+    return log
+
+
+def prepare_run_dir(d: Path, netlist: Path) -> None:
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(C.SPICEINIT, d / ".spiceinit")
+    shutil.copyfile(netlist, d / "cell.spice")
+    (d / "results.txt").unlink(missing_ok=True)
+
+
+def deck_header(title: str, corner: C.Corner, netlist_text: str) -> list[str]:
+    L = [f"* {title}", f'.lib "{C.MODELS}/cornerMOSlv.lib" {corner.mos}']
+    if "sg13_hv_" in netlist_text:
+        L.append(f'.lib "{C.MODELS}/cornerMOShv.lib" {corner.mos}')
+    L += ['.include "cell.spice"', f".temp {corner.temp:g}",
+          ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear",
+          f"VVDD vdd 0 {corner.vdd:g}", f"VVDDV vddv 0 {corner.vdd:g}", "VVSS vss 0 0", "VVNB vnb 0 0"]
+    return L
+
+
+def instance_line(sub: C.Subckt, cell: str, inputs: list[str], outputs: list[str]) -> str:
+    nodes = []
+    for p in sub.ports:
+        if p in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[p])
+        elif p in inputs:
+            nodes.append("in_" + p.lower())
+        elif p in outputs:
+            nodes.append("out_" + p.lower())
+        else:
+            raise ValueError(f"{cell}: netlist port {p} is neither a supply nor a pin in cells.json")
+    return f"X0 {' '.join(nodes)} {cell}"
+
+
+# --------------------------------------------------------------------------- the bench
+@dataclass
+class Point:
+    arc: int
+    side: int
+    i: int
+    j: int
+    slew: float   # s, 20-80 %
+    load: float   # F
+    settle: float  # s
+
+
+def windows(p: Point):
+    r = p.slew / 0.6
+    t1 = 20e-12
+    t2 = t1 + r + p.settle
+    tend = t2 + r + p.settle
+    return r, t1, t2, tend
+
+
+def default_settle(slew: float, load: float) -> float:
+    return 2.0 * slew / 0.6 + 0.3e-9 + 25e3 * load
+
+
+def point_lines(cell: C.CellInfo, arcs: list[C.Arc], p: Point, vdd: float, fns: dict) -> list[str]:
+    arc = arcs[p.arc]
+    side = arc.sides[p.side]
+    r, t1, t2, tend = windows(p)
+    L = []
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            v0, v1 = 0.0, vdd
+        else:
+            v0 = v1 = vdd * side[pin]
+        L += [f"alterparam v0_{pin.lower()}={v0:g}", f"alterparam v1_{pin.lower()}={v1:g}"]
+    for o in cell.outputs:
+        L.append(f"alterparam cl_{o.lower()}={(p.load if o == arc.out else 0):.6e}")
+    L += [f"alterparam tr={r:.6e}", f"alterparam t1={t1:.6e}", f"alterparam t2={t2:.6e}", "reset"]
+    tmax = min(r / 50, p.settle / 400)  # 0.5 % on transitions against a 5x finer step
+    L.append(f"tran {tmax:.4e} {tend:.6e} 0 {tmax:.4e}")
+    env0 = {**side, arc.pin: 0}
+    env1 = {**side, arc.pin: 1}
+    y0, y1 = fns[arc.out].eval(env0), fns[arc.out].eval(env1)
+    inn, out = f"in_{arc.pin.lower()}", f"out_{arc.out.lower()}"
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    m = []
+    for e, (ts, te, idir, odir) in enumerate(((t1, t2, "rise", "rise" if y1 > y0 else "fall"),
+                                             (t2, tend, "fall", "rise" if y0 > y1 else "fall"))):
+        m += [f"meas tran d{e} trig v({inn}) val={h:g} {idir}=1 td={ts:.6e} targ v({out}) val={h:g} {odir}=1 td={ts:.6e}",
+              f"meas tran s{e} trig v({out}) val={(lo if odir == 'rise' else hi):g} {odir}=1 td={ts:.6e} "
+              f"targ v({out}) val={(hi if odir == 'rise' else lo):g} {odir}=1 td={ts:.6e}",
+              f"meas tran qi{e} integ i(v_{arc.pin.lower()}) from={ts:.6e} to={te:.6e}",
+              f"meas tran qa{e} integ i(vvdd) from={ts:.6e} to={te:.6e}",
+              f"meas tran qb{e} integ i(vvddv) from={ts:.6e} to={te:.6e}",
+              f"meas tran qv{e} integ i(vvss) from={ts:.6e} to={te:.6e}",
+              f"meas tran qn{e} integ i(vvnb) from={ts:.6e} to={te:.6e}",
+              f"meas tran ye{e} find v({out}) at={te - 1e-13:.6e}",
+              f"meas tran ias{e} find i(vvdd) at={ts:.6e}",
+              f"meas tran ibs{e} find i(vvddv) at={ts:.6e}",
+              f"meas tran iae{e} find i(vvdd) at={te - 1e-13:.6e}",
+              f"meas tran ibe{e} find i(vvddv) at={te - 1e-13:.6e}"]
+    L += m
+    vals = " ".join(f"$&{n}{e}" for e in (0, 1) for n in MEAS)
+    L.append(f'echo "P {p.arc} {p.side} {p.i} {p.j} {vals}" >> results.txt')
+    L.append("destroy all")
+    return L
+
+
+def leakage_lines(cell: C.CellInfo, k: int, state: dict, vdd: float) -> list[str]:
+    L = []
+    for pin in cell.inputs:
+        v = vdd * state[pin]
+        L += [f"alterparam v0_{pin.lower()}={v:g}", f"alterparam v1_{pin.lower()}={v:g}"]
+    L += ["reset", "op"]
+    terms = [f"{vdd:g}*i({s})" for s in POWER_SOURCES]
+    terms += [f"{vdd:g}*i(v_{p.lower()})" for p in cell.inputs if state[p]]
+    terms = " + ".join(terms)
+    L += [f"let pleak = -({terms})", f'echo "L {k} $&pleak" >> results.txt', "destroy all"]
+    return L
+
+
+def build_deck(cell: C.CellInfo, sub: C.Subckt, netlist_text: str, corner: C.Corner, arcs: list[C.Arc],
+               points: list[Point], leak: bool) -> str:
+    fns = {o: C.parse_function(f) for o, f in cell.functions.items()}
+    L = deck_header(f"FURL characterization {cell.name} {corner.name}", corner, netlist_text)
+    params = ["tr=1e-10", "t1=2e-11", "t2=1e-9"]
+    for pin in cell.inputs:
+        params += [f"v0_{pin.lower()}=0", f"v1_{pin.lower()}=0"]
+    for o in cell.outputs:
+        params.append(f"cl_{o.lower()}=0")
+    L.append(".param " + " ".join(params))
+    for pin in cell.inputs:
+        a, b = f"v0_{pin.lower()}", f"v1_{pin.lower()}"
+        L.append(f"V_{pin.lower()} in_{pin.lower()} 0 PWL(0 {{{a}}} {{t1}} {{{a}}} {{t1+tr}} {{{b}}} "
+                 f"{{t2}} {{{b}}} {{t2+tr}} {{{a}}})")
+    for o in cell.outputs:
+        L.append(f"C_{o.lower()} out_{o.lower()} 0 {{cl_{o.lower()}}}")
+    L.append(instance_line(sub, cell.name, cell.inputs, cell.outputs))
+    L += [".control", "set noaskquit"]
+    if leak:
+        for k, st in enumerate(C.input_states(cell)):
+            L += leakage_lines(cell, k, st, corner.vdd)
+    for p in points:
+        L += point_lines(cell, arcs, p, corner.vdd, fns)
+    L += ['echo "END" >> results.txt', "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def _num(s: str) -> float | None:
+    try:
+        return float(s)
+    except ValueError:
+        return None
+
+
+def parse_results(text: str):
+    pts, leak, end = {}, {}, False
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0] == "P":
+            key = tuple(int(x) for x in t[1:5])
+            vals = [_num(x) for x in t[5:]]
+            pts[key] = vals if len(vals) == 2 * NM else [None] * (2 * NM)
+        elif t[0] == "L":
+            leak[int(t[1])] = _num(t[2]) if len(t) > 2 else None
+        elif t[0] == "END":
+            end = True
+    return pts, leak, end
+
+
+def characterize_sequential(cell: C.CellInfo, corner: C.Corner):
+    """Extension point for flip-flops and latches (ff / latch groups in
+    cells.json): setup/hold/recovery/removal constraint tables, clock-to-Q
+    arcs, minimum pulse widths.  Not implemented yet -- and not faked."""
+    raise NotImplementedError(f"{cell.name}: sequential cells are not characterized yet "
+                              "(scripts/views/char.py: characterize_sequential)")
+
+
+def cache_key(cell: C.CellInfo, netlist_text: str, corner: C.Corner, i1, i2) -> str:
+    return C.sha256_text(environment_hash(), netlist_text, cell.name, json.dumps(cell.functions, sort_keys=True),
+                         json.dumps([p.__dict__ for p in cell.pins]), repr(corner), json.dumps([i1, i2]))
+
+
+def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = False,
+                 out_dir: Path | None = None, netlist: Path | None = None) -> dict:
+    """Characterize one cell at one corner; returns the raw result (also in
+    OUT_DIR/<cell>/<corner>/raw.json; OUT_DIR defaults to build/char).  The
+    netlist defaults to the extracted build/extract/<cell>.spice."""
+    if cell.kind == "sequential":
+        characterize_sequential(cell, corner)
+    netlist = netlist or build / "extract" / f"{cell.name}.spice"
+    if not netlist.exists():
+        raise RuntimeError(f"{netlist} missing: run the extraction first")
+    netlist_text = netlist.read_text()
+    i1, i2 = C.kit_indices(corner)
+    key = cache_key(cell, netlist_text, corner, i1, i2)
+    d = (out_dir or build / "char") / cell.name / corner.name
+    raw_path = d / "raw.json"
+    if not force and raw_path.exists():
+        old = json.loads(raw_path.read_text())
+        if old.get("key") == key:
+            old["cached"] = True
+            return old
+    t0 = time.time()
+    prepare_run_dir(d, netlist)
+    sub = C.parse_subckt(netlist_text, cell.name)
+    arcs = C.arcs_of(cell)
+    points = [Point(a, s, i, j, i1[i] * 1e-9, i2[j] * 1e-12, default_settle(i1[i] * 1e-9, i2[j] * 1e-12))
+              for a, arc in enumerate(arcs) for s in range(len(arc.sides))
+              for i in range(len(i1)) for j in range(len(i2))]
+    results: dict = {}
+    leak: dict = {}
+    todo, first = points, True
+    for attempt in range(SETTLE_RETRIES + 1):
+        deck = d / ("deck.sp" if attempt == 0 else f"deck_retry{attempt}.sp")
+        deck.write_text(build_deck(cell, sub, netlist_text, corner, arcs, todo, leak=first))
+        (d / "results.txt").unlink(missing_ok=True)
+        run_ngspice(deck)
+        pts, lk, end = parse_results((d / "results.txt").read_text())
+        if not end:
+            raise RuntimeError(f"{deck}: ngspice stopped before the end (see {deck.with_suffix('.log')})")
+        if first:
+            leak = lk
+            first = False
+        retry = []
+        for p in todo:
+            v = pts.get((p.arc, p.side, p.i, p.j))
+            arc = arcs[p.arc]
+            ok = v is not None and None not in v
+            if ok:
+                fns = {o: C.parse_function(f) for o, f in cell.functions.items()}
+                side = arc.sides[p.side]
+                y1 = fns[arc.out].eval({**side, arc.pin: 1})
+                y0 = fns[arc.out].eval({**side, arc.pin: 0})
+                # settled: the output within 1 % of its rail at the end of each window
+                iy = MEAS.index("ye")
+                ok = (abs(v[iy] - corner.vdd * y1) < 0.01 * corner.vdd
+                      and abs(v[NM + iy] - corner.vdd * y0) < 0.01 * corner.vdd)
+            if ok:
+                results[(p.arc, p.side, p.i, p.j)] = (v, p.settle)
+            else:
+                retry.append(Point(p.arc, p.side, p.i, p.j, p.slew, p.load, p.settle * 4))
+        todo = retry
+        if not todo:
+            break
+    if todo:
+        raise RuntimeError(f"{cell.name} {corner.name}: {len(todo)} points did not settle, e.g. {todo[0]}")
+    if any(v is None for v in leak.values()) or len(leak) != len(C.input_states(cell)):
+        raise RuntimeError(f"{cell.name} {corner.name}: leakage operating points failed")
+    raw = reduce(cell, corner, arcs, i1, i2, results, leak)
+    raw.update(key=key, seconds=round(time.time() - t0, 1), cached=False)
+    tmp = raw_path.with_suffix(".tmp")
+    tmp.write_text(json.dumps({k: v for k, v in raw.items() if k != "cached"}, indent=1, sort_keys=True) + "\n")
+    os.replace(tmp, raw_path)
+    return raw
+
+
+def reduce(cell, corner, arcs, i1, i2, results, leak) -> dict:
+    """Tables from the points: per arc, the worst (largest) value over its
+    side vectors for each output edge."""
+    V = corner.vdd
+    fns = {o: C.parse_function(f) for o, f in cell.functions.items()}
+    out_arcs = []
+    cin: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in cell.inputs}
+    for a, arc in enumerate(arcs):
+        n1, n2 = len(i1), len(i2)
+        tab = {k: [[None] * n2 for _ in range(n1)] for k in
+               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for s, side in enumerate(arc.sides):
+            y1 = fns[arc.out].eval({**side, arc.pin: 1})
+            for i in range(n1):
+                for j in range(n2):
+                    v, settle = results[(a, s, i, j)]
+                    cl = i2[j] * 1e-12
+                    _, t1, t2, tend = windows(Point(a, s, i, j, i1[i] * 1e-9, cl, settle))
+                    for e, w in ((0, t2 - t1), (1, tend - t2)):
+                        d, sl, qi, qa, qb, qv, qn, _ye, ias, ibs, iae, ibe = v[NM * e:NM * e + NM]
+                        ps, pe = -V * (ias + ibs), -V * (iae + ibe)
+                        rising = (y1 == 1) if e == 0 else (y1 == 0)
+                        tr = "rise" if rising else "fall"
+                        # the input rises on edge 0 and falls on edge 1
+                        cin[arc.pin]["rise" if e == 0 else "fall"].append(abs(qi) / V)
+                        # internal energy of the edge, pJ: the mean of the energy drawn
+                        # from the supplies and returned to ground, less the load's
+                        # switching energy C V^2 / 2 and the static power over the window
+                        e_sup = -V * (qa + qb)
+                        e_gnd = V * (qv + qn)
+                        energy = (0.5 * (e_sup + e_gnd) - 0.5 * cl * V * V - 0.5 * (ps + pe) * w) * 1e12
+                        for k, val in (("cell_" + tr, d * 1e9), (tr + "_transition", sl * 1e9),
+                                       (tr + "_power", energy)):
+                            cur = tab[k][i][j]
+                            tab[k][i][j] = val if cur is None else max(cur, val)
+        out_arcs.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense, "sides": arc.sides, "tables": tab})
+    pins = {}
+    for p, d in cin.items():
+        if d["rise"]:
+            pins[p] = {"rise_capacitance": sum(d["rise"]) / len(d["rise"]) * 1e12,
+                       "fall_capacitance": sum(d["fall"]) / len(d["fall"]) * 1e12,
+                       "rise_range": [min(d["rise"]) * 1e12, max(d["rise"]) * 1e12],
+                       "fall_range": [min(d["fall"]) * 1e12, max(d["fall"]) * 1e12]}
+    states = C.input_states(cell)
+    leakage = [{"state": st, "when": C.when_string(st), "value_pW": leak[k] * 1e12} for k, st in enumerate(states)]
+    return {"cell": cell.name, "corner": corner.name, "vdd": V, "temp": corner.temp, "index_1": i1, "index_2": i2,
+            "arcs": out_arcs, "pins": pins, "leakage": leakage}
+
+
+# --------------------------------------------------------------------------- library run
+def _job(args):
+    name, corner_name, build, force, out_dir = args
+    cells = {c.name: c for c in C.load_cells(Path(build))}
+    t0 = time.time()
+    raw = characterize(cells[name], C.CORNER_BY_NAME[corner_name], Path(build), force,
+                       Path(out_dir) if out_dir else None)
+    return name, corner_name, raw.get("cached", False), time.time() - t0
+
+
+def run(build: Path, names: list[str] | None = None, corners: list[str] | None = None, force: bool = False,
+        jobs: int = 0, out_dir: Path | None = None, log=print) -> dict:
+    cells = [c for c in C.load_cells(build) if c.kind != "physical"]
+    if names:
+        cells = [c for c in cells if c.name in names]
+    cs = corners or [c.name for c in C.CORNERS]
+    todo = [(c.name, k, str(build), force, str(out_dir) if out_dir else None) for c in cells for k in cs]
+    t0 = time.time()
+    n = jobs or os.cpu_count() or 1
+    stats = {"jobs": len(todo), "workers": n, "cached": 0, "simulated": 0}
+    with ProcessPoolExecutor(max_workers=n) as ex:
+        for name, k, cached, dt in ex.map(_job, todo):
+            stats["cached" if cached else "simulated"] += 1
+            log(f"char {name} {k}: {'cached' if cached else f'simulated in {dt:.1f} s'}")
+    stats["seconds"] = round(time.time() - t0, 1)
+    return stats
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--build", default=str(C.REPO / "build"))
+    ap.add_argument("--jobs", type=int, default=0)
+    ap.add_argument("--force", action="store_true", help="ignore the cache and simulate again")
+    ap.add_argument("--corner", action="append", choices=[c.name for c in C.CORNERS])
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    st = run(Path(a.build).resolve(), a.cells, a.corner, a.force, a.jobs)
+    print(f"char: {st['jobs']} jobs ({st['simulated']} simulated, {st['cached']} cached) "
+          f"in {st['seconds']} s on {st['workers']} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,298 @@
+"""Liberty writer (views flow, step 3): views/lib/furl_<corner>.lib.
+
+Input: build/cells.json, cells/<cell>.cdl and the characterizer's raw results
+(build/char/<cell>/<corner>/raw.json).  Output is deterministic: no dates, a
+fixed order (cells as in cells.json, pg pins by name, signal pins as in
+cells.json), fixed decimals per quantity (`DECIMALS`), written to a temporary
+file and renamed.
+
+Supplies (pg_pin):
+  VDDV  primary_power  -- the switched rail; powers the logic
+  VSS   primary_ground
+  VDD   the true, always-on supply.  In tapless logic cells it is only the
+        PMOS body (the NWell, tied by the taps): pg_type nwell,
+        physical_connection device_layer.  Where it is a real rail/strap of
+        the cell (furl_tap; later always-on cells and switches) it is
+        backup_power, the always-on supply of a power-gated domain.
+  VNB   the substrate of tapless cells (the NMOS body, tied to VSS by the
+        taps): pg_type pwell, physical_connection device_layer.  Declared
+        because it is a pin of the cell's CDL, of its LVS netlist and of its
+        USE_POWER_PINS Verilog model: keeping the body pins in the Liberty
+        lets a power-aware flow see that it must be tied, and keeps the
+        three views' pin lists equal.
+Signal pins carry related_power_pin / related_ground_pin (the supplies on the
+sources/drains of the cell's PMOS / NMOS, VDDV / VSS for logic) and
+related_bias_pin (the body pins).
+
+Cells without a logic function (tap, fill, endcap; later decap and switch
+cells) get dont_use / dont_touch, their pg pins, their signal pins' direction
+and no timing.  Sequential cells: `sequential_groups` is the extension point
+(ff / latch / statetable groups), not implemented.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common as C  # noqa: E402
+
+DECIMALS = {"time": 5, "cap": 6, "energy": 6, "leak": 3, "area": 6, "index_t": 5, "index_c": 5}
+PG_ROLE = {C.SUPPLY_SWITCHED: "primary_power", C.GROUND: "primary_ground", C.SUPPLY_TRUE: "backup_power"}
+GROUND_NAMES = {C.GROUND, C.SUBSTRATE}
+PHYSICAL_FLAGS = {"spacer": ["is_filler_cell : true;"], "welltap": ["is_tap_cell : true;"]}
+DELAY_T, POWER_T = "furl_delay_7x7", "furl_power_7x7"
+
+
+def f(x, kind):
+    return C.fmt(x, DECIMALS[kind])
+
+
+def csv(vals, kind):
+    return ", ".join(f(v, kind) for v in vals)
+
+
+def pg_pins(cell: C.CellInfo, cdl: C.Subckt | None) -> dict[str, tuple[str, bool]]:
+    """pg pin -> (pg_type, is_device_layer)."""
+    names = [p.name for p in cell.pins if p.use in ("power", "ground")]
+    body = C.body_only_pins(cdl) if cdl else {}
+    if cdl:
+        sig = {p.name for p in cell.signal_pins}
+        for p in cdl.ports:
+            if p not in sig and p not in names:
+                names.append(p)
+    out = {}
+    for n in sorted(names):
+        in_lef = any(p.name == n and p.use in ("power", "ground") for p in cell.pins)
+        if n in body and not in_lef:
+            out[n] = (body[n], True)
+        elif n in PG_ROLE:
+            out[n] = (PG_ROLE[n], False)
+        else:
+            use = next((p.use for p in cell.pins if p.name == n), None)
+            if use == "ground":
+                out[n] = ("primary_ground", False)
+            else:
+                raise ValueError(f"{cell.name}: no Liberty pg_type rule for supply pin {n}")
+    return out
+
+
+def related_supplies(cell: C.CellInfo, cdl: C.Subckt | None, pgs: dict) -> tuple[str, str, list[str]]:
+    """(related_power_pin, related_ground_pin, bias pins) of the signal pins."""
+    bias = [n for n, (t, _) in pgs.items() if t in ("nwell", "pwell")]
+    if cell.kind == "physical":
+        # control pins of physical cells (switch enables) are driven from the
+        # always-on domain when the cell has the true supply
+        pw = C.SUPPLY_TRUE if C.SUPPLY_TRUE in pgs and pgs[C.SUPPLY_TRUE][0] == "backup_power" else C.SUPPLY_SWITCHED
+        return pw, C.GROUND, bias
+    sig = {p.name for p in cell.signal_pins}
+    pw = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig]
+    gd = [n for n in C.supply_pins_of(cdl, "nmos") if n not in sig]
+    if len(pw) != 1 or len(gd) != 1:
+        raise ValueError(f"{cell.name}: logic supplies are not one power and one ground pin: {pw} {gd} "
+                         "(cells with two supplies need a per-pin rule in liberty.related_supplies)")
+    return pw[0], gd[0], bias
+
+
+def sequential_groups(cell: C.CellInfo) -> list[str]:
+    """Extension point: ff / latch / statetable groups of sequential cells."""
+    raise NotImplementedError(f"{cell.name}: sequential cells have no Liberty writer yet")
+
+
+def table(kind, template, i1, i2, rows, ind):
+    L = [f"{ind}{kind} ({template}) {{",
+         f'{ind}  index_1 ("{csv(i1, "index_t")}");',
+         f'{ind}  index_2 ("{csv(i2, "index_c")}");',
+         f"{ind}  values ( \\"]
+    q = "time" if "power" not in kind else "energy"
+    for r, row in enumerate(rows):
+        L.append(f'{ind}    "{csv(row, q)}"' + (", \\" if r < len(rows) - 1 else " \\"))
+    L += [f"{ind}  );", f"{ind}}}"]
+    return L
+
+
+def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
+    cdl = C.read_cdl(cell)
+    pgs = pg_pins(cell, cdl)
+    L = [f"  cell ({cell.name}) {{", f"    area : {f(cell.area_um2, 'area')};"]
+    if cell.kind == "physical":
+        L += ["    dont_touch : true;", "    dont_use : true;"]
+        L += ["    " + x for x in PHYSICAL_FLAGS.get(cell.cls, [])]
+        if not cell.has_devices:
+            L.append(f"    cell_leakage_power : {f(0, 'leak')};")
+    elif cell.kind == "sequential":
+        L += sequential_groups(cell)
+    for n, (t, dev) in pgs.items():
+        L += [f"    pg_pin ({n}) {{", f"      voltage_name : {n};", f"      pg_type : {t};"]
+        if dev:
+            L.append("      physical_connection : device_layer;")
+        L.append("    }")
+    pw, gd, bias = related_supplies(cell, cdl, pgs)
+    if raw is not None:
+        leaks = raw["leakage"]
+        avg = sum(x["value_pW"] for x in leaks) / len(leaks)
+        L.append(f"    cell_leakage_power : {f(avg, 'leak')};")
+        for x in leaks:
+            L += ["    leakage_power () {", f'      when : "{x["when"]}";', f"      value : {f(x['value_pW'], 'leak')};",
+                  "    }"]
+    i1 = raw["index_1"] if raw else None
+    i2 = raw["index_2"] if raw else None
+    for p in cell.signal_pins:
+        L += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
+        if p.use == "clock":
+            L.append("      clock : true;")
+        L += [f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};"]
+        if bias:
+            L.append(f'      related_bias_pin : "{" ".join(bias)}";')
+        if raw is not None and p.direction == "input" and p.name in raw["pins"]:
+            c = raw["pins"][p.name]
+            cap = 0.5 * (c["rise_capacitance"] + c["fall_capacitance"])
+            L += [f"      capacitance : {f(cap, 'cap')};",
+                  f"      rise_capacitance : {f(c['rise_capacitance'], 'cap')};",
+                  f"      rise_capacitance_range ({f(c['rise_range'][0], 'cap')}, {f(c['rise_range'][1], 'cap')});",
+                  f"      fall_capacitance : {f(c['fall_capacitance'], 'cap')};",
+                  f"      fall_capacitance_range ({f(c['fall_range'][0], 'cap')}, {f(c['fall_range'][1], 'cap')});",
+                  f"      max_transition : {f(i1[-1], 'index_t')};"]
+        if raw is not None and p.direction == "output":
+            L += [f'      function : "{cell.functions[p.name]}";',
+                  f"      max_capacitance : {f(i2[-1], 'index_c')};",
+                  f"      min_capacitance : {f(i2[0], 'index_c')};"]
+            for arc in raw["arcs"]:
+                if arc["out"] != p.name:
+                    continue
+                t = arc["tables"]
+                L += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += table(k, DELAY_T, i1, i2, t[k], "        ")
+                L.append("      }")
+            for arc in raw["arcs"]:
+                if arc["out"] != p.name:
+                    continue
+                t = arc["tables"]
+                L += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+                for k in ("rise_power", "fall_power"):
+                    L += table(k, POWER_T, i1, i2, t[k], "        ")
+                L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def library_text(corner: C.Corner, cells: list[C.CellInfo], raws: dict[str, dict]) -> str:
+    i1, i2 = C.kit_indices(corner)
+    name = corner.lib_name
+    v = f"{corner.vdd:.2f}"
+    L = [
+        "/*",
+        f" FURL standard cells for IHP SG13G2, corner {corner.name}: {corner.vdd:.2f} V, {corner.temp:g} C, "
+        f"{corner.mos}.",
+        " Generated by scripts/views/views.py build (scripts/views/liberty.py) from build/cells.json,",
+        " cells/*.cdl and ngspice runs on the Magic-extracted netlists (build/extract).  Do not edit.",
+        " NLDM indices are those of the kit's sg13g2_inv_1 at this corner.",
+        "*/",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  technology (cmos);",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {f(i1[-1], 'index_t')};",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {v};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {v};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  voltage_map ({C.SUPPLY_TRUE}, {v});",
+        f"  voltage_map ({C.SUPPLY_SWITCHED}, {v});",
+        f"  voltage_map ({C.GROUND}, 0.00);",
+        f"  voltage_map ({C.SUBSTRATE}, 0.00);",
+        f"  lu_table_template ({DELAY_T}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{csv(i1, "index_t")}");',
+        f'    index_2 ("{csv(i2, "index_c")}");',
+        "  }",
+        f"  power_lut_template ({POWER_T}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{csv(i1, "index_t")}");',
+        f'    index_2 ("{csv(i2, "index_c")}");',
+        "  }",
+    ]
+    for c in cells:
+        L += cell_lines(c, raws.get(c.name))
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+def load_raws(build: Path, corner: C.Corner, cells: list[C.CellInfo], char_dir: Path | None = None) -> dict:
+    raws = {}
+    for c in cells:
+        if c.kind == "physical":
+            continue
+        p = (char_dir or build / "char") / c.name / corner.name / "raw.json"
+        if not p.exists():
+            raise RuntimeError(f"{p} missing: characterize {c.name} first")
+        raws[c.name] = json.loads(p.read_text())
+    return raws
+
+
+def write_atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name("." + path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def lib_path(out_dir: Path, corner: C.Corner) -> Path:
+    return out_dir / f"{corner.lib_name}.lib"
+
+
+def write_all(build: Path, out_dir: Path, char_dir: Path | None = None) -> list[Path]:
+    cells = C.load_cells(build)
+    out = []
+    for corner in C.CORNERS:
+        text = library_text(corner, cells, load_raws(build, corner, cells, char_dir))
+        p = lib_path(out_dir, corner)
+        write_atomic(p, text)
+        out.append(p)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--build", default=str(C.REPO / "build"))
+    ap.add_argument("--out", default=str(C.REPO / "views/lib"))
+    a = ap.parse_args(argv)
+    for p in write_all(Path(a.build).resolve(), Path(a.out).resolve()):
+        print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+"""Independent re-simulation of Liberty arcs (check (b) and (e) of issue 7).
+
+For a cell of a Liberty file: pick one timing arc and one table point
+(seeded: `--seed`, default from the cell's name), simulate that point on the
+Magic-extracted netlist with a bench written here -- not the characterizer's:
+one transient per output edge, the input starting from the DC value, a fixed
+fine time step -- and compare cell_rise, cell_fall, rise_transition and
+fall_transition with the table.  Any value off by more than the tolerance
+(10 %) fails, naming the cell, the arc, the table and the point.
+
+`python3 scripts/views/verify.py LIB.lib [--cell C] [--seed S] [--tol 0.10]`
+exits 1 on a failure.
+"""
+from __future__ import annotations
+
+import argparse
+import random
+import re
+import shutil
+import sys
+import tempfile
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common as C  # noqa: E402
+import char as CH  # noqa: E402  (ngspice runner and environment only)
+
+KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class Choice:
+    cell: str
+    pin: str
+    out: str
+    sense: str
+    i: int
+    j: int
+    slew: float  # ns
+    load: float  # pF
+
+
+def corner_of(lib: C.LGroup) -> C.Corner:
+    for c in C.CORNERS:
+        if lib.args[0] == c.lib_name:
+            return c
+    raise ValueError(f"library {lib.args[0]} is not a FURL corner")
+
+
+def timing_arcs(lib: C.LGroup, cell: str):
+    cg = lib.one("cell", cell)
+    out = []
+    for pin in cg.find("pin"):
+        for t in pin.find("timing"):
+            out.append((t.attrs["related_pin"], pin.args[0], t))
+    return out
+
+
+def choose(lib: C.LGroup, cell: str, seed: int | None) -> tuple[Choice, dict]:
+    arcs = timing_arcs(lib, cell)
+    if not arcs:
+        raise ValueError(f"{cell}: no timing arcs")
+    rnd = random.Random(zlib.crc32(cell.encode()) if seed is None else seed)
+    pin, out, t = arcs[rnd.randrange(len(arcs))]
+    i1, i2, _ = C.table_of(t.one("cell_rise"))
+    i, j = rnd.randrange(len(i1)), rnd.randrange(len(i2))
+    table = {k: C.table_of(t.one(k))[2][i][j] for k in KEYS}
+    return Choice(cell, pin, out, t.attrs["timing_sense"], i, j, i1[i], i2[j]), table
+
+
+def sensitize(cell: C.CellInfo, pin: str, out: str) -> tuple[dict, int, int]:
+    """Side values of the other inputs that make `out` follow `pin` (the first
+    such assignment), and out for pin = 0 / 1."""
+    f = C.parse_function(cell.functions[out])
+    others = [p for p in cell.inputs if p != pin]
+    for k in range(1 << len(others)):
+        env = {p: (k >> n) & 1 for n, p in enumerate(others)}
+        y0, y1 = f.eval({**env, pin: 0}), f.eval({**env, pin: 1})
+        if y0 != y1:
+            return env, y0, y1
+    raise ValueError(f"{cell.name}: {out} does not depend on {pin}")
+
+
+def simulate(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path, work: Path) -> dict:
+    side, y0, y1 = sensitize(cell, ch.pin, ch.out)
+    V = corner.vdd
+    sub = C.parse_subckt(netlist.read_text(), cell.name)
+    full = ch.slew * 1e-9 / 0.6
+    t0 = 50e-12
+    tstop = t0 + full + 0.5e-9 + 40e3 * ch.load * 1e-12 + 3 * full
+    step = min(full / 200, 1e-12 + tstop / 4000)
+    res = {}
+    shutil.copyfile(C.SPICEINIT, work / ".spiceinit")
+    shutil.copyfile(netlist, work / "cell.spice")
+    for edge in ("rise", "fall"):
+        a0, a1 = (0.0, V) if edge == "rise" else (V, 0.0)
+        yst, yen = (y0, y1) if edge == "rise" else (y1, y0)
+        odir = "rise" if yen > yst else "fall"
+        L = CH.deck_header(f"FURL verify {cell.name} {ch.pin}->{ch.out} {edge}", corner, netlist.read_text())
+        for p in cell.inputs:
+            if p == ch.pin:
+                L.append(f"V_{p.lower()} in_{p.lower()} 0 PWL(0 {a0:g} {t0:.6e} {a0:g} {t0 + full:.6e} {a1:g})")
+            else:
+                L.append(f"V_{p.lower()} in_{p.lower()} 0 {V * side[p]:g}")
+        for o in cell.outputs:
+            L.append(f"C_{o.lower()} out_{o.lower()} 0 {(ch.load * 1e-12 if o == ch.out else 0):.6e}")
+        L.append(CH.instance_line(sub, cell.name, cell.inputs, cell.outputs))
+        lo, hi = 0.2 * V, 0.8 * V
+        a, b = (lo, hi) if odir == "rise" else (hi, lo)
+        L += [".control", "set noaskquit", f"tran {step:.4e} {tstop:.6e} 0 {step:.4e}",
+              f"meas tran d trig v(in_{ch.pin.lower()}) val={V / 2:g} {edge}=1 targ v(out_{ch.out.lower()}) "
+              f"val={V / 2:g} {odir}=1",
+              f"meas tran s trig v(out_{ch.out.lower()}) val={a:g} {odir}=1 targ v(out_{ch.out.lower()}) "
+              f"val={b:g} {odir}=1",
+              'echo "V $&d $&s" > results.txt', "quit", ".endc", ".end", ""]
+        deck = work / f"verify_{edge}.sp"
+        deck.write_text("\n".join(L))
+        (work / "results.txt").unlink(missing_ok=True)
+        CH.run_ngspice(deck)
+        txt = (work / "results.txt").read_text().split()
+        d, s = float(txt[1]) * 1e9, float(txt[2]) * 1e9
+        res[f"cell_{odir}"] = d
+        res[f"{odir}_transition"] = s
+    return res
+
+
+def verify(lib_path: Path, build: Path, cell_name: str | None = None, seed: int | None = None,
+           tol: float = 0.10, work: Path | None = None) -> list[str]:
+    """Re-simulate one arc of every timed cell (or of `cell_name`) of the
+    library; returns failure messages (empty: pass)."""
+    lib = C.parse_liberty(lib_path.read_text())
+    corner = corner_of(lib)
+    cells = {c.name: c for c in C.load_cells(build)}
+    names = [cell_name] if cell_name else [g.args[0] for g in lib.find("cell") if timing_arcs(lib, g.args[0])]
+    fails = []
+    for name in names:
+        ch, table = choose(lib, name, seed)
+        netlist = build / "extract" / f"{name}.spice"
+        with tempfile.TemporaryDirectory(dir=work) as td:
+            sim = simulate(cells[name], ch, corner, netlist, Path(td))
+        for k in KEYS:
+            dev = sim[k] / table[k] - 1
+            msg = (f"{name} {ch.pin}->{ch.out} {k} ({corner.name}) at slew {ch.slew:g} ns, load {ch.load:g} pF "
+                   f"[{ch.i},{ch.j}]: table {table[k]:.5f} ns, simulated {sim[k]:.5f} ns ({dev * 100:+.1f} %)")
+            if abs(dev) > tol:
+                fails.append("FAIL " + msg)
+            else:
+                print("ok   " + msg)
+    return fails
+
+
+def damage(lib_text: str, cell: str, pin: str, out: str, factor: float = 0.5) -> str:
+    """A copy of a Liberty text with the delays (cell_rise, cell_fall) of one
+    arc multiplied by `factor` (for the damaged-copy test)."""
+    lib = C.parse_liberty(lib_text)
+    lib.one("cell", cell)  # the cell must exist
+    m = re.search(r"\n  cell \(" + re.escape(cell) + r"\) \{\n.*?\n  \}\n", lib_text, flags=re.S)
+    block = m.group(0)
+    pm = re.search(r"\n    pin \(" + re.escape(out) + r"\) \{\n.*?\n    \}\n", block, flags=re.S)
+    pblock = pm.group(0)
+
+    def fix_timing(tm):
+        t = tm.group(0)
+        if f'related_pin : "{pin}";' not in t:
+            return t
+
+        def scale_values(vm):
+            inner = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) * factor:.5f}", vm.group(2))
+            return vm.group(1) + inner + vm.group(3)
+
+        return re.sub(r"(cell_(?:rise|fall) \(\w+\) \{.*?values \()(.*?)(\);)", scale_values, t, flags=re.S)
+
+    new_p = re.sub(r"\n      timing \(\) \{\n.*?\n      \}", fix_timing, pblock, flags=re.S)
+    if new_p == pblock:
+        raise ValueError(f"{cell}: no arc {pin}->{out} to damage")
+    return lib_text.replace(block, block.replace(pblock, new_p))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("lib", nargs="+")
+    ap.add_argument("--build", default=str(C.REPO / "build"))
+    ap.add_argument("--cell")
+    ap.add_argument("--seed", type=int)
+    ap.add_argument("--tol", type=float, default=0.10)
+    a = ap.parse_args(argv)
+    fails = []
+    for lp in a.lib:
+        fails += verify(Path(lp), Path(a.build).resolve(), a.cell, a.seed, a.tol)
+    for f in fails:
+        print(f)
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

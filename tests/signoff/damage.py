@@ -1,0 +1,125 @@
+"""Damage helpers for the sign-off tests (geometry found, not hard-coded)."""
+from __future__ import annotations
+
+import re
+
+import klayout.db as kdb
+
+from common import L_M1, L_M1_PIN, L_M1_TEXT, L_M2, L_M2_PIN, L_M2_TEXT, L_PRB, L_VIA1
+
+
+def region(ly, cell, *lds):
+    r = kdb.Region()
+    for ld in lds:
+        li = ly.find_layer(*ld)
+        if li is not None:
+            r += kdb.Region(cell.begin_shapes_rec(li))
+    return r.merged()
+
+
+def add_m1_near(ly: kdb.Layout, cell: kdb.Cell, gap: int = 170, w: int = 160, h: int = 600,
+                edge_margin: int = 90) -> kdb.Box:
+    """Insert one Metal1 box `gap` nm from exactly one existing Metal1 shape
+    (below M1.b = 180 nm) and >= 180 nm from every other; width and area legal
+    (M1.a, M1.d), >= edge_margin from the cell's left/right/top/bottom edges
+    (clear of neighbours). Returns the inserted box."""
+    m1 = region(ly, cell, L_M1, L_M1_PIN)
+    pb = cell.bbox_per_layer(ly.find_layer(*L_PRB))
+    inner = pb.enlarged(-edge_margin, -edge_margin)
+    polys = list(m1.each())
+    for p in polys:
+        b = p.bbox()
+        cands = []
+        for y in range(b.bottom - h + 1, b.top, 10):          # right / left of it
+            cands.append(kdb.Box(b.right + gap, y, b.right + gap + w, y + h))
+            cands.append(kdb.Box(b.left - gap - w, y, b.left - gap, y + h))
+        for x in range(b.left - w + 1, b.right, 10):          # above / below it
+            cands.append(kdb.Box(x, b.top + gap, x + w, b.top + gap + h))
+            cands.append(kdb.Box(x, b.bottom - gap - h, x + w, b.bottom - gap))
+        for c in cands:
+            if not inner.contains(c.p1) or not inner.contains(c.p2):
+                continue
+            cr = kdb.Region(c)
+            others = m1 - kdb.Region(p)
+            if not (cr & m1.sized(gap - 1)).is_empty():
+                continue  # closer than gap to something
+            if (cr & kdb.Region(p).sized(gap + 1)).is_empty():
+                continue  # not exactly `gap` from p
+            if not (cr & others.sized(180)).is_empty():
+                continue  # would also violate against another shape
+            cell.shapes(ly.layer(*L_M1)).insert(c)
+            return c
+    raise RuntimeError(f"no place for a Metal1 box {gap} nm from a shape in {cell.name}")
+
+
+def net_shapes(ly: kdb.Layout, cell: kdb.Cell):
+    """{label: {"m1": Region, "m2": Region}} of the cell's supply/pin labels (metal connectivity)."""
+    flat = kdb.Layout()
+    flat.dbu = ly.dbu
+    fc = flat.create_cell(cell.name)
+    for ld in (L_M1, L_M1_PIN, L_VIA1, L_M2, L_M2_PIN):
+        li = ly.find_layer(*ld)
+        if li is not None:
+            fc.shapes(flat.layer(*ld)).insert(kdb.Region(cell.begin_shapes_rec(li)))
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, fc, []))
+    m1 = l2n.make_polygon_layer(flat.layer(*L_M1)) + l2n.make_polygon_layer(flat.layer(*L_M1_PIN))
+    v1 = l2n.make_polygon_layer(flat.layer(*L_VIA1))
+    m2 = l2n.make_polygon_layer(flat.layer(*L_M2)) + l2n.make_polygon_layer(flat.layer(*L_M2_PIN))
+    for a, b in ((m1, m1), (m2, m2), (m1, v1), (v1, m2)):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    out = {}
+    for ld, lay in ((L_M1_TEXT, m1), (L_M2_TEXT, m2)):
+        li = ly.find_layer(*ld)
+        if li is None:
+            continue
+        for s in cell.shapes(li).each(kdb.Shapes.STexts):
+            net = l2n.probe_net(lay, kdb.DPoint(s.text.x * ly.dbu, s.text.y * ly.dbu))
+            if net is None or s.text.string in out:
+                continue
+            out[s.text.string] = {"m1": l2n.shapes_of_net(net, m1, True).merged(),
+                                  "m2": l2n.shapes_of_net(net, m2, True).merged()}
+    return out
+
+
+def bridge(ly: kdb.Layout, cell: kdb.Cell, a: str, b: str, kind: str):
+    """Shapes (in `cell` coordinates) that short net `a` to net `b` of `cell`.
+    kind "via": one Via1 where a's Metal2 crosses b's Metal1 (e.g. the VDD strap
+    over the VDDV rail); kind "m1": a Metal1 bar from a Metal1 shape of a to one
+    of b. Returns [(layer, Box)] or None when that kind is impossible."""
+    ns = net_shapes(ly, cell)
+    if a not in ns or b not in ns:
+        raise RuntimeError(f"{cell.name}: labels {a}/{b} not found ({sorted(ns)})")
+    if kind == "via":
+        x = ns[a]["m2"] & ns[b]["m1"]
+        for p in x.each():
+            bb = p.bbox()
+            if bb.width() > 0 and bb.height() > 0:  # the via need only touch both
+                c = bb.center()
+                return [(L_VIA1, kdb.Box(c.x - 95, c.y - 95, c.x + 95, c.y + 95))]
+        return None
+    for pa in ns[a]["m1"].each():
+        for pb in ns[b]["m1"].each():
+            A, B = pa.bbox(), pb.bbox()
+            x1, x2 = max(A.left, B.left), min(A.right, B.right)
+            if x2 - x1 >= 160:
+                lo, hi = (A, B) if A.top <= B.bottom else (B, A)
+                if lo.top <= hi.bottom:
+                    return [(L_M1, kdb.Box(x1, lo.top - 10, x1 + max(160, min(300, x2 - x1)), hi.bottom + 10))]
+    return None
+
+
+def move_lef_rect(text: str, macro: str, pin: str, dx: float, dy: float):
+    """Move the first RECT of PIN `pin` of MACRO `macro` by (dx, dy) um. Returns (new text, old, new)."""
+    m = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\b.*?^\s*END\s+{re.escape(macro)}\b", text, re.S | re.M)
+    assert m, f"no MACRO {macro}"
+    block = m.group(0)
+    p = re.search(rf"^\s*PIN\s+{re.escape(pin)}\b.*?^\s*END\s+{re.escape(pin)}\b", block, re.S | re.M)
+    assert p, f"no PIN {pin} in {macro}"
+    r = re.search(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", p.group(0))
+    v = [float(x) for x in r.groups()]
+    nv = [v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy]
+    new_rect = "RECT " + " ".join(f"{x:.3f}" for x in nv)
+    new_pin = p.group(0)[:r.start()] + new_rect + p.group(0)[r.end():]
+    new_block = block[:p.start()] + new_pin + block[p.end():]
+    return text[:m.start()] + new_block + text[m.end():], v, nv

@@ -1,0 +1,161 @@
+"""Damaged copies that the real sign-off checks must catch (issue 2, item 5).
+
+Each test damages a private copy of the build (see conftest.py), runs the
+harness stage (kit DRC / kit LVS / pins) and asserts the specific failure.
+"""
+from __future__ import annotations
+
+import json
+
+import klayout.db as kdb
+import pytest
+
+import drc
+import lvs
+import pins
+import rows
+import conn
+from common import load_library
+from damage import add_m1_near, bridge, move_lef_rect
+
+
+def rewrite_cell(build, name, edit):
+    """Apply edit(layout, cell) to `name` in furl.gds and <name>.gds."""
+    out = None
+    for f in (build / "gds" / "furl.gds", build / "gds" / f"{name}.gds"):
+        ly = kdb.Layout()
+        ly.read(str(f))
+        r = edit(ly, ly.cell(name))
+        out = out or r
+        ly.write(str(f))
+    return out
+
+
+def test_drc_reports_m1b_for_added_metal1(work):
+    """(a) one Metal1 box 0.17 um from a Metal1 shape of the tap: DRC reports M1.b there."""
+    build, repo = work
+    lib = load_library(build)
+    tap = lib.tap.name
+    box = rewrite_cell(build, tap, lambda ly, c: add_m1_near(ly, c, gap=170))
+    assert rows.run(build, repo) == 0
+    assert drc.run(build, repo) == 1
+    per_top = json.loads((build / "signoff" / "drc.json").read_text())
+    assert per_top[f"row_{tap}"].get("M1.b", 0) >= 1, per_top
+    items = json.loads((build / "signoff" / "drc_items.json").read_text())["items"]
+    dbox = kdb.DBox(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000).enlarged(0.2, 0.2)
+    hits = [o for it in items if it["rule"] == "M1.b" for o in it["occurrences"]
+            if o["top"] == f"row_{tap}" and dbox.overlaps(kdb.DBox.from_s(o["rel_bbox_um"]))]
+    assert hits, f"no M1.b at {dbox} in row_{tap}: {[i for i in items if i['rule'] == 'M1.b']}"
+    # the damage sits in the tap, so every row with a tap reports it (attribution by placement)
+    for top, d in per_top.items():
+        if top.startswith("row_"):
+            assert d.get("M1.b", 0) >= 1, (top, d)
+
+
+def test_pins_fails_on_moved_lef_rect(work, capsys):
+    """(b) one LEF pin rect moved off its shape: `pins` fails naming cell, pin, layer and rect."""
+    build, repo = work
+    lib = load_library(build)
+    cell = lib.device_cell
+    pin = cell.signal_pins[0].name
+    lef = repo / "views" / "lef" / "furl.lef"
+    macros = pins.parse_lef(lef.read_text())
+    assert pins.check_macro(cell.name, macros[cell.name], build / "gds" / f"{cell.name}.gds", cell) == []
+    bad_text, old, new = move_lef_rect(lef.read_text(), cell.name, pin, dx=0.0, dy=0.5)
+    bad = repo / "views" / "lef" / "damaged.lef"
+    bad.write_text(bad_text)
+    rc = pins.run(build, repo, lef=bad)
+    out = capsys.readouterr().out
+    assert rc == 1
+    errs = json.loads((build / "signoff" / "pins.json").read_text())["cells"][cell.name]
+    rect = " ".join(f"{v:g}" for v in new)
+    assert any(f"{cell.name}: PIN {pin} LAYER" in e and rect in e and "coincides" in e for e in errs), errs
+    assert f"PIN {pin}" in out
+
+
+def supplies_to_short(lib):
+    names = {p.name for p in lib.tap.pins}
+    return ("VDD", "VDDV") if {"VDD", "VDDV"} <= names else ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("kind", ["via", "m1"])
+def test_lvs_fails_on_vdd_vddv_short(work, kind):
+    """(c) VDD (true supply: strap / tie) bridged to the VDDV rail in a row: LVS must fail.
+    (With the kit stand-in, which has no VDDV, VDD is bridged to VSS.)"""
+    build, repo = work
+    lib = load_library(build)
+    tap = lib.tap.name
+    a, b = supplies_to_short(lib)
+    assert rows.run(build, repo) == 0
+    row = f"row_{tap}"
+    assert lvs.run(build, repo, rows=[row]) == 0, "the undamaged row must match first"
+    gds = build / "signoff" / "rows.gds"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    shapes = bridge(ly, ly.cell(tap), a, b, kind)
+    if shapes is None:
+        pytest.skip(f"{tap} has no place for a {kind} bridge {a}-{b}")
+    top = ly.cell(row)
+    first_tap = next(i for i in top.each_inst() if i.cell.name == tap)
+    for ld, box in shapes:
+        top.shapes(ly.layer(*ld)).insert(box.transformed(first_tap.trans))
+    ly.write(str(gds))
+    assert lvs.run(build, repo, rows=[row]) == 1
+    res = json.loads((build / "signoff" / "lvs.json").read_text())[row]
+    assert res["result"] == "mismatch" and not res["pass"], res
+    # the metal-connectivity check names the short too
+    assert conn.run(build, repo) == 1
+    errs = json.loads((build / "signoff" / "conn.json").read_text())[row]["errors"]
+    assert any("short between supplies" in e and a in e and b in e for e in errs), errs
+
+
+def test_gap_between_tops_keeps_latchup_rules_apart(work, tmp_path):
+    """The gap `drc` leaves between tops (25 um) is enough, 5 um is not: a lone
+    tapless cell 5 um from a tapped row borrows that row's substrate tie (LU.b
+    sizes ties by 20 um across empty space) and passes; at the harness gap it fails."""
+    import subprocess
+    from common import PYTHON_EXE, RUN_DRC
+    build, repo = work
+    lib = load_library(build)
+    tapless = next((c for c in lib.cells.values() if c.tapless and c.has_devices), None)
+    if tapless is None:
+        pytest.skip("no tapless device cell in this build")
+    assert rows.run(build, repo) == 0
+    ly = kdb.Layout()
+    ly.read(str(build / "signoff" / "rows.gds"))
+    top = ly.create_cell("GAPTEST")
+    tapped = ly.cell(f"row_{lib.tap.name}")
+    lone = ly.cell(tapless.name)
+    H = lib.height_nm
+    gaps = {"near": 5000, "far": drc.gap_nm()}
+    x = 0
+    for name, g in gaps.items():
+        top.insert(kdb.CellInstArray(tapped.cell_index(), kdb.Trans(x, 0)))
+        top.insert(kdb.CellInstArray(lone.cell_index(), kdb.Trans(x, H + g)))
+        x += 200000
+    gds = tmp_path / "gaptest.gds"
+    ly.write(str(gds), kdb.SaveLayoutOptions())
+    run_dir = tmp_path / "gap_drc"
+    run_dir.mkdir()
+    subprocess.run([PYTHON_EXE, str(RUN_DRC), f"--path={gds}", "--topcell=GAPTEST", f"--run_dir={run_dir}",
+                    "--no_density"], capture_output=True)
+    import klayout.rdb as krdb
+    db = krdb.ReportDatabase("")
+    db.load(str(run_dir / "gaptest_GAPTEST_full.lyrdb"))
+    lu = {"near": 0, "far": 0}
+    for it in db.each_item():
+        rule = db.category_by_id(it.category_id()).name().strip("'")
+        if rule != "LU.b":
+            continue
+        b = kdb.DBox()
+        for v in it.each_value():
+            b += drc.value_box(v)
+        if db.cell_by_id(it.cell_id()).name() == "GAPTEST":
+            lu["near" if b.center().x < 200 else "far"] += 1
+    # a cell-level item (stored inside the tapless cell) would fire for both placements
+    cell_level = sum(1 for it in db.each_item()
+                     if db.category_by_id(it.category_id()).name().strip("'") == "LU.b"
+                     and db.cell_by_id(it.cell_id()).name() != "GAPTEST")
+    assert cell_level == 0, "LU.b stored in the cell: both placements fail alike"
+    assert lu["near"] == 0, f"5 um: LU.b expected to be hidden by the neighbour's tie, got {lu}"
+    assert lu["far"] >= 1, f"at the harness gap the lone tapless cell must fire LU.b, got {lu}"

@@ -1,0 +1,63 @@
+"""Content of views/lib: what issue 7 asks of every cell, read back with a parser."""
+import pytest
+
+import common as C
+import liberty as LB
+from conftest import CELLS
+
+LIBS = {c.name: C.parse_liberty(LB.lib_path(C.REPO / "views/lib", c).read_text()) for c in C.CORNERS}
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_every_cell_in_every_corner(corner):
+    lib = LIBS[corner]
+    cn = C.CORNER_BY_NAME[corner]
+    assert lib.args == [cn.lib_name]
+    assert [g.args[0] for g in lib.find("cell")] == [c.name for c in CELLS]
+    oc = lib.one("operating_conditions")
+    assert float(oc.attrs["voltage"]) == pytest.approx(cn.vdd) and float(oc.attrs["temperature"]) == cn.temp
+    vm = {a[0]: float(a[1]) for a in lib.attrs["voltage_map"]}
+    assert vm == {"VDD": cn.vdd, "VDDV": cn.vdd, "VSS": 0.0, "VNB": 0.0}
+    i1, i2 = C.kit_indices(cn)
+    t = lib.one("lu_table_template", LB.DELAY_T)
+    assert C.lib_floats(t.attrs["index_1"][0][0]) == i1 and C.lib_floats(t.attrs["index_2"][0][0]) == i2
+
+
+@pytest.mark.parametrize("cell", [c.name for c in CELLS])
+def test_cell_group(cell):
+    ci = next(c for c in CELLS if c.name == cell)
+    cdl = C.read_cdl(ci)
+    for corner, lib in LIBS.items():
+        g = lib.one("cell", cell)
+        assert float(g.attrs["area"]) == pytest.approx(ci.area_um2, abs=1e-6)
+        pgs = {p.args[0]: p.attrs["pg_type"] for p in g.find("pg_pin")}
+        if cdl:  # the pg pins are the CDL's non-signal pins
+            assert set(pgs) == set(cdl.ports) - {p.name for p in ci.signal_pins}, pgs
+        assert pgs.get("VDDV") == "primary_power" and pgs.get("VSS") == "primary_ground"
+        pins = {p.args[0]: p for p in g.find("pin")}
+        assert list(pins) == [p.name for p in ci.signal_pins]
+        for p in pins.values():
+            assert p.attrs["related_power_pin"] in pgs and p.attrs["related_ground_pin"] in pgs
+        timing = [t for p in pins.values() for t in p.find("timing")]
+        if ci.kind == "physical":
+            assert g.attrs.get("dont_use") == "true" and not timing, f"{cell} ({corner})"
+        else:
+            assert "dont_use" not in g.attrs
+            assert pgs.get("VDD") == "nwell" and pgs.get("VNB") == "pwell"
+            for p in pins.values():
+                assert p.attrs["related_power_pin"] == "VDDV" and p.attrs["related_ground_pin"] == "VSS"
+            arcs = C.arcs_of(ci)
+            got = {(t.attrs["related_pin"], p.args[0], t.attrs["timing_sense"]) for p in pins.values()
+                   for t in p.find("timing")}
+            assert got == {(a.pin, a.out, a.sense) for a in arcs}
+            leaks = {lp.attrs["when"] for lp in g.find("leakage_power")}
+            assert leaks == {C.when_string(s) for s in C.input_states(ci)}
+            for t in timing:
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    _, _, rows = C.table_of(t.one(k))
+                    assert len(rows) == 7 and all(len(r) == 7 and min(r) > 0 for r in rows)
+                    assert all(r == sorted(r) for r in rows), f"{cell} {k}: not monotonic in load"
+            for p in pins.values():
+                if p.attrs["direction"] == "input":
+                    assert 0 < float(p.attrs["capacitance"]) < 0.1
+

@@ -1,0 +1,199 @@
+"""Checks (c) and (d) and the Verilog readers: OpenSTA, Yosys, Icarus, Verilator."""
+import re
+import subprocess
+
+import pytest
+
+import common as C
+import liberty as LB
+from conftest import CELLS, TIMED
+
+LIBS = {c.name: LB.lib_path(C.REPO / "views/lib", c) for c in C.CORNERS}
+VLOG = C.REPO / "views/verilog/furl.v"
+WARN = re.compile(r"\b(warning|error)\b", re.I)
+
+
+def run(cmd, cwd, **kw):
+    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL, **kw)
+    return r.returncode, r.stdout + r.stderr
+
+
+def small_netlist() -> tuple[str, list[str]]:
+    """A netlist of FURL cells: a chain of three stages of every timed cell
+    with one input and one output, every timed cell once with its inputs on
+    ports, and one instance of every physical cell (their pg pins only)."""
+    L, ins, outs, n = [], [], [], 0
+    for c in TIMED:
+        pins = [f".{p}(i{n}_{p})" for p in c.inputs] + [f".{o}(o{n}_{o})" for o in c.outputs]
+        ins += [f"i{n}_{p}" for p in c.inputs]
+        outs += [f"o{n}_{o}" for o in c.outputs]
+        L.append(f"  {c.name} u{n} ({', '.join(pins)});")
+        n += 1
+        if len(c.inputs) == 1 and len(c.outputs) == 1:
+            a, y = c.inputs[0], c.outputs[0]
+            ins.append(f"c{n}_in")
+            prev = f"c{n}_in"
+            for k in range(3):
+                nxt = f"c{n}_{k}"
+                L.append(f"  {c.name} u{n}_{k} (.{a}({prev}), .{y}({nxt}));")
+                prev = nxt
+            outs.append(prev)
+            n += 1
+    for c in CELLS:
+        if c.kind == "physical" and not c.signal_pins:
+            L.append(f"  {c.name} p{n} ();")
+            n += 1
+    wires = sorted({w for ln in L for w in re.findall(r"\((c\d+_\d+)\)", ln)} - set(outs))
+    hdr = [f"module top ({', '.join(ins + outs)});"] + [f"  input {i};" for i in ins] + \
+          [f"  output {o};" for o in outs] + [f"  wire {w};" for w in wires]
+    return "\n".join(hdr + L + ["endmodule", ""]), outs
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_opensta_reads_and_times(tmp_path, corner):
+    net, outs = small_netlist()
+    (tmp_path / "top.v").write_text(net)
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {LIBS[corner]}
+read_verilog top.v
+link_design top
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.02 [all_outputs]
+report_checks -path_delay max -digits 4
+report_checks -path_delay min -digits 4
+exit
+""")
+    rc, out = run(["sta", "-no_init", "-exit", "t.tcl"], tmp_path)
+    assert rc == 0, out
+    bad = [ln for ln in out.splitlines() if WARN.search(ln)]
+    assert not bad, "\n".join(bad)
+    assert "data arrival time" in out and "slack (MET)" in out, out
+    if TIMED:
+        assert TIMED[0].name in out, out
+        arr = [float(x) for x in re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time", out, re.M)]
+        assert arr and max(arr) > 0, out
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_yosys_reads_liberty(tmp_path, corner):
+    rc, out = run(["yosys", "-p", f"read_liberty -lib {LIBS[corner]}; read_liberty -ignore_miss_func "
+                   f"-overwrite {LIBS[corner]}"], tmp_path)
+    assert rc == 0, out
+    bad = [ln for ln in out.splitlines() if WARN.search(ln)]
+    assert not bad, "\n".join(bad)
+
+
+def two_input_gate(lib: C.LGroup) -> bool:
+    for cg in lib.find("cell"):
+        if cg.attrs.get("dont_use") == "true":
+            continue
+        ins = [p for p in cg.find("pin") if p.attrs.get("direction") == "input"]
+        if len(ins) >= 2 and any("function" in p.attrs for p in cg.find("pin")):
+            return True
+    return False
+
+
+def test_yosys_abc_maps_onto_furl_cells(tmp_path):
+    """A small design from the cells' own functions, mapped with
+    `abc -liberty`: only FURL cells remain.  ABC cannot map with a library
+    that has no two-input gate; while FURL has only furl_inv_1 the test asserts
+    exactly that failure and is reported as xfail."""
+    lib = LIBS["typ"]
+    exprs = []
+    for n, c in enumerate(TIMED):
+        for o, f in c.functions.items():
+            e = C.parse_function(f)
+            m = {v: f"x{n}_{v}" for v in e.variables()}
+            v = e.verilog()
+            for a, b in m.items():
+                v = re.sub(rf"\b{a}\b", b, v)
+            exprs.append((f"y{n}_{o}", v, list(m.values())))
+    ins = sorted({i for _, _, vs in exprs for i in vs})
+    outs = [y for y, _, _ in exprs]
+    (tmp_path / "d.v").write_text(f"module d ({', '.join(ins + outs)});\n" + "".join(f"  input {i};\n" for i in ins)
+                                  + "".join(f"  output {o};\n" for o in outs)
+                                  + "".join(f"  assign {y} = {v};\n" for y, v, _ in exprs) + "endmodule\n")
+    rc, out = run(["yosys", "-p", f"read_liberty -lib {lib}; read_verilog d.v; synth -top d; "
+                   f"abc -liberty {lib}; opt_clean; stat; write_verilog -noattr mapped.v"], tmp_path)
+    if not two_input_gate(C.parse_liberty(lib.read_text())):
+        assert rc != 0 and ("Mapping has failed" in out or "library is not available" in out), out[-3000:]
+        pytest.xfail("ABC needs a two-input gate; FURL has only one-input logic cells (furl_inv_1) today")
+    assert rc == 0, out[-3000:]
+    mapped = (tmp_path / "mapped.v").read_text()
+    cells = re.findall(r"^\s*(\S+)\s+\S+\s*\(", mapped, re.M)
+    assert cells and all(c.startswith("furl_") for c in cells), cells
+
+
+@pytest.mark.parametrize("power", [False, True])
+def test_verilog_readers(tmp_path, power):
+    d = ["-DUSE_POWER_PINS"] if power else []
+    for t in ("-Tmin", "-Ttyp", "-Tmax"):  # min:typ:max = fast:typ:slow; without -T Icarus warns and takes typ
+        rc, out = run(["iverilog", "-g2012", "-Wall", t, *d, "-o", str(tmp_path / "a.out"), str(VLOG)], tmp_path)
+        assert rc == 0 and not out.strip(), out
+    for c in CELLS:
+        rc, out = run(["verilator", "--lint-only", "-Wall", "--top-module", c.name, *d, str(VLOG)], tmp_path)
+        assert rc == 0 and not WARN.search(out), out
+    for opt in ("", "-specify"):
+        rc, out = run(["yosys", "-p", f"read_verilog {opt} {' '.join(d)} {VLOG}; hierarchy; check -assert"], tmp_path)
+        assert rc == 0, out
+        bad = [ln for ln in out.splitlines() if WARN.search(ln) and "Found and reported 0 problems" not in ln]
+        assert not bad, "\n".join(bad)
+
+
+def test_verilog_function_and_delays(tmp_path):
+    """Icarus simulation of every timed cell: every input state gives the
+    function of cells.json, and with specify paths on (-gspecify) the output
+    moves after the typ Liberty delay at the reference point."""
+    import verilog as VL
+    lib = C.parse_liberty(LIBS["typ"].read_text())
+    tb = ["`timescale 1ps/1ps", "module tb;", "  integer errors = 0;"]
+    body = []
+    for n, c in enumerate(TIMED):
+        tb += [f"  reg [{len(c.inputs) - 1}:0] in{n};"] + [f"  wire o{n}_{o};" for o in c.outputs]
+        conn = [f".{p}(in{n}[{k}])" for k, p in enumerate(c.inputs)] + [f".{o}(o{n}_{o})" for o in c.outputs]
+        tb.append(f"  {c.name} u{n} ({', '.join(conn)});")
+        fns = {o: C.parse_function(f) for o, f in c.functions.items()}
+        for k, st in enumerate(C.input_states(c)):
+            bits = "".join(str(st[p]) for p in reversed(c.inputs))
+            body.append(f"    in{n} = {len(c.inputs)}'b{bits}; #10000;")
+            for o, f in fns.items():
+                body.append(f"    if (o{n}_{o} !== 1'b{f.eval(st)}) begin errors = errors + 1; "
+                            f"$display(\"FUNC {c.name} {o} state {bits}\"); end")
+        delays = VL.arc_delays(lib, c.name)
+        for (pin, o), (dr, df) in delays.items():
+            k = c.inputs.index(pin)
+            side, y0, y1 = __import__("verify").sensitize(c, pin, o)
+            st0 = {**side, pin: 0}
+            bits = "".join(str(st0[p]) for p in reversed(c.inputs))
+            want_r, want_f = int(VL.ps(dr)), int(VL.ps(df))
+            # switch the pin up then down; measure when the output follows
+            first = want_r if y1 > y0 else want_f
+            second = want_f if y1 > y0 else want_r
+            body += [f"    in{n} = {len(c.inputs)}'b{bits}; #10000;",
+                     f"    t0 = $time; in{n}[{k}] = 1'b1; @(o{n}_{o}); dt = $time - t0;",
+                     f"    if (dt != {first}) begin errors = errors + 1; $display(\"DELAY {c.name} {pin}->{o} %0d != {first}\", dt); end",
+                     "    #10000;",
+                     f"    t0 = $time; in{n}[{k}] = 1'b0; @(o{n}_{o}); dt = $time - t0;",
+                     f"    if (dt != {second}) begin errors = errors + 1; $display(\"DELAY {c.name} {pin}->{o} %0d != {second}\", dt); end",
+                     "    #10000;"]
+    tb += ["  time t0, dt;", "  initial begin"] + body + [
+        '    if (errors == 0) $display("TB-PASS"); else $display("TB-FAIL %0d", errors);', "    $finish;",
+        "  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(tb))
+    rc, out = run(["iverilog", "-g2012", "-gspecify", "-Ttyp", "-o", "tb.vvp", "tb.v", str(VLOG)], tmp_path)
+    assert rc == 0, out
+    rc, out = run(["vvp", "-n", "tb.vvp"], tmp_path)
+    assert "TB-PASS" in out, out
+
+
+def test_verilog_delays_match_liberty():
+    import verilog as VL
+    text = VLOG.read_text()
+    libs = {k: C.parse_liberty(p.read_text()) for k, p in LIBS.items()}
+    for c in TIMED:
+        for (pin, o), _ in VL.arc_delays(libs["typ"], c.name).items():
+            want_r = ":".join(VL.ps(VL.arc_delays(libs[k], c.name)[(pin, o)][0]) for k in ("fast", "typ", "slow"))
+            want_f = ":".join(VL.ps(VL.arc_delays(libs[k], c.name)[(pin, o)][1]) for k in ("fast", "typ", "slow"))
+            assert f"({pin} => {o}) = ({want_r}, {want_f});" in text, (c.name, pin, o)
