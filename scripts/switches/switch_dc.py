@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
 DROP = 0.05
+VIAS_PER_STRAP = 2  # Via1s under each Metal2 strap on the 0.85 um source bus (crates/furl/src/switch.rs)
 
 
 def cdl_to_spice(cdl: str) -> str:
@@ -48,27 +49,36 @@ def run(cell: str, corner: str, out: Path):
     d = out / cell / corner
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
-    conn = {"VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP": "sleep"}
+    if "SLEEP" in p:  # PMOS header: VDD -> VDDV, on when SLEEP = 0
+        conn = {"VDD": "vsup", "VDDV": "sw", "VSS": "0", "SLEEP": "en"}
+        sw_on, sw_sat, en_on, en_off, vsup = vdd - DROP, 0, 0, vdd, vdd
+        ion, ioff = "i(Vsw)", "-i(Vsup)"
+    else:  # NMOS footer: VSSV -> VSS, on when NSLEEP = 1
+        conn = {"VSS": "vsup", "VSSV": "sw", "VDDV": "vtop", "NSLEEP": "en"}
+        sw_on, sw_sat, en_on, en_off, vsup = DROP, vdd, vdd, 0, 0
+        ion, ioff = "-i(Vsw)", "i(Vsup)"
     inst = " ".join(conn[x] for x in p)
     deck = f"""* {cell} DC, {corner}
 .lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib {lib}
 .temp {temp}
 {cdl_to_spice(cdl)}
 XDUT {inst} {cell}
+Vsup vsup 0 {vsup}
 Vdd vdd 0 {vdd}
-Vvddv vddv 0 {vdd - DROP}
-Vsleep sleep 0 0
+Vtop vtop 0 {vdd}
+Vsw sw 0 {sw_on}
+Ven en 0 {en_on}
 .control
 op
-let ion = i(Vvddv)
+let ion = {ion}
 set ionv = "$&ion"
-alter Vvddv dc = 0
+alter Vsw dc = {sw_sat}
 op
-let isat = i(Vvddv)
+let isat = {ion}
 set isatv = "$&isat"
-alter Vsleep dc = {vdd}
+alter Ven dc = {en_off}
 op
-let ioff = -i(Vdd)
+let ioff = {ioff}
 echo "RESULT $ionv $isatv $&ioff" > result.txt
 quit
 .endc
@@ -117,36 +127,51 @@ def write_report(path: Path, table, args):
     for name, r in table.items():
         cdl = (ROOT / "cells" / f"{name}.cdl").read_text()
         m = re.search(r"w=([0-9.]+)u .*ng=(\d+)", cdl)
+        kind = "header" if "SLEEP" in ports(cdl, name) else "footer"
         w, ng = float(m.group(1)), int(m.group(2))
         c = cells[name]
+        lef = (ROOT / "views/lef/furl.lef").read_text()
+        mac = lef[lef.index(f"MACRO {name} "):lef.index(f"END {name} ")]
+        sup = "VDD" if kind == "header" else "VSS"
+        pin = mac[mac.index(f"PIN {sup} "):mac.index(f"END {sup} ")]
+        straps = pin.count("RECT")
+        vias = straps * VIAS_PER_STRAP
         area = c["width_nm"] * c["height_nm"] / 1e6
         t, s = r["typ"], r["slow"]
-        rows.append((w, f"| {name} | {w:g} | {ng} | {c['sites']} | {area:.3f} | {t['ron']:.1f} | {s['ron']:.1f} "
+        rows.append((kind, w, f"| {name} | {kind} | {w:g} | {ng} | {c['sites']} | {area:.3f} | {t['ron']:.1f} | {s['ron']:.1f} "
                         f"| {t['ioff']*1e9:.3f} | {s['ioff']*1e9:.3f} | {t['ron']*area:.0f} | {t['isat']*1e3:.3f} "
-                        f"| {t['isat']/t['ioff']:.2e} |"))
+                        f"| {t['isat']/t['ioff']:.2e} | {straps} × {VIAS_PER_STRAP} = {vias} ({vias * 0.4:.1f} mA) |"))
     rows.sort()
     md = f"""# Power switches
 
 Measured by `python3 scripts/switches/switch_dc.py {args}` (ngspice on the hand-written
 schematic `cells/<cell>.cdl`, kit models `cornerMOSlv.lib`; typ = mos_tt 1.20 V 25 °C,
-slow = mos_ss 1.08 V 125 °C). All headers are `sg13_lv_pmos`, L = 0.13 µm, fingers of
-1.00 µm; x1 = 2.0 µm, doubled per drive.
+slow = mos_ss 1.08 V 125 °C). Headers are `sg13_lv_pmos`, footers `sg13_lv_nmos`, both
+L = 0.13 µm in fingers of 1.00 µm; x1 = 2.0 µm, doubled per drive.
 
-- Ron = 50 mV / I(VDD→VDDV) with SLEEP = 0 and VDDV held 50 mV below VDD.
-- Ioff = I(VDD) with SLEEP = VDD and VDDV at 0 V (full drain bias).
-- Isat = I(VDD→VDDV) with SLEEP = 0 and VDDV at 0 V (the inrush limit of one switch);
+- Ron = 50 mV / I(switch) with the switch on (header SLEEP = 0, VDDV held 50 mV below
+  VDD; footer NSLEEP = VDD, VSSV held 50 mV above VSS).
+- Ioff = supply current with the switch off and the full supply across it (header: SLEEP
+  = VDD, VDDV at 0 V; footer: NSLEEP = 0, VSSV at VDD).
+- Isat = I(switch) on, with the full supply across it (the inrush limit of one switch);
   Ion/Ioff uses Isat.
 
-| cell | W µm | fingers | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff typ nA | Ioff slow nA | Ron·area typ Ω·µm² | Isat typ mA | Ion/Ioff typ |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-""" + "\n".join(r for _, r in rows) + """
+Why `sg13_lv_*` at L = 0.13 µm: the lowest Ron per area for a first library; the leakage
+study (a later issue) compares longer L and `sg13_hv_pmos`, which trade Ron·area for Ioff.
+
+| cell | kind | W µm | fingers | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff typ nA | Ioff slow nA | Ron·area typ Ω·µm² | Isat typ mA | Ion/Ioff typ | straps × Via1 (capacity) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+""" + "\n".join(r for _, _, r in rows) + """
 
 For comparison, the sky130 open library's header `sleep_pargate_plv_7` is a 7 µm PMOS
 in 9.12 × 3.33 µm = 30.4 µm².
 
 Current per via assumed: Via1 0.4 mA, Cont 0.3 mA (process spec 2.15, JMAXVIA1 and
-JMAXCNT). Each VDD strap lands on the source bus with the Via1s listed in the LEF
-OBS/pins; the Metal2 strap itself carries 0.6 mA (IMAXM2, w 0.2–0.3 µm).
+JMAXCNT). Each Metal2 strap lands on the source bus with two Via1s; the capacity column
+is straps × vias × 0.4 mA and exceeds Isat typ for every cell, so even the inrush of a
+switch alone stays within the via rating. A 0.26 µm Metal2 strap carries 0.6 mA
+(IMAXM2, w 0.2–0.3 µm): a column of switches needs the block's grid to feed each strap
+within a few cells.
 """
     tmp = path.with_suffix(".tmp")
     tmp.write_text(md)

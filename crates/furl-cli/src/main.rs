@@ -42,6 +42,9 @@ fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     for d in [1, 2, 4, 8, 16] {
         cells.push(furl::switch::header(&tech, d).0);
     }
+    for d in [2, 4, 8] {
+        cells.push(furl::switch::footer(&tech, d).0);
+    }
     let tap = cells.iter().find(|c| c.cell.name == "furl_tap").context("no tap cell")?;
     let pitch = max_tap_pitch_sites(&tech, tap);
     for lc in &cells {

@@ -45,8 +45,49 @@ pub const VDD_STRAP_X: i64 = 480;
 /// Distance between VDD straps.
 pub const VDD_STRAP_PITCH: i64 = 1920;
 
+/// Which switch: a PMOS header (true VDD -> VDDV) or an NMOS footer
+/// (virtual ground VSSV -> true VSS).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum SwitchKind {
+    Header,
+    Footer,
+}
+
+impl SwitchKind {
+    fn prefix(self) -> &'static str {
+        match self {
+            SwitchKind::Header => "furl_hdr",
+            SwitchKind::Footer => "furl_ftr",
+        }
+    }
+    /// (true supply on Metal2, switched rail, gate pin)
+    fn nets(self) -> (&'static str, &'static str, &'static str) {
+        match self {
+            SwitchKind::Header => ("VDD", "VDDV", "SLEEP"),
+            SwitchKind::Footer => ("VSS", "VSSV", "NSLEEP"),
+        }
+    }
+}
+
 /// The header of drive `drive` (1, 2, 4, 8, 16...).
 pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
+    switch(t, SwitchKind::Header, drive)
+}
+
+/// The footer of drive `drive` (2, 4, 8): `2*drive` NMOS fingers of 1.00 µm.
+///
+/// A footer-gated row uses the same template upside down in its supplies:
+/// the bottom Metal1 rail is the virtual ground **VSSV** (the logic cells'
+/// `VSS` pins join it), the top rail is the row's supply (its cells' `VDDV`
+/// pins, tied to the true VDD by the grid), and the true **VSS** enters on
+/// Metal2 straps at x = 0.48 + k·1.92 µm, as the true VDD does in a header
+/// column.  The footer ties the substrate under it to its own source (true
+/// VSS) with a P+ tie at its left end.
+pub fn footer(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
+    switch(t, SwitchKind::Footer, drive)
+}
+
+fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
     let r = &t.rules;
     let tp = &t.template;
     let h = tp.height.0;
@@ -54,45 +95,88 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     let gl = tp_gate_l(t);
     let nf = 2 * drive;
     let pitch = cs + 2 * cg + gl; // contact column to contact column
-    // An NWell tie at the left end joins the header's NWell to its own VDD,
-    // so the body of the switch never waits for a tap: N+ Activ, one contact
-    // column, pSD kept pSD.d1 off it; the PMOS line starts Act.b further.
-    // The tie stays pSD.a clear of the band's edges, so the band keeps its
-    // width around the opening (below: 1.64 + 0.31 + pSD.d1; above: to 2.90).
-    let tx0 = r.psd_width.0 / 2 + r.psd_space_nact_nw.0; // band strip pSD.a/2 at the edge
-    let ntie = Rect::new(tx0, tp.psd_y.0 + r.psd_width.0 + r.psd_space_nact_nw.0, tx0 + cs + 2 * enc, 2900);
-    let ax0 = ntie.p1.x.0 + r.act_space.0;
+    let (supply, rail, gate) = kind.nets();
+    let wf = HEADER_FINGER_W;
+    let site = tp.site_width.0;
+    let ec = r.m1_cnt_endcap.0;
+    let isl = tp.psd_tie_y0.0; // pSD.a/2 (= pSD.b/2) band or island margin
+    let pd = r.psd_space_nact_nw.0;
+    let tx0 = isl + pd;
+    // The tie joins the body to the switch's own source, so the body never
+    // waits for a tap.  Header: N+ tie in the NWell inside an opening of the
+    // pSD band (pSD.a below it, to 2.90 above).  Footer: P+ tie in the PWell
+    // inside a pSD island that keeps pSD.b/2 from the edges and pSD.b from
+    // the band.
+    let tie = match kind {
+        SwitchKind::Header => Rect::new(tx0, tp.psd_y.0 + r.psd_width.0 + pd, tx0 + cs + 2 * enc, 2900),
+        SwitchKind::Footer => Rect::new(tx0, isl + pd, tx0 + cs + 2 * enc, tp.psd_y.0 - r.psd_space.0 - pd),
+    };
+    let ax0 = match kind {
+        SwitchKind::Header => tie.p1.x.0 + r.act_space.0,
+        SwitchKind::Footer => tie.p1.x.0 + pd + r.psd_space_nact.0,
+    };
     let cx0 = ax0 + enc + cs / 2;
     let cols: Vec<i64> = (0..=nf).map(|i| cx0 + i * pitch).collect();
     let ax1 = cols[nf as usize] + cs / 2 + enc;
-    let site = tp.site_width.0;
     let sites = (ax1 + tp.edge_pact.0 + site - 1) / site;
-    let name = format!("furl_hdr_{drive}");
-    let mut c = frame(t, &name, sites, Some(ntie));
-    c.add(Layer::Activ, ntie, Some("VDD"));
-    let tx = ntie.center().x.0;
-    for k in sd_contacts(t, tx, ntie.p0.y.0, ntie.p1.y.0, "VDD") {
-        c.add(Layer::Cont, k, Some("VDD"));
+    let name = format!("{}_{drive}", kind.prefix());
+    let (act, bus) = match kind {
+        SwitchKind::Header => (Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0), (400, 1250)),
+        SwitchKind::Footer => (Rect::new(ax0, tp.nmos_y0.0, ax1, tp.nmos_y0.0 + wf), (2110, 2960)),
+    };
+    let mut c = match kind {
+        SwitchKind::Header => frame(t, &name, sites, Some(tie)),
+        SwitchKind::Footer => {
+            let mut c = frame(t, &name, sites, None);
+            // The bottom rail of a footer is the virtual ground.
+            for sh in c.shapes.iter_mut().filter(|s| s.net.as_deref() == Some("VSS")) {
+                sh.net = Some(rail.to_string());
+            }
+            if let Some(mut p) = c.pins.remove("VSS") {
+                p.name = rail.to_string();
+                c.pins.insert(rail.to_string(), p);
+            }
+            for l in c.labels.iter_mut().filter(|l| l.text == "VSS") {
+                l.text = rail.to_string();
+            }
+            c.add(Layer::PSD, tie.grow(pd), None);
+            c
+        }
+    };
+    c.add(Layer::Activ, tie, Some(supply));
+    let tx = tie.center().x.0;
+    let tie_cts = sd_contacts(t, tx, tie.p0.y.0, tie.p1.y.0, "-");
+    for k in &tie_cts {
+        c.add(Layer::Cont, *k, Some(supply));
     }
-
-    let wf = HEADER_FINGER_W;
-    let act = Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0);
     c.add(Layer::Activ, act, None);
-    let ec = r.m1_cnt_endcap.0;
 
-    // Gates and the poly bar joining them below the line.
-    let bar = Rect::new(cols[0] + pitch / 2 - gl / 2, tp.gate_cnt_y.0 - cs / 2 - r.cnt_gat_enc.0, cols[nf as usize] - pitch / 2 + gl / 2, tp.gate_cnt_y.0 + cs / 2 + r.cnt_gat_enc.0);
-    c.add(Layer::GatPoly, bar, Some("SLEEP"));
+    // Gates and the poly bar joining them in the gap between the lines.
+    let bar = Rect::new(
+        cols[0] + pitch / 2 - gl / 2,
+        tp.gate_cnt_y.0 - cs / 2 - r.cnt_gat_enc.0,
+        cols[nf as usize] - pitch / 2 + gl / 2,
+        tp.gate_cnt_y.0 + cs / 2 + r.cnt_gat_enc.0,
+    );
+    c.add(Layer::GatPoly, bar, Some(gate));
     for i in 0..nf {
         let gx = cols[i as usize] + pitch / 2;
-        c.add(Layer::GatPoly, Rect::new(gx - gl / 2, bar.p0.y.0, gx + gl / 2, act.p1.y.0 + r.gat_endcap.0), Some("SLEEP"));
+        let g = match kind {
+            SwitchKind::Header => Rect::new(gx - gl / 2, bar.p0.y.0, gx + gl / 2, act.p1.y.0 + r.gat_endcap.0),
+            SwitchKind::Footer => Rect::new(gx - gl / 2, act.p0.y.0 - r.gat_endcap.0, gx + gl / 2, bar.p1.y.0),
+        };
+        c.add(Layer::GatPoly, g, Some(gate));
     }
 
-    // Source bus and straps.
-    let bus = Rect::new(tx - cs / 2, 400, cols[nf as usize] + cs / 2, 1250);
-    c.add(Layer::Metal1, bus, Some("VDD"));
-    let tie_top = sd_contacts(t, tx, ntie.p0.y.0, ntie.p1.y.0, "VDD").iter().map(|k| k.p1.y.0).max().unwrap_or(ntie.p1.y.0);
-    c.add(Layer::Metal1, Rect::new(tx - cs / 2, bus.p0.y.0, tx + cs / 2, tie_top + r.m1_cnt_endcap.0), Some("VDD"));
+    // Source bus (Metal1) with Via1s up to the Metal2 straps.
+    let bus = Rect::new(tx - cs / 2, bus.0, cols[nf as usize] + cs / 2, bus.1);
+    c.add(Layer::Metal1, bus, Some(supply));
+    let strip_to_bus = |cts: &[Rect], x: i64| {
+        let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(0);
+        let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(0);
+        Rect::new(x - cs / 2, (lo - ec).min(bus.p0.y.0), x + cs / 2, (hi + ec).max(bus.p1.y.0))
+    };
+    c.add(Layer::Metal1, strip_to_bus(&tie_cts, tx), Some(supply));
     let v = r.v1_size.0;
     let vias_y: Vec<i64> = {
         let step = v + r.v1_space.0;
@@ -107,32 +191,48 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     while x + v / 2 + r.v1_m1_enc.0 <= bus.p1.x.0 && x + hw <= sites * site - r.m2_space.0 / 2 {
         if x - v / 2 - r.v1_m1_enc.0 >= bus.p0.x.0 {
             let s = Rect::new(x - hw, 0, x + hw, h);
-            c.add(Layer::Metal2, s, Some("VDD"));
-            add_pin(&mut c, "VDD", Direction::Inout, PinUse::Power, Layer::Metal2, s);
+            c.add(Layer::Metal2, s, Some(supply));
+            add_pin(&mut c, supply, Direction::Inout, PinUse::Power, Layer::Metal2, s);
             for y in &vias_y {
-                c.add(Layer::Via1, Rect::centered(x, *y, v, v), Some("VDD"));
+                c.add(Layer::Via1, Rect::centered(x, *y, v, v), Some(supply));
             }
             straps.push(x);
         }
         x += VDD_STRAP_PITCH;
     }
+    if kind == SwitchKind::Footer {
+        if let Some(p) = c.pins.get_mut(supply) {
+            p.use_ = PinUse::Ground;
+        }
+    }
 
-    // Contacts and strips: even columns are sources (down to the bus), odd
-    // columns drains (up to the VDDV rail).
+    // Contacts and strips: even columns are sources (to the bus), odd
+    // columns drains (to the switched rail).
     let mut en_col = None;
     for (i, cx) in cols.iter().enumerate() {
-        let net = if i % 2 == 0 { "VDD" } else { "VDDV" };
-        let cts = sd_contacts(t, *cx, act.p0.y.0, act.p1.y.0, net);
+        let net = if i % 2 == 0 { supply } else { rail };
+        // Sources keep clear of both rails; drains may reach their own rail
+        // (the template's bottom rail is "VSS" to `sd_contacts`).
+        let clearance = match (i % 2, kind) {
+            (0, _) => "-",
+            (_, SwitchKind::Header) => "VDDV",
+            (_, SwitchKind::Footer) => "VSS",
+        };
+        let cts = sd_contacts(t, *cx, act.p0.y.0, act.p1.y.0, clearance);
         for k in &cts {
             c.add(Layer::Cont, *k, Some(net));
         }
         let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(act.p0.y.0);
         let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(act.p1.y.0);
         if i % 2 == 0 {
-            c.add(Layer::Metal1, Rect::new(cx - cs / 2, bus.p0.y.0, cx + cs / 2, hi + ec), Some("VDD"));
+            c.add(Layer::Metal1, strip_to_bus(&cts, *cx), Some(supply));
         } else {
-            c.add(Layer::Metal1, Rect::new(cx - cs / 2, lo - ec, cx + cs / 2, h), Some("VDDV"));
-            // The enable pad goes under the drain column nearest a free Metal2 track.
+            let strip = match kind {
+                SwitchKind::Header => Rect::new(cx - cs / 2, lo - ec, cx + cs / 2, h),
+                SwitchKind::Footer => Rect::new(cx - cs / 2, 0, cx + cs / 2, hi + ec),
+            };
+            c.add(Layer::Metal1, strip, Some(rail));
+            // The enable pad goes in the gap at the drain column nearest a free Metal2 track.
             let track = ((cx + site / 2) / site) * site;
             let d = (track - cx).abs();
             let free = !straps.iter().any(|s| (s - track).abs() < site);
@@ -145,12 +245,12 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     // reaching the nearest free Metal2 track (x) on Metal1 track y = 1.68.
     let (_, ex, track) = en_col.unwrap_or((0, cols[1], cols[1]));
     let gc = Rect::centered(ex, tp.gate_cnt_y.0, cs, cs);
-    c.add(Layer::Cont, gc, Some("SLEEP"));
+    c.add(Layer::Cont, gc, Some(gate));
     let px0 = ex.min(track - v / 2 - r.v1_m1_enc.0) - 125;
     let px1 = ex.max(track + v / 2 + r.v1_m1_enc.0) + 125;
-    let pad = Rect::new(px0.max(ex - 250), 1490, px1.min(ex + 250), 1870);
-    c.add(Layer::Metal1, pad, Some("SLEEP"));
-    add_pin(&mut c, "SLEEP", Direction::Input, PinUse::Signal, Layer::Metal1, pad);
+    let pad = Rect::new(px0.max(ex - 250), tp.gate_cnt_y.0 - 190, px1.min(ex + 250), tp.gate_cnt_y.0 + 190);
+    c.add(Layer::Metal1, pad, Some(gate));
+    add_pin(&mut c, gate, Direction::Input, PinUse::Signal, Layer::Metal1, pad);
 
     let spec = HeaderSpec {
         name: name.clone(),
@@ -193,12 +293,30 @@ mod tests {
             let (lc, s) = header(&t, d);
             assert_eq!(s.fingers * s.finger_w, 2000 * d, "total W doubles per drive");
             assert!(s.straps.contains(&VDD_STRAP_X), "{}: strap on x = 0.48", s.name);
+            assert_eq!(lc.cell.pins["VDD"].shapes.len(), s.straps.len());
             assert!(lc.sites > prev);
             prev = lc.sites;
             // VDD never touches the VDDV rail on Metal1.
             let rail = lc.cell.pins["VDDV"].shapes[0].1;
             for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() == Some("VDD")) {
                 assert!(rail.p0.y.0 - sh.rect.p1.y.0 >= t.rules.m1_space.0);
+            }
+        }
+    }
+
+    #[test]
+    fn footers_switch_the_bottom_rail() {
+        let t = tech();
+        for d in [2, 4, 8] {
+            let (lc, s) = footer(&t, d);
+            assert_eq!(s.fingers * s.finger_w, 2000 * d);
+            assert!(lc.cell.pins.contains_key("VSSV") && !lc.cell.pins.contains_key("VDD"));
+            assert_eq!(lc.cell.pins["VSS"].use_, PinUse::Ground);
+            assert_eq!(lc.cell.pins["VSSV"].shapes[0].1.center().y.0, 0);
+            // True VSS never touches the VSSV rail on Metal1.
+            let rail = lc.cell.pins["VSSV"].shapes[0].1;
+            for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() == Some("VSS")) {
+                assert!(sh.rect.p0.y.0 - rail.p1.y.0 >= t.rules.m1_space.0, "{:?}", sh.rect);
             }
         }
     }

@@ -114,6 +114,7 @@ pub struct Rules {
     pub psd_enc_pact_pw: Dbu,
     pub psd_space_nact: Dbu,
     pub psd_width: Dbu,
+    pub psd_space: Dbu,
     pub psd_space_nact_nw: Dbu,
     pub latchup_max: Dbu,
 }
@@ -249,6 +250,7 @@ impl Tech {
             psd_enc_pact_pw: r("psd_enc_pact_pw")?,
             psd_space_nact: r("psd_space_nact")?,
             psd_width: r("psd_width")?,
+            psd_space: r("psd_space")?,
             psd_space_nact_nw: r("psd_space_nact_nw")?,
             latchup_max: r("latchup_max")?,
         };
