@@ -540,5 +540,187 @@ MACRO furl_hdr_16 ;
             RECT 17.085 0.4 17.245 3.02 ; 
     END 
 END furl_hdr_16 
+MACRO furl_ftr_2 ; 
+    CLASS CORE  ;
+    FOREIGN furl_ftr_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.36 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN NSLEEP 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.21 1.49 1.605 1.87 ; 
+        END 
+    END NSLEEP 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 3.36 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.35 0 0.61 3.36 ; 
+                RECT 2.27 0 2.53 3.36 ; 
+        END 
+    END VSS 
+    PIN VSSV 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 3.36 0.15 ; 
+        END 
+    END VSSV 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 0.335 0.415 2.96 ; 
+            RECT 0.255 2.11 2.965 2.96 ; 
+            RECT 0.765 0.49 0.925 2.96 ; 
+            RECT 1.275 0 1.435 1.24 ; 
+            RECT 1.785 0.49 1.945 2.96 ; 
+            RECT 2.295 0 2.455 1.24 ; 
+            RECT 2.805 0.49 2.965 2.96 ; 
+    END 
+END furl_ftr_2 
+MACRO furl_ftr_4 ; 
+    CLASS CORE  ;
+    FOREIGN furl_ftr_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.28 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN NSLEEP 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.145 1.49 3.59 1.87 ; 
+        END 
+    END NSLEEP 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 5.28 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.35 0 0.61 3.36 ; 
+                RECT 2.27 0 2.53 3.36 ; 
+                RECT 4.19 0 4.45 3.36 ; 
+        END 
+    END VSS 
+    PIN VSSV 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 5.28 0.15 ; 
+        END 
+    END VSSV 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 0.335 0.415 2.96 ; 
+            RECT 0.255 2.11 5.005 2.96 ; 
+            RECT 0.765 0.49 0.925 2.96 ; 
+            RECT 1.275 0 1.435 1.24 ; 
+            RECT 1.785 0.49 1.945 2.96 ; 
+            RECT 2.295 0 2.455 1.24 ; 
+            RECT 2.805 0.49 2.965 2.96 ; 
+            RECT 3.315 0 3.475 1.24 ; 
+            RECT 3.825 0.49 3.985 2.96 ; 
+            RECT 4.335 0 4.495 1.24 ; 
+            RECT 4.845 0.49 5.005 2.96 ; 
+    END 
+END furl_ftr_4 
+MACRO furl_ftr_8 ; 
+    CLASS CORE  ;
+    FOREIGN furl_ftr_8 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 9.6 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN NSLEEP 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.145 1.49 3.59 1.87 ; 
+        END 
+    END NSLEEP 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 9.6 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.35 0 0.61 3.36 ; 
+                RECT 2.27 0 2.53 3.36 ; 
+                RECT 4.19 0 4.45 3.36 ; 
+                RECT 6.11 0 6.37 3.36 ; 
+                RECT 8.03 0 8.29 3.36 ; 
+        END 
+    END VSS 
+    PIN VSSV 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 9.6 0.15 ; 
+        END 
+    END VSSV 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 0.335 0.415 2.96 ; 
+            RECT 0.255 2.11 9.085 2.96 ; 
+            RECT 0.765 0.49 0.925 2.96 ; 
+            RECT 1.275 0 1.435 1.24 ; 
+            RECT 1.785 0.49 1.945 2.96 ; 
+            RECT 2.295 0 2.455 1.24 ; 
+            RECT 2.805 0.49 2.965 2.96 ; 
+            RECT 3.315 0 3.475 1.24 ; 
+            RECT 3.825 0.49 3.985 2.96 ; 
+            RECT 4.335 0 4.495 1.24 ; 
+            RECT 4.845 0.49 5.005 2.96 ; 
+            RECT 5.355 0 5.515 1.24 ; 
+            RECT 5.865 0.49 6.025 2.96 ; 
+            RECT 6.375 0 6.535 1.24 ; 
+            RECT 6.885 0.49 7.045 2.96 ; 
+            RECT 7.395 0 7.555 1.24 ; 
+            RECT 7.905 0.49 8.065 2.96 ; 
+            RECT 8.415 0 8.575 1.24 ; 
+            RECT 8.925 0.49 9.085 2.96 ; 
+    END 
+END furl_ftr_8 
 END LIBRARY 
 
