@@ -53,7 +53,7 @@ if [ -f "$B/signoff/results.tsv" ]; then
 fi
 [ $rc -ne 0 ] && [ ! -f "$B/signoff/results.tsv" ] && fail=$((fail+1))
 [ $rc -ne 0 ] && tail -30 "$L/signoff.log"
-step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff; rc=$?
+step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor; rc=$?
 count_cargo damaged
 [ $rc -ne 0 ] && tail -30 "$L/damaged.log"
 echo "check took $(( $(date +%s) - t0 )) s on $(nproc) cores"
