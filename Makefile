@@ -9,9 +9,9 @@ SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
 RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
 CHECK_LOG := $(BUILD)/check
 
-.PHONY: all help deps cells rust-test signoff drc lvs pins damaged check clean
+.PHONY: all help deps cells views switches rust-test signoff drc lvs pins damaged check clean
 
-all: deps cells ## build every cell and view (GDS in build/gds, LEF in views/lef)
+all: deps cells views ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog)
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -27,6 +27,12 @@ $(FURL): $(RUST_SRC)
 cells: $(BUILD)/cells.json ## generate build/gds/<cell>.gds, build/gds/furl.gds, views/lef/*.lef
 $(BUILD)/cells.json: $(FURL) tech/sg13g2.toml $(wildcard cells/*)
 	$(FURL) build --root . --out $(BUILD)
+
+views: cells ## extract (Magic), characterize (ngspice) and write views/lib/*.lib and views/verilog/furl.v
+	python3 scripts/views/views.py build
+
+switches: cells ## Ron/Ioff of the switches at typ and slow, reports/switches.md
+	python3 scripts/switches/switch_dc.py --report reports/switches.md $$($(PY) -c "import json;print(' '.join(c['name'] for c in json.load(open('$(BUILD)/cells.json'))['cells'] if c['class']=='switch'))")
 
 rust-test: ## cargo unit tests
 	cargo test -q --workspace

@@ -53,6 +53,14 @@ if [ -f "$B/signoff/results.tsv" ]; then
 fi
 [ $rc -ne 0 ] && [ ! -f "$B/signoff/results.tsv" ] && fail=$((fail+1))
 [ $rc -ne 0 ] && tail -30 "$L/signoff.log"
+# OpenROAD reads the LEF (kit tech LEF + FURL site + FURL cells) without error.
+if step openroad_lef openroad -no_init -exit scripts/openroad/read_lef.tcl; then pass=$((pass+1)); else fail=$((fail+1)); tail -5 "$L/openroad_lef.log"; fi
+# Views: the committed Liberty/Verilog equal a regeneration from FURL's own
+# extraction and simulation, arcs re-simulate within 10%, OpenSTA/Yosys/Icarus/
+# Verilator read them, a halved-delay Liberty is caught.
+step views python3 scripts/views/views.py check; rc=$?
+count_cargo views
+[ $rc -ne 0 ] && tail -30 "$L/views.log"
 step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor; rc=$?
 count_cargo damaged
 [ $rc -ne 0 ] && tail -30 "$L/damaged.log"

@@ -36,6 +36,7 @@ KIT_REF_CELL = "sg13g2_inv_1"
 SUPPLY_TRUE = "VDD"     # always-on supply; NWell bias of every cell
 SUPPLY_SWITCHED = "VDDV"  # switched rail that powers logic
 GROUND = "VSS"
+GROUND_SWITCHED = "VSSV"  # virtual ground of footer-gated rows
 SUBSTRATE = "VNB"       # substrate pin of tapless cells (tied to VSS by taps)
 
 
@@ -88,6 +89,7 @@ class CellInfo:
     functions: dict[str, str]
     pins: list[Pin]
     raw: dict = field(repr=False, default_factory=dict)
+    cdl_file: Path | None = None  # default cells/<name>.cdl
 
     @property
     def area_um2(self) -> float:
@@ -119,7 +121,7 @@ class CellInfo:
 
     @property
     def cdl_path(self) -> Path:
-        return REPO / "cells" / f"{self.name}.cdl"
+        return self.cdl_file or REPO / "cells" / f"{self.name}.cdl"
 
 
 def cells_json_path(build: Path) -> Path:

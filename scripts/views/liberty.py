@@ -14,6 +14,13 @@ Supplies (pg_pin):
         physical_connection device_layer.  Where it is a real rail/strap of
         the cell (furl_tap; later always-on cells and switches) it is
         backup_power, the always-on supply of a power-gated domain.
+  VSSV  the virtual ground of footer-gated rows: primary_ground where it
+        only passes through
+  switch cells (class "switch"): the rail their devices switch (VDDV of a
+        header, VSSV of a footer) is internal_power / internal_ground, the
+        rail they take the current from (VDD, VSS) primary; their control pin
+        is related to VDD where the cell has it, else VDDV; the full switch description (switch_cell_type, pg_function,
+        switch_function) is not written yet
   VNB   the substrate of tapless cells (the NMOS body, tied to VSS by the
         taps): pg_type pwell, physical_connection device_layer.  Declared
         because it is a pin of the cell's CDL, of its LVS netlist and of its
@@ -37,13 +44,18 @@ import os
 import sys
 from pathlib import Path
 
+sys.dont_write_bytecode = True  # no __pycache__ in the repository
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common as C  # noqa: E402
 
 DECIMALS = {"time": 5, "cap": 6, "energy": 6, "leak": 3, "area": 6, "index_t": 5, "index_c": 5}
-PG_ROLE = {C.SUPPLY_SWITCHED: "primary_power", C.GROUND: "primary_ground", C.SUPPLY_TRUE: "backup_power"}
+PG_ROLE = {C.SUPPLY_SWITCHED: "primary_power", C.GROUND: "primary_ground", C.SUPPLY_TRUE: "backup_power",
+           C.GROUND_SWITCHED: "primary_ground"}
+# switch cells (class "switch"): the switched rail their devices drive
+SWITCHED_RAIL = {C.SUPPLY_SWITCHED: "internal_power", C.GROUND_SWITCHED: "internal_ground"}
 GROUND_NAMES = {C.GROUND, C.SUBSTRATE}
-PHYSICAL_FLAGS = {"spacer": ["is_filler_cell : true;"], "welltap": ["is_tap_cell : true;"]}
+PHYSICAL_FLAGS = {"spacer": ["is_filler_cell : true;"], "welltap": ["is_tap_cell : true;"],
+                  "decap": ["is_decap_cell : true;"]}
 DELAY_T, POWER_T = "furl_delay_7x7", "furl_power_7x7"
 
 
@@ -67,8 +79,14 @@ def pg_pins(cell: C.CellInfo, cdl: C.Subckt | None) -> dict[str, tuple[str, bool
     out = {}
     for n in sorted(names):
         in_lef = any(p.name == n and p.use in ("power", "ground") for p in cell.pins)
+        on_device = cdl is not None and any(n in (d.d, d.s) for d in cdl.devices)
         if n in body and not in_lef:
             out[n] = (body[n], True)
+        elif cell.cls == "switch" and n in SWITCHED_RAIL and on_device:
+            out[n] = (SWITCHED_RAIL[n], False)
+        elif cell.cls == "switch" and on_device:  # the supply the switch takes its current from
+            use = next((p.use for p in cell.pins if p.name == n), None)
+            out[n] = ("primary_ground" if use == "ground" else "primary_power", False)
         elif n in PG_ROLE:
             out[n] = (PG_ROLE[n], False)
         else:
@@ -86,7 +104,8 @@ def related_supplies(cell: C.CellInfo, cdl: C.Subckt | None, pgs: dict) -> tuple
     if cell.kind == "physical":
         # control pins of physical cells (switch enables) are driven from the
         # always-on domain when the cell has the true supply
-        pw = C.SUPPLY_TRUE if C.SUPPLY_TRUE in pgs and pgs[C.SUPPLY_TRUE][0] == "backup_power" else C.SUPPLY_SWITCHED
+        pw = C.SUPPLY_TRUE if C.SUPPLY_TRUE in pgs and pgs[C.SUPPLY_TRUE][0] in ("backup_power", "primary_power") \
+            else C.SUPPLY_SWITCHED
         return pw, C.GROUND, bias
     sig = {p.name for p in cell.signal_pins}
     pw = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig]
@@ -135,9 +154,10 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
         leaks = raw["leakage"]
         avg = sum(x["value_pW"] for x in leaks) / len(leaks)
         L.append(f"    cell_leakage_power : {f(avg, 'leak')};")
-        for x in leaks:
-            L += ["    leakage_power () {", f'      when : "{x["when"]}";', f"      value : {f(x['value_pW'], 'leak')};",
-                  "    }"]
+        if len(leaks) > 1:  # a cell without inputs (tie cell) has one state: cell_leakage_power only
+            for x in leaks:
+                L += ["    leakage_power () {", f'      when : "{x["when"]}";',
+                      f"      value : {f(x['value_pW'], 'leak')};", "    }"]
     i1 = raw["index_1"] if raw else None
     i2 = raw["index_2"] if raw else None
     for p in cell.signal_pins:
@@ -230,6 +250,7 @@ def library_text(corner: C.Corner, cells: list[C.CellInfo], raws: dict[str, dict
         f"  voltage_map ({C.SUPPLY_TRUE}, {v});",
         f"  voltage_map ({C.SUPPLY_SWITCHED}, {v});",
         f"  voltage_map ({C.GROUND}, 0.00);",
+        f"  voltage_map ({C.GROUND_SWITCHED}, 0.00);",
         f"  voltage_map ({C.SUBSTRATE}, 0.00);",
         f"  lu_table_template ({DELAY_T}) {{",
         "    variable_1 : input_net_transition;",

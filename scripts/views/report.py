@@ -25,6 +25,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.dont_write_bytecode = True  # no __pycache__ in the repository
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common as C  # noqa: E402
 import char as CH  # noqa: E402
@@ -153,6 +154,22 @@ def report(build: Path, out: Path, timing: dict | None = None) -> str:
                      + f"mean {100 * sum(devs) / len(devs):+.1f} %, min {100 * min(devs):+.1f} %, "
                      f"max {100 * max(devs):+.1f} % |" + " |" * len(labels))
         L.append("")
+    # reading guide, from the typ numbers
+    furl_, kit_, corner, res, kl = next(r for r in rows if r[2].name == "typ")
+    labels = list(res)
+    fd = 0.5 * (at(res[labels[0]], "cell_rise") + at(res[labels[0]], "cell_fall"))
+    ks = 0.5 * (at(res[labels[1]], "cell_rise") + at(res[labels[1]], "cell_fall"))
+    klay = 0.5 * (at(res[labels[2]], "cell_rise") + at(res[labels[2]], "cell_fall"))
+    kp = 0.5 * (kl["cell_rise"][REF_I][REF_J] + kl["cell_fall"][REF_I][REF_J])
+    cs = 0.5 * (res[labels[1]]["pins"]["A"]["rise_capacitance"] + res[labels[1]]["pins"]["A"]["fall_capacitance"])
+    L += ["Reading (typ, reference point, mean of rise and fall delay): "
+          f"FURL {fd:.4f} ns is {100 * (fd / klay - 1):+.1f} % against the kit's layout and "
+          f"{100 * (fd / ks - 1):+.1f} % against the kit's schematic on the same bench.  The kit's published Liberty "
+          f"({kp:.4f} ns) is {100 * (kp / ks - 1):+.1f} % from our bench on the kit's own schematic, and its input "
+          f"capacitance {1000 * kl['cap']:.2f} fF against our {1000 * cs:.2f} fF: the kit's characterization uses "
+          "another input waveform and capacitance method (ours counts the whole charge of a full input swing, "
+          "Miller charge included).  Compare FURL with the kit in the columns of the same bench; the kit "
+          "Liberty column is for orientation only.", ""]
     fa = cells[PAIRS[0][0]].area_um2
     L += [f"Area: {PAIRS[0][0]} {fa:.4f} µm² (3 sites × 3.36 µm), {PAIRS[0][1]} "
           f"{rows[0][4]['area']:.4f} µm².", ""]

@@ -19,6 +19,7 @@ import sys
 import time
 from pathlib import Path
 
+sys.dont_write_bytecode = True  # no __pycache__ in the repository
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common as C  # noqa: E402
 
@@ -66,7 +67,7 @@ def pytest_python() -> str:
 
 def cmd_check(a) -> int:
     args = [pytest_python(), "-m", "pytest", "-p", "no:cacheprovider", str(C.REPO / "tests/views")] + a.pytest_args
-    env = dict(os.environ, FURL_BUILD=str(Path(a.build).resolve()))
+    env = dict(os.environ, FURL_BUILD=str(Path(a.build).resolve()), PYTHONDONTWRITEBYTECODE="1")
     return subprocess.run(args, cwd=C.REPO, env=env).returncode
 
 

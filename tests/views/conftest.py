@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[2]
+sys.dont_write_bytecode = True  # no __pycache__ in the repository
 sys.path.insert(0, str(REPO / "scripts/views"))
 
 import common as C  # noqa: E402

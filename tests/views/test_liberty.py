@@ -17,7 +17,7 @@ def test_every_cell_in_every_corner(corner):
     oc = lib.one("operating_conditions")
     assert float(oc.attrs["voltage"]) == pytest.approx(cn.vdd) and float(oc.attrs["temperature"]) == cn.temp
     vm = {a[0]: float(a[1]) for a in lib.attrs["voltage_map"]}
-    assert vm == {"VDD": cn.vdd, "VDDV": cn.vdd, "VSS": 0.0, "VNB": 0.0}
+    assert vm == {"VDD": cn.vdd, "VDDV": cn.vdd, "VSS": 0.0, "VSSV": 0.0, "VNB": 0.0}
     i1, i2 = C.kit_indices(cn)
     t = lib.one("lu_table_template", LB.DELAY_T)
     assert C.lib_floats(t.attrs["index_1"][0][0]) == i1 and C.lib_floats(t.attrs["index_2"][0][0]) == i2
@@ -33,7 +33,12 @@ def test_cell_group(cell):
         pgs = {p.args[0]: p.attrs["pg_type"] for p in g.find("pg_pin")}
         if cdl:  # the pg pins are the CDL's non-signal pins
             assert set(pgs) == set(cdl.ports) - {p.name for p in ci.signal_pins}, pgs
-        assert pgs.get("VDDV") == "primary_power" and pgs.get("VSS") == "primary_ground"
+        if ci.cls == "switch":  # the switched rail is internal_power / internal_ground
+            assert {"internal_power", "internal_ground"} & set(pgs.values()), pgs
+        else:
+            assert pgs.get("VDDV") == "primary_power" and pgs.get("VSS") == "primary_ground", pgs
+        vm = {a[0] for a in LIBS[corner].attrs["voltage_map"]}
+        assert set(pgs) <= vm, f"{cell}: pg pins without voltage_map: {set(pgs) - vm}"
         pins = {p.args[0]: p for p in g.find("pin")}
         assert list(pins) == [p.name for p in ci.signal_pins]
         for p in pins.values():

@@ -85,21 +85,29 @@ def test_yosys_reads_liberty(tmp_path, corner):
     assert not bad, "\n".join(bad)
 
 
-def two_input_gate(lib: C.LGroup) -> bool:
+def abc_mappable(lib: C.LGroup) -> bool:
+    """What ABC's `&nf` mapper (yosys `abc -liberty`) needs, found by trial:
+    at least three usable cell classes, among them a buffer and a gate of two
+    or more inputs (inverter + NAND2 alone: "Library with only 2 cell classes
+    cannot be used"; inverter + NAND2 + NOR2: ABC aborts)."""
+    funcs = []
     for cg in lib.find("cell"):
         if cg.attrs.get("dont_use") == "true":
             continue
-        ins = [p for p in cg.find("pin") if p.attrs.get("direction") == "input"]
-        if len(ins) >= 2 and any("function" in p.attrs for p in cg.find("pin")):
-            return True
-    return False
+        ins = [p.args[0] for p in cg.find("pin") if p.attrs.get("direction") == "input"]
+        fs = [p.attrs["function"] for p in cg.find("pin") if "function" in p.attrs]
+        if fs:
+            funcs.append((ins, fs[0]))
+    buf = any(len(i) == 1 and f.strip("() ") == i[0] for i, f in funcs)
+    multi = any(len(i) >= 2 for i, _ in funcs)
+    return len(funcs) >= 3 and buf and multi
 
 
 def test_yosys_abc_maps_onto_furl_cells(tmp_path):
     """A small design from the cells' own functions, mapped with
     `abc -liberty`: only FURL cells remain.  ABC cannot map with a library
-    that has no two-input gate; while FURL has only furl_inv_1 the test asserts
-    exactly that failure and is reported as xfail."""
+    this small (see abc_mappable); until FURL has enough cells the test
+    asserts exactly that failure and is reported as xfail."""
     lib = LIBS["typ"]
     exprs = []
     for n, c in enumerate(TIMED):
@@ -117,12 +125,14 @@ def test_yosys_abc_maps_onto_furl_cells(tmp_path):
                                   + "".join(f"  assign {y} = {v};\n" for y, v, _ in exprs) + "endmodule\n")
     rc, out = run(["yosys", "-p", f"read_liberty -lib {lib}; read_verilog d.v; synth -top d; "
                    f"abc -liberty {lib}; opt_clean; stat; write_verilog -noattr mapped.v"], tmp_path)
-    if not two_input_gate(C.parse_liberty(lib.read_text())):
-        assert rc != 0 and ("Mapping has failed" in out or "library is not available" in out), out[-3000:]
-        pytest.xfail("ABC needs a two-input gate; FURL has only one-input logic cells (furl_inv_1) today")
+    if not abc_mappable(C.parse_liberty(lib.read_text())):
+        assert rc != 0 and re.search(r"Mapping has failed|library is not available|cannot be used|"
+                                     r"ABC failed", out), out[-3000:]
+        pytest.xfail("ABC needs >= 3 cell classes with a buffer and a 2-input gate; FURL's only logic cell "
+                     "is furl_inv_1 (test_machinery shows the mapping with stand-in cells)")
     assert rc == 0, out[-3000:]
     mapped = (tmp_path / "mapped.v").read_text()
-    cells = re.findall(r"^\s*(\S+)\s+\S+\s*\(", mapped, re.M)
+    cells = re.findall(r"^\s*(\w+)\s+\S+\s*\($", mapped, re.M)
     assert cells and all(c.startswith("furl_") for c in cells), cells
 
 
@@ -151,13 +161,15 @@ def test_verilog_function_and_delays(tmp_path):
     tb = ["`timescale 1ps/1ps", "module tb;", "  integer errors = 0;"]
     body = []
     for n, c in enumerate(TIMED):
-        tb += [f"  reg [{len(c.inputs) - 1}:0] in{n};"] + [f"  wire o{n}_{o};" for o in c.outputs]
+        if c.inputs:
+            tb.append(f"  reg [{len(c.inputs) - 1}:0] in{n};")
+        tb += [f"  wire o{n}_{o};" for o in c.outputs]
         conn = [f".{p}(in{n}[{k}])" for k, p in enumerate(c.inputs)] + [f".{o}(o{n}_{o})" for o in c.outputs]
         tb.append(f"  {c.name} u{n} ({', '.join(conn)});")
         fns = {o: C.parse_function(f) for o, f in c.functions.items()}
         for k, st in enumerate(C.input_states(c)):
             bits = "".join(str(st[p]) for p in reversed(c.inputs))
-            body.append(f"    in{n} = {len(c.inputs)}'b{bits}; #10000;")
+            body.append(f"    in{n} = {len(c.inputs)}'b{bits}; #10000;" if c.inputs else "    #10000;")
             for o, f in fns.items():
                 body.append(f"    if (o{n}_{o} !== 1'b{f.eval(st)}) begin errors = errors + 1; "
                             f"$display(\"FUNC {c.name} {o} state {bits}\"); end")

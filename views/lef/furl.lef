@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO furl_tap ; 
+MACRO furl_tap
     CLASS CORE WELLTAP ;
     FOREIGN furl_tap 0 0 ;
     ORIGIN 0 0 ;
@@ -41,7 +41,7 @@ MACRO furl_tap ;
             RECT 0.335 2.29 0.63 2.93 ; 
     END 
 END furl_tap 
-MACRO furl_fill_1 ; 
+MACRO furl_fill_1
     CLASS CORE SPACER ;
     FOREIGN furl_fill_1 0 0 ;
     ORIGIN 0 0 ;
@@ -67,7 +67,7 @@ MACRO furl_fill_1 ;
         END 
     END VSS 
 END furl_fill_1 
-MACRO furl_fill_2 ; 
+MACRO furl_fill_2
     CLASS CORE SPACER ;
     FOREIGN furl_fill_2 0 0 ;
     ORIGIN 0 0 ;
@@ -93,7 +93,7 @@ MACRO furl_fill_2 ;
         END 
     END VSS 
 END furl_fill_2 
-MACRO furl_fill_4 ; 
+MACRO furl_fill_4
     CLASS CORE SPACER ;
     FOREIGN furl_fill_4 0 0 ;
     ORIGIN 0 0 ;
@@ -119,7 +119,7 @@ MACRO furl_fill_4 ;
         END 
     END VSS 
 END furl_fill_4 
-MACRO furl_fill_8 ; 
+MACRO furl_fill_8
     CLASS CORE SPACER ;
     FOREIGN furl_fill_8 0 0 ;
     ORIGIN 0 0 ;
@@ -145,7 +145,7 @@ MACRO furl_fill_8 ;
         END 
     END VSS 
 END furl_fill_8 
-MACRO furl_endcap ; 
+MACRO furl_endcap
     CLASS ENDCAP PRE ;
     FOREIGN furl_endcap 0 0 ;
     ORIGIN 0 0 ;
@@ -171,7 +171,7 @@ MACRO furl_endcap ;
         END 
     END VSS 
 END furl_endcap 
-MACRO furl_inv_1 ; 
+MACRO furl_inv_1
     CLASS CORE  ;
     FOREIGN furl_inv_1 0 0 ;
     ORIGIN 0 0 ;
@@ -218,7 +218,7 @@ MACRO furl_inv_1 ;
             RECT 0.385 2.03 0.545 3.36 ; 
     END 
 END furl_inv_1 
-MACRO furl_hdr_1 ; 
+MACRO furl_hdr_1
     CLASS CORE  ;
     FOREIGN furl_hdr_1 0 0 ;
     ORIGIN 0 0 ;
@@ -269,7 +269,7 @@ MACRO furl_hdr_1 ;
             RECT 1.785 0.4 1.945 3.02 ; 
     END 
 END furl_hdr_1 
-MACRO furl_hdr_2 ; 
+MACRO furl_hdr_2
     CLASS CORE  ;
     FOREIGN furl_hdr_2 0 0 ;
     ORIGIN 0 0 ;
@@ -323,7 +323,7 @@ MACRO furl_hdr_2 ;
             RECT 2.805 0.4 2.965 3.02 ; 
     END 
 END furl_hdr_2 
-MACRO furl_hdr_4 ; 
+MACRO furl_hdr_4
     CLASS CORE  ;
     FOREIGN furl_hdr_4 0 0 ;
     ORIGIN 0 0 ;
@@ -382,7 +382,7 @@ MACRO furl_hdr_4 ;
             RECT 4.845 0.4 5.005 3.02 ; 
     END 
 END furl_hdr_4 
-MACRO furl_hdr_8 ; 
+MACRO furl_hdr_8
     CLASS CORE  ;
     FOREIGN furl_hdr_8 0 0 ;
     ORIGIN 0 0 ;
@@ -451,7 +451,7 @@ MACRO furl_hdr_8 ;
             RECT 8.925 0.4 9.085 3.02 ; 
     END 
 END furl_hdr_8 
-MACRO furl_hdr_16 ; 
+MACRO furl_hdr_16
     CLASS CORE  ;
     FOREIGN furl_hdr_16 0 0 ;
     ORIGIN 0 0 ;
@@ -540,7 +540,7 @@ MACRO furl_hdr_16 ;
             RECT 17.085 0.4 17.245 3.02 ; 
     END 
 END furl_hdr_16 
-MACRO furl_ftr_2 ; 
+MACRO furl_ftr_2
     CLASS CORE  ;
     FOREIGN furl_ftr_2 0 0 ;
     ORIGIN 0 0 ;
@@ -594,7 +594,7 @@ MACRO furl_ftr_2 ;
             RECT 2.805 0.49 2.965 2.96 ; 
     END 
 END furl_ftr_2 
-MACRO furl_ftr_4 ; 
+MACRO furl_ftr_4
     CLASS CORE  ;
     FOREIGN furl_ftr_4 0 0 ;
     ORIGIN 0 0 ;
@@ -653,7 +653,7 @@ MACRO furl_ftr_4 ;
             RECT 4.845 0.49 5.005 2.96 ; 
     END 
 END furl_ftr_4 
-MACRO furl_ftr_8 ; 
+MACRO furl_ftr_8
     CLASS CORE  ;
     FOREIGN furl_ftr_8 0 0 ;
     ORIGIN 0 0 ;

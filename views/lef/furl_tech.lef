@@ -1,10 +1,10 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-SITE FurlSite ; 
-    CLASS CORE;
+SITE FurlSite
+    CLASS CORE ;
     SYMMETRY Y ;
     SIZE 0.48 BY 3.36 ;
-END FurlSite ; 
+END FurlSite
 END LIBRARY 
 

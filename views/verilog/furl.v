@@ -200,3 +200,57 @@ module furl_hdr_16 (
 `endif
 endmodule
 `endcelldefine
+
+`celldefine
+module furl_ftr_2 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_ftr_4 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_ftr_8 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
+endmodule
+`endcelldefine

@@ -196,6 +196,27 @@ pub fn lef_macro(tech: &Tech, lc: &LibCell) -> Result<LefMacro, WriteError> {
     Ok(m)
 }
 
+/// lef21 0.2 writes `MACRO name ;`, `SITE name ;` and `END name ;` for
+/// sites, which the LEF grammar (and OpenROAD, which then drops the macro)
+/// does not accept: the statements take no semicolon.  It also writes a
+/// site's `CLASS CORE;` with the semicolon glued to the keyword, which LEF's
+/// tokenizer rejects.  Fix exactly those lines; everything else is lef21's
+/// text unchanged.
+fn lef_fix_names(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let t = line.trim_end();
+        let fixed = ["MACRO ", "SITE ", "END "]
+            .iter()
+            .find(|k| t.starts_with(**k) && t.ends_with(" ;") && t.split_whitespace().count() == 3)
+            .map(|_| t.trim_end_matches(" ;").to_string());
+        let glued = (t.ends_with(';') && !t.ends_with(" ;")).then(|| format!("{} ;", t.trim_end_matches(';')));
+        out.push_str(fixed.as_deref().or(glued.as_deref()).unwrap_or(line));
+        out.push('\n');
+    }
+    out
+}
+
 fn lef_header() -> LefLibrary {
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
@@ -210,7 +231,7 @@ pub fn lef_cells(tech: &Tech, cells: &[LibCell]) -> Result<String, WriteError> {
     for lc in cells {
         lib.macros.push(lef_macro(tech, lc)?);
     }
-    lib.to_string().map_err(|e| WriteError::Lef { cell: "*".into(), msg: format!("{e:?}") })
+    lib.to_string().map(|s| lef_fix_names(&s)).map_err(|e| WriteError::Lef { cell: "*".into(), msg: format!("{e:?}") })
 }
 
 /// The site LEF (`views/lef/furl_tech.lef`): FURL's SITE, to read after the
@@ -224,7 +245,7 @@ pub fn lef_site(tech: &Tech) -> Result<String, WriteError> {
         symmetry: Some(vec![LefSymmetry::Y]),
         row_pattern: Default::default(),
     });
-    lib.to_string().map_err(|e| WriteError::Lef { cell: SITE.into(), msg: format!("{e:?}") })
+    lib.to_string().map(|s| lef_fix_names(&s)).map_err(|e| WriteError::Lef { cell: SITE.into(), msg: format!("{e:?}") })
 }
 
 #[derive(Serialize)]
@@ -347,12 +368,14 @@ mod tests {
         let t = tech();
         let cells = physical_cells(&t);
         let s = lef_cells(&t, &cells).unwrap();
-        assert!(s.contains("MACRO furl_tap"), "{s}");
+        assert!(s.contains("\nMACRO furl_tap\n"), "{s}");
+        assert!(s.contains("\n    SITE FurlSite ;"), "a macro's SITE keeps its semicolon");
         assert!(s.contains("CLASS CORE WELLTAP"));
         assert!(s.contains("SIZE 0.96 BY 3.36"));
         assert!(s.contains("PIN VDD"));
         assert!(s.contains("USE POWER"));
         let site = lef_site(&t).unwrap();
-        assert!(site.contains("SITE FurlSite") && site.contains("SIZE 0.48 BY 3.36"), "{site}");
+        assert!(!site.contains("CORE;"), "{site}");
+        assert!(site.contains("\nSITE FurlSite\n") && site.contains("\nEND FurlSite\n") && site.contains("SIZE 0.48 BY 3.36"), "{site}");
     }
 }

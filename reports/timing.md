@@ -44,14 +44,16 @@ Reference point: input slew 0.0966 ns, load 0.0234 pF (index_1[1], index_2[1] of
 | delay A→Y, Y falling (ns) | 0.0821 | 0.0814 | 0.0822 | 0.0893 |
 | transition Y rising (ns) | 0.0720 | 0.0701 | 0.0711 | 0.0804 |
 | transition Y falling (ns) | 0.0582 | 0.0575 | 0.0582 | 0.0692 |
-| input capacitance A (fF) | 4.366 | 3.954 | 4.387 | 3.058 |
+| input capacitance A (fF) | 4.367 | 3.954 | 4.387 | 3.058 |
 | leakage, !A (pW) | 74.23 | 75.55 | 75.55 | 79.04 |
 | leakage, A (pW) | 154.01 | 154.37 | 154.37 | 157.93 |
 | FURL / kit schematic (CDL), delay over all 2x49 points | mean +2.7 %, min +0.1 %, max +29.0 % | | | |
 | FURL / kit layout (Magic), delay over all 2x49 points | mean +0.6 %, min -3.2 %, max +7.2 % | | | |
 
+Reading (typ, reference point, mean of rise and fall delay): FURL 0.1118 ns is +0.5 % against the kit's layout and +1.8 % against the kit's schematic on the same bench.  The kit's published Liberty (0.1226 ns) is +11.7 % from our bench on the kit's own schematic, and its input capacitance 2.87 fF against our 3.75 fF: the kit's characterization uses another input waveform and capacitance method (ours counts the whole charge of a full input swing, Miller charge included).  Compare FURL with the kit in the columns of the same bench; the kit Liberty column is for orientation only.
+
 Area: furl_inv_1 4.8384 µm² (3 sites × 3.36 µm), sg13g2_inv_1 5.4432 µm².
 
 ## Characterization run time
 
-Whole library, uncached (`python3 scripts/views/char.py --force`): 1 cell(s) with timing × 3 corners = 3 ngspice processes (7×7 slews × loads, 49 transients and the leakage operating points each) in **4.7 s** wall on 8 cores (pool of 8 workers; load average at the end 6.8, the machine was shared).  Extraction of all cells with Magic: 0.8 s.  A rebuild from the cache (netlists unchanged) takes well under a second per corner.
+Whole library, uncached (`python3 scripts/views/char.py --force`): 1 cell(s) with timing × 3 corners = 3 ngspice processes (7×7 slews × loads, 49 transients and the leakage operating points each) in **5.4 s** wall on 8 cores (pool of 8 workers; load average at the end 5.5, the machine was shared).  Extraction of all cells with Magic: 1.0 s.  A rebuild from the cache (netlists unchanged) takes well under a second per corner.

@@ -1,0 +1,48 @@
+# Views (issue 7): extraction, characterization, Liberty, Verilog
+
+```sh
+python3 scripts/views/views.py build    # build/extract -> build/char -> views/lib/*.lib, views/verilog/furl.v
+python3 scripts/views/views.py check    # the checks: $PYTHON_EXE -m pytest tests/views
+python3 scripts/views/views.py report   # reports/timing.md (FURL vs the kit; times a full uncached run)
+```
+Needs `build/cells.json` and `build/gds/` from `furl build` (`make cells`).
+Only the standard library of Python 3.11 is used (`python3` or `$PYTHON_EXE`;
+the checks need pytest, which `$PYTHON_EXE` has).
+
+Everything is driven by `build/cells.json` (pins, directions, use, class,
+`functions`) and `cells/<cell>.cdl`: a new cell gets its views with no code
+change.  A cell with `functions` is timed; one without (tap, fill, endcap,
+switch, later decap) is `dont_use` with no timing.  Sequential cells are the
+extension point `characterize_sequential` (char.py), `sequential_groups`
+(liberty.py) and `sequential_body` (verilog.py): they raise, nothing is faked.
+
+| file | what |
+|---|---|
+| `common.py` | paths, corners, cells.json, CDL/SPICE reader, Liberty function parser and arcs, Liberty reader, minimal GDS reader/writer |
+| `extract.py` + `../magic/extract.tcl` | Magic extraction (`ext2spice cthresh 0`) to `build/extract/<cell>.spice`; ports and devices checked against the CDL (netgen with the kit setup, and a merged device compare) |
+| `char.py` | ngspice characterizer: one process per cell and corner in a process pool (nproc); cache `build/char/<cell>/<corner>/raw.json` keyed by the netlist, this file, corner, indices, ngspice version, kit models |
+| `liberty.py` | `views/lib/furl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
+| `verilog.py` | `views/verilog/furl.v` |
+| `verify.py` | independent single-point re-simulation of an arc against a Liberty (checks b and e); `damage()` makes the halved-delay copy |
+| `report.py` | `reports/timing.md` |
+
+## Traps met on the way
+- The GDS labels only the LEF pins (8/25, 10/25).  A tapless cell's NWell
+  (CDL pin VDD) and substrate (CDL pin VNB) then come out of Magic as
+  `w_0_328#` and the global `sub`, not ports.  extract.py adds, in a copy of
+  the GDS (`build/extract/<cell>/<cell>.lbl.gds`), the labels the kit's Magic
+  tech reads for them -- a text on NWell 31/0 and a text on 40/25 (cifin
+  `SUBTXT`) -- only for CDL pins that are MOS bodies and have no label, and
+  makes them ports.  The generator could write these two texts itself.
+- `.spiceinit` loads the PSP OSDI from `$PDK_ROOT/$PDK`; with `PDK=sky130A` in
+  the environment (as on this machine) ngspice cannot load psp103.  char.py
+  sets `PDK=ihp-sg13g2` and treats "Unknown model type", "psp103va - ignored",
+  "couldn't be loaded" and any `Error:` other than a failed `meas` as fatal.
+- `alterparam` does not expand ngspice variables, so the sweeps are unrolled
+  by Python into one `.control` block.
+- Yosys reads `(A -=> Y)` only with `-specify`; Icarus warns on min:typ:max
+  without `-T`; Yosys warns on real-valued specify delays: furl.v uses `=>`,
+  integer picoseconds and `timescale 1ps/1ps`.
+- ABC (`abc -liberty`) cannot map with fewer than three cell classes or
+  without a buffer; the check is an xfail until FURL has them
+  (tests/views/test_machinery.py shows the mapping with stand-in cells).
