@@ -75,8 +75,14 @@ def check_top(ly: kdb.Layout, top: kdb.Cell, lib, kind: str):
             key = net.cluster_id
             nets[key].add((i, cname, name, pins[name].is_supply, ld[0]))
             where[(i, name)] = str(kdb.DPoint(tp.x * ly.dbu, tp.y * ly.dbu))
+    def supply_class(m):
+        # The bottom Metal1 rail is VSS in a header row and VSSV (virtual
+        # ground) under a footer: both names are that one rail when the label
+        # is on Metal1.  The true VSS of a footer is on Metal2 and stays VSS.
+        return "bottom rail (VSS/VSSV)" if m[2] in ("VSS", "VSSV") and m[4] == 8 else m[2]
+
     for key, members in nets.items():
-        supplies = {m[2] for m in members if m[3]}
+        supplies = {supply_class(m) for m in members if m[3]}
         signals = {(m[0], m[2]) for m in members if not m[3]}
         desc = ", ".join(sorted(f"{m[1]}#{m[0]}.{m[2]}@{where[(m[0], m[2])]}" for m in members))
         if len(supplies) > 1:

@@ -237,12 +237,10 @@ def run(build: Path, repo: Path, mp: int = 0) -> int:
         s = ", ".join(f"{r}:{n}" for r, n in sorted(rules.items())) if rules else "clean"
         print(f"  {name:40s} {tot:5d}  {s}")
     for i in items_out:
-        for o in i["occurrences"][:20]:
+        for o in i["occurrences"]:
             print(f"  FAIL {i['rule']:12s} in cell {i['cell']}{':' + i['variant'] if i['variant'] else ''} "
                   f"at {i['cell_bbox_um']} (cell um) -> {o['top']} at {o['rel_bbox_um']} (um from the top's origin)"
                   f" near {', '.join(o['cells']) or '-'}")
-        if len(i["occurrences"]) > 20:
-            print(f"  ... and {len(i['occurrences']) - 20} more placements")
     if xml_items != n_items:
         print(f"ERROR item count mismatch: XML {xml_items} vs rdb {n_items}")
         return 1

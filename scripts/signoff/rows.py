@@ -172,22 +172,46 @@ def build_abut_array(ly, lib: Library, report: list):
 
 
 def build_tap_column(ly, lib: Library):
+    """Taps stacked in one column, rows alternating N/FS, each row closed by
+    endcaps (a row never ends on a tap)."""
     top = ly.create_cell("tap_column")
     P = Placer(ly, top, lib)
     for r in range(TAP_COLUMN_ROWS):
-        P.place(lib.tap.name, 0, r, False)
+        x = 0
+        if lib.endcap:
+            x = P.place(lib.endcap.name, x, r, False)
+        x = P.place(lib.tap.name, x, r, False)
+        if lib.endcap:
+            P.place(lib.endcap.name, x, r, True)
     return top, P
 
 
+def is_footer(lib: Library, cell: str) -> bool:
+    """A footer switches the bottom rail: its rail pin is VSSV, the true VSS is on Metal2."""
+    return any(p.name == "VSSV" for p in lib.cells[cell].pins)
+
+
 def row_sequence(lib: Library, cell: str):
+    """Every row is closed by endcaps, as in a block (a tap never ends a row).
+
+    A footer sits in a footer-gated row: its bottom rail is the virtual
+    ground VSSV, which the other cells' VSS pins join; there the substrate is
+    tied to the true VSS by the footer itself and the NWell to VDD by a
+    header (the standard tap would tie the substrate to the rail, VSSV):
+    endcap | footer | inv | hdr_1 | endcap.
+    """
     tap, dev = lib.tap.name, lib.device_cell.name
     c = lib.cells[cell]
-    if cell == dev or c.cls == "welltap":
-        return [(tap, False), (dev, False), (tap, False)]
-    if c.cls == "endcap":
-        # an endcap sits at a row end: endcap | tap | inv | tap | endcap(FN)
-        return [(cell, False), (tap, False), (dev, False), (tap, False), (cell, True)]
-    return [(tap, False), (cell, False), (dev, False), (tap, False)]
+    end = lib.endcap.name if lib.endcap else None
+    if is_footer(lib, cell):
+        hdr = min((n for n, ci in lib.cells.items() if ci.cls == "switch" and not is_footer(lib, n)),
+                  key=lambda n: lib.cells[n].width_nm)
+        mid = [(cell, False), (dev, False), (hdr, False)]
+    elif cell == dev or c.cls in ("welltap", "endcap"):
+        mid = [(tap, False), (dev, False), (tap, False)]
+    else:
+        mid = [(tap, False), (cell, False), (dev, False), (tap, False)]
+    return ([(end, False)] if end else []) + mid + ([(end, True)] if end else [])
 
 
 def label_for(ly, cellobj, pin):
@@ -213,6 +237,7 @@ def build_row(ly, lib: Library, cell: str, warnings: list):
     x = 0
     for c, flip in row_sequence(lib, cell):
         x = P.place(c, x, 0, flip)
+    footer_row = is_footer(lib, cell)
     count = defaultdict(int)
     for inst in P.insts:
         for p in lib.cells[inst["cell"]].signal_pins:
@@ -225,6 +250,9 @@ def build_row(ly, lib: Library, cell: str, warnings: list):
         for p in ci.pins:
             if p.is_supply:
                 net = p.name
+                # in a footer row the bottom rail (every other cell's VSS pin) is VSSV
+                if footer_row and p.name == "VSS" and not is_footer(lib, inst["cell"]):
+                    net = "VSSV"
             else:
                 net = p.name if count[p.name] == 1 else f"I{i}_{p.name}"
             conn[p.name] = net

@@ -77,7 +77,45 @@ def main(argv=None) -> int:
         rc = rc or r
         if s == "rows" and r != 0:
             break  # nothing to check without rows
+    if a.stage == "all":
+        write_results(build)
     return rc
+
+
+def write_results(build: Path):
+    """build/signoff/results.tsv: one line per check (stage, target, pass|fail,
+    detail), read by `make check` for its closing count.  A stage whose result
+    file is missing counts as one failure."""
+    import json
+    so = build / "signoff"
+    lines = []
+
+    def load(name):
+        f = so / f"{name}.json"
+        if not f.exists():
+            lines.append(f"{name}\t*\tfail\tno {f.name} (stage did not finish)")
+            return None
+        return json.loads(f.read_text())
+
+    drc = load("drc")
+    if drc is not None:
+        for top, rules in sorted(drc.items()):
+            n = sum(rules.values()) if isinstance(rules, dict) else 0
+            detail = ", ".join(f"{k} {v}" for k, v in sorted(rules.items())) if n else "0 items"
+            lines.append(f"drc\t{top}\t{'pass' if n == 0 else 'fail'}\t{detail}")
+    lvs = load("lvs")
+    if lvs is not None:
+        for top, r in sorted(lvs.items()):
+            lines.append(f"lvs\t{top}\t{'pass' if r.get('pass') else 'fail'}\t{r.get('result')}")
+    conn = load("conn")
+    if conn is not None:
+        for top, r in sorted(conn.items()):
+            lines.append(f"conn\t{top}\t{'pass' if r.get('pass') else 'fail'}\t{'; '.join(r.get('errors', [])[:3])}")
+    pins = load("pins")
+    if pins is not None:
+        for cell, errs in sorted(pins.get("cells", {}).items()):
+            lines.append(f"pins\t{cell}\t{'pass' if not errs else 'fail'}\t{'; '.join(errs[:3])}")
+    (so / "results.tsv").write_text("".join(l.replace("\n", " ") + "\n" for l in lines))
 
 
 if __name__ == "__main__":

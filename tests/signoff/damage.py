@@ -26,27 +26,45 @@ def add_m1_near(ly: kdb.Layout, cell: kdb.Cell, gap: int = 170, w: int = 160, h:
     m1 = region(ly, cell, L_M1, L_M1_PIN)
     pb = cell.bbox_per_layer(ly.find_layer(*L_PRB))
     inner = pb.enlarged(-edge_margin, -edge_margin)
-    polys = list(m1.each())
+    polys = []  # seeds: the drawn shapes one by one (not merged with the rails)
+    for ld in (L_M1, L_M1_PIN):
+        li = ly.find_layer(*ld)
+        if li is not None:
+            polys += [kdb.Polygon(s.bbox()) if s.is_box() else s.polygon
+                      for s in cell.shapes(li).each(kdb.Shapes.SBoxes | kdb.Shapes.SPolygons | kdb.Shapes.SPaths)]
+    base180 = m1.space_check(180).count()
+    base_gap = m1.space_check(gap).count()
+    base_proj = m1.space_check(180, False, kdb.Metrics.Projection).count()
     for p in polys:
         b = p.bbox()
         cands = []
-        for y in range(b.bottom - h + 1, b.top, 10):          # right / left of it
+        g10 = lambda v: (v // 10) * 10  # stay on the 5 nm grid (offgrid rules)
+        # face to face with p over >= 100 nm (not corner to corner)
+        for y in range(g10(b.bottom - h + 100), b.top - 90, 10):     # right / left of it
             cands.append(kdb.Box(b.right + gap, y, b.right + gap + w, y + h))
             cands.append(kdb.Box(b.left - gap - w, y, b.left - gap, y + h))
-        for x in range(b.left - w + 1, b.right, 10):          # above / below it
+        for x in range(g10(b.left - w + 100), b.right - 90, 10):     # above / below it
             cands.append(kdb.Box(x, b.top + gap, x + w, b.top + gap + h))
             cands.append(kdb.Box(x, b.bottom - gap - h, x + w, b.bottom - gap))
+        others = m1 - kdb.Region(p)
         for c in cands:
             if not inner.contains(c.p1) or not inner.contains(c.p2):
                 continue
             cr = kdb.Region(c)
-            others = m1 - kdb.Region(p)
             if not (cr & m1.sized(gap - 1)).is_empty():
-                continue  # closer than gap to something
+                continue  # cheap reject: too close somewhere
             if (cr & kdb.Region(p).sized(gap + 1)).is_empty():
-                continue  # not exactly `gap` from p
+                continue  # cheap reject: not near p
+            both = (m1 + cr).merged()
+            # Euclidean space check, as the deck measures: a violation below 180
+            # nm (M1.b) appears, none below `gap`, and only against p
+            new180 = both.space_check(180).count() - base180
+            if new180 != 1 or both.space_check(gap).count() != base_gap:
+                continue
+            if both.space_check(180, False, kdb.Metrics.Projection).count() - base_proj != 1:
+                continue  # face to face, not corner to corner
             if not (cr & others.sized(180)).is_empty():
-                continue  # would also violate against another shape
+                continue
             cell.shapes(ly.layer(*L_M1)).insert(c)
             return c
     raise RuntimeError(f"no place for a Metal1 box {gap} nm from a shape in {cell.name}")

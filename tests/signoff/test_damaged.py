@@ -159,3 +159,16 @@ def test_gap_between_tops_keeps_latchup_rules_apart(work, tmp_path):
     assert cell_level == 0, "LU.b stored in the cell: both placements fail alike"
     assert lu["near"] == 0, f"5 um: LU.b expected to be hidden by the neighbour's tie, got {lu}"
     assert lu["far"] >= 1, f"at the harness gap the lone tapless cell must fire LU.b, got {lu}"
+
+
+def test_undamaged_kit_standin_passes_every_stage(tmp_path):
+    """No false alarms: kit cells (sg13g2_inv_1, nand2_1, fill_1/2 as furl_*) pass
+    rows, DRC, LVS, conn and pins; so a failure on FURL cells is the cells'."""
+    import kitbuild
+    kitbuild.make(tmp_path)
+    build, repo = tmp_path / "build", tmp_path
+    assert rows.run(build, repo) == 0
+    assert drc.run(build, repo) == 0
+    assert lvs.run(build, repo) == 0
+    assert conn.run(build, repo) == 0
+    assert pins.run(build, repo) == 0

@@ -171,53 +171,6 @@ MACRO furl_endcap
         END 
     END VSS 
 END furl_endcap 
-MACRO furl_inv_1
-    CLASS CORE  ;
-    FOREIGN furl_inv_1 0 0 ;
-    ORIGIN 0 0 ;
-    SIZE 1.44 BY 3.36 ;
-    SYMMETRY X Y ;
-    SITE FurlSite ;
-    PIN A 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0.35 1.46 0.6 1.84 ; 
-        END 
-    END A 
-    PIN VDDV 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0 3.21 1.44 3.51 ; 
-        END 
-    END VDDV 
-    PIN VSS 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0 -0.15 1.44 0.15 ; 
-        END 
-    END VSS 
-    PIN Y 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0.855 0.36 1.065 2.97 ; 
-        END 
-    END Y 
-    OBS 
-        LAYER Metal1 ;
-            RECT 0.385 0 0.545 0.94 ; 
-            RECT 0.385 2.03 0.545 3.36 ; 
-    END 
-END furl_inv_1 
 MACRO furl_hdr_1
     CLASS CORE  ;
     FOREIGN furl_hdr_1 0 0 ;
@@ -570,8 +523,8 @@ MACRO furl_ftr_2
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.35 0 0.61 3.36 ; 
-                RECT 2.27 0 2.53 3.36 ; 
+                RECT 0.35 0.21 0.61 3.15 ; 
+                RECT 2.27 0.21 2.53 3.15 ; 
         END 
     END VSS 
     PIN VSSV 
@@ -624,9 +577,9 @@ MACRO furl_ftr_4
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.35 0 0.61 3.36 ; 
-                RECT 2.27 0 2.53 3.36 ; 
-                RECT 4.19 0 4.45 3.36 ; 
+                RECT 0.35 0.21 0.61 3.15 ; 
+                RECT 2.27 0.21 2.53 3.15 ; 
+                RECT 4.19 0.21 4.45 3.15 ; 
         END 
     END VSS 
     PIN VSSV 
@@ -683,11 +636,11 @@ MACRO furl_ftr_8
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.35 0 0.61 3.36 ; 
-                RECT 2.27 0 2.53 3.36 ; 
-                RECT 4.19 0 4.45 3.36 ; 
-                RECT 6.11 0 6.37 3.36 ; 
-                RECT 8.03 0 8.29 3.36 ; 
+                RECT 0.35 0.21 0.61 3.15 ; 
+                RECT 2.27 0.21 2.53 3.15 ; 
+                RECT 4.19 0.21 4.45 3.15 ; 
+                RECT 6.11 0.21 6.37 3.15 ; 
+                RECT 8.03 0.21 8.29 3.15 ; 
         END 
     END VSS 
     PIN VSSV 
@@ -722,5 +675,658 @@ MACRO furl_ftr_8
             RECT 8.925 0.49 9.085 2.96 ; 
     END 
 END furl_ftr_8 
+MACRO furl_buf_1
+    CLASS CORE  ;
+    FOREIGN furl_buf_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.4 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.815 1.6 1.075 1.76 ; 
+                RECT 0.855 1.535 1.065 1.825 ; 
+                RECT 0.855 1.825 1.065 1.955 ; 
+                RECT 0.855 1.955 1.065 2.245 ; 
+                RECT 0.865 1.6 1.04 1.76 ; 
+                RECT 0.88 1.6 1.04 2.18 ; 
+        END 
+    END A 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 2.4 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 2.4 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.63 0.33 1.79 0.93 ; 
+                RECT 1.63 0.76 2 0.92 ; 
+                RECT 1.63 2.02 2 2.18 ; 
+                RECT 1.63 2.09 1.79 3.03 ; 
+                RECT 1.63 2.44 2 2.6 ; 
+                RECT 1.72 2.245 1.88 2.375 ; 
+                RECT 1.79 0.76 1.84 0.93 ; 
+                RECT 1.79 2.085 1.815 2.245 ; 
+                RECT 1.79 2.23 1.815 2.39 ; 
+                RECT 1.79 2.375 1.815 2.665 ; 
+                RECT 1.815 1.955 2.025 2.245 ; 
+                RECT 1.815 2.245 2.025 2.375 ; 
+                RECT 1.815 2.375 2.025 2.665 ; 
+                RECT 1.84 0.76 2 2.18 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.4 0.34 0.56 2.6 ; 
+            RECT 0.4 0.34 0.77 0.5 ; 
+            RECT 0.4 1.18 1.535 1.34 ; 
+            RECT 0.4 2.44 0.77 2.6 ; 
+            RECT 0.56 0.34 0.61 0.59 ; 
+            RECT 0.56 2.43 0.61 2.6 ; 
+            RECT 0.61 0.33 0.77 0.59 ; 
+            RECT 0.61 2.43 0.77 3.03 ; 
+            RECT 1.12 0 1.28 0.55 ; 
+            RECT 1.12 2.43 1.28 3.36 ; 
+            RECT 1.325 1.6 1.585 1.76 ; 
+            RECT 1.375 1.18 1.535 1.76 ; 
+    END 
+END furl_buf_1 
+MACRO furl_buf_4
+    CLASS CORE  ;
+    FOREIGN furl_buf_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 4.32 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.375 1.115 0.585 1.405 ; 
+                RECT 0.375 1.405 0.585 1.535 ; 
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 0.4 1.18 0.56 1.76 ; 
+                RECT 0.4 1.6 0.785 1.76 ; 
+                RECT 0.575 1.6 0.835 1.76 ; 
+        END 
+    END A 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 4.32 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 4.32 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.815 1.955 2.025 2.245 ; 
+                RECT 1.84 2.02 2.48 2.18 ; 
+                RECT 2.025 2.085 2.155 2.245 ; 
+                RECT 2.155 0.33 2.315 0.93 ; 
+                RECT 2.155 0.76 2.48 0.92 ; 
+                RECT 2.155 2.09 2.315 3.03 ; 
+                RECT 2.295 1.535 2.505 1.825 ; 
+                RECT 2.315 0.76 2.32 0.93 ; 
+                RECT 2.32 0.76 2.48 2.18 ; 
+                RECT 2.32 1.18 3.335 1.34 ; 
+                RECT 3.175 0.33 3.335 0.93 ; 
+                RECT 3.175 0.76 3.335 2.18 ; 
+                RECT 3.175 2.09 3.335 3.03 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.625 0 0.785 0.55 ; 
+            RECT 0.625 2.43 0.785 3.36 ; 
+            RECT 1.135 0.33 1.295 0.59 ; 
+            RECT 1.135 0.34 1.295 2.6 ; 
+            RECT 1.135 1.6 2.06 1.76 ; 
+            RECT 1.135 2.43 1.295 3.03 ; 
+            RECT 1.645 0 1.805 0.55 ; 
+            RECT 1.645 2.43 1.805 3.36 ; 
+            RECT 1.85 1.6 2.11 1.76 ; 
+            RECT 2.665 0 2.825 0.89 ; 
+            RECT 2.665 2.09 2.825 3.36 ; 
+            RECT 3.685 0 3.845 0.89 ; 
+            RECT 3.685 2.09 3.845 3.36 ; 
+    END 
+END furl_buf_4 
+MACRO furl_decap_4
+    CLASS CORE SPACER ;
+    FOREIGN furl_decap_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.92 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.92 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.92 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 2.09 0.415 3.36 ; 
+            RECT 0.535 1.6 0.795 1.76 ; 
+            RECT 0.585 0.76 0.745 1.76 ; 
+            RECT 0.585 0.76 1.04 0.92 ; 
+            RECT 0.745 0.76 0.915 1.23 ; 
+            RECT 0.915 0 1.075 1.23 ; 
+            RECT 0.915 2.02 1.405 2.18 ; 
+            RECT 0.915 2.09 1.075 3.36 ; 
+            RECT 1.195 1.6 1.455 1.76 ; 
+            RECT 1.245 1.6 1.405 2.18 ; 
+            RECT 1.575 0 1.735 1.23 ; 
+    END 
+END furl_decap_4 
+MACRO furl_decap_8
+    CLASS CORE SPACER ;
+    FOREIGN furl_decap_8 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.84 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 3.84 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 3.84 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 2.09 0.415 3.36 ; 
+            RECT 1.015 1.6 1.275 1.76 ; 
+            RECT 1.065 0.76 1.225 1.76 ; 
+            RECT 1.065 0.76 2 0.92 ; 
+            RECT 1.875 0 2.035 1.23 ; 
+            RECT 1.875 1.6 2.035 2.18 ; 
+            RECT 1.875 1.6 2.845 1.76 ; 
+            RECT 1.875 2.09 2.035 3.36 ; 
+            RECT 2.635 1.6 2.895 1.76 ; 
+            RECT 3.495 0 3.655 1.23 ; 
+    END 
+END furl_decap_8 
+MACRO furl_inv_1
+    CLASS CORE  ;
+    FOREIGN furl_inv_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.44 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.845 1.6 1.105 1.76 ; 
+                RECT 0.855 1.115 1.065 1.405 ; 
+                RECT 0.855 1.405 1.065 1.535 ; 
+                RECT 0.855 1.535 1.065 1.825 ; 
+                RECT 0.88 1.18 1.04 1.76 ; 
+                RECT 0.88 1.6 1.055 1.76 ; 
+        END 
+    END A 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.44 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.44 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.375 1.955 0.585 2.245 ; 
+                RECT 0.375 2.245 0.585 2.375 ; 
+                RECT 0.375 2.375 0.585 2.665 ; 
+                RECT 0.385 0.33 0.545 0.93 ; 
+                RECT 0.385 0.76 0.545 2.18 ; 
+                RECT 0.385 2.02 0.56 2.18 ; 
+                RECT 0.385 2.09 0.545 3.03 ; 
+                RECT 0.385 2.44 0.56 2.6 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.895 0 1.055 0.89 ; 
+            RECT 0.895 2.09 1.055 3.36 ; 
+    END 
+END furl_inv_1 
+MACRO furl_inv_2
+    CLASS CORE  ;
+    FOREIGN furl_inv_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.92 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.32 1.6 0.58 1.76 ; 
+                RECT 0.37 1.425 0.56 1.76 ; 
+                RECT 0.37 1.6 0.56 1.76 ; 
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 1.335 1.535 1.545 1.825 ; 
+                RECT 1.34 1.6 1.6 1.76 ; 
+                RECT 1.36 1.425 1.55 1.76 ; 
+                RECT 1.36 1.6 1.55 1.76 ; 
+        END 
+    END A 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.92 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.92 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.855 1.955 1.065 2.245 ; 
+                RECT 0.855 2.245 1.065 2.375 ; 
+                RECT 0.855 2.375 1.065 2.665 ; 
+                RECT 0.88 0.33 1.04 0.93 ; 
+                RECT 0.88 0.76 1.04 2.18 ; 
+                RECT 0.88 2.09 1.04 3.03 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.37 0 0.53 0.89 ; 
+            RECT 0.37 2.09 0.53 3.36 ; 
+            RECT 1.39 0 1.55 0.89 ; 
+            RECT 1.39 2.09 1.55 3.36 ; 
+    END 
+END furl_inv_2 
+MACRO furl_inv_4
+    CLASS CORE  ;
+    FOREIGN furl_inv_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.88 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.29 1.6 0.55 1.76 ; 
+                RECT 0.34 1.6 0.56 1.76 ; 
+                RECT 0.34 1.6 0.56 1.89 ; 
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 1.31 1.6 1.57 1.76 ; 
+                RECT 1.31 1.6 1.57 1.895 ; 
+                RECT 1.335 1.535 1.545 1.825 ; 
+        END 
+    END A 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 2.88 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 2.88 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.85 0.33 1.01 0.93 ; 
+                RECT 0.85 0.76 1.01 2.18 ; 
+                RECT 0.85 1.18 2.03 1.34 ; 
+                RECT 0.85 2.02 1.04 2.18 ; 
+                RECT 0.85 2.09 1.01 3.03 ; 
+                RECT 0.855 1.955 1.065 2.245 ; 
+                RECT 1.815 1.115 2.025 1.405 ; 
+                RECT 1.87 0.33 2.03 0.93 ; 
+                RECT 1.87 0.76 2.03 2.18 ; 
+                RECT 1.87 2.09 2.03 3.03 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.34 0 0.5 0.89 ; 
+            RECT 0.34 2.09 0.5 3.36 ; 
+            RECT 1.36 0 1.52 0.89 ; 
+            RECT 1.36 2.09 1.52 3.36 ; 
+            RECT 2.38 0 2.54 0.89 ; 
+            RECT 2.38 2.09 2.54 3.36 ; 
+    END 
+END furl_inv_4 
+MACRO furl_nand2_1
+    CLASS CORE  ;
+    FOREIGN furl_nand2_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.92 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.32 1.6 0.58 1.76 ; 
+                RECT 0.37 1.6 0.56 1.76 ; 
+                RECT 0.375 1.115 0.585 1.405 ; 
+                RECT 0.375 1.405 0.585 1.535 ; 
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 0.4 1.18 0.56 1.76 ; 
+        END 
+    END A 
+    PIN B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.335 1.115 1.545 1.405 ; 
+                RECT 1.335 1.405 1.545 1.535 ; 
+                RECT 1.335 1.535 1.545 1.825 ; 
+                RECT 1.34 1.6 1.6 1.76 ; 
+                RECT 1.36 1.18 1.52 1.76 ; 
+                RECT 1.36 1.6 1.55 1.76 ; 
+        END 
+    END B 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.92 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.92 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.37 0.33 0.53 0.93 ; 
+                RECT 0.37 0.76 1.04 0.92 ; 
+                RECT 0.855 1.955 1.065 2.245 ; 
+                RECT 0.855 2.245 1.065 2.375 ; 
+                RECT 0.855 2.375 1.065 2.665 ; 
+                RECT 0.88 0.76 1.04 2.18 ; 
+                RECT 0.88 2.09 1.04 3.03 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.37 2.09 0.53 3.36 ; 
+            RECT 1.39 0 1.55 0.89 ; 
+            RECT 1.39 2.09 1.55 3.36 ; 
+    END 
+END furl_nand2_1 
+MACRO furl_nor2_1
+    CLASS CORE  ;
+    FOREIGN furl_nor2_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.92 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.35 1.6 0.61 1.76 ; 
+                RECT 0.375 1.115 0.585 1.405 ; 
+                RECT 0.375 1.405 0.585 1.535 ; 
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 0.4 1.18 0.56 1.76 ; 
+        END 
+    END A 
+    PIN B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.335 1.115 1.545 1.405 ; 
+                RECT 1.335 1.405 1.545 1.535 ; 
+                RECT 1.335 1.535 1.545 1.825 ; 
+                RECT 1.36 1.18 1.52 1.76 ; 
+                RECT 1.36 1.6 1.58 1.76 ; 
+                RECT 1.37 1.6 1.63 1.76 ; 
+        END 
+    END B 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.92 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.92 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.855 2.375 1.065 2.665 ; 
+                RECT 0.88 2.44 1.58 2.6 ; 
+                RECT 0.91 0.33 1.07 0.93 ; 
+                RECT 0.91 0.76 1.07 2.6 ; 
+                RECT 1.335 2.375 1.545 2.665 ; 
+                RECT 1.42 2.09 1.58 3.03 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.4 0 0.56 0.89 ; 
+            RECT 0.4 2.09 0.56 3.36 ; 
+            RECT 1.42 0 1.58 0.89 ; 
+    END 
+END furl_nor2_1 
+MACRO furl_tiehi
+    CLASS CORE TIEHIGH ;
+    FOREIGN furl_tiehi 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.44 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN L_HI 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.375 1.955 0.585 2.245 ; 
+                RECT 0.375 2.245 0.585 2.375 ; 
+                RECT 0.375 2.375 0.585 2.665 ; 
+                RECT 0.385 2.02 0.56 2.18 ; 
+                RECT 0.385 2.09 0.545 3.03 ; 
+                RECT 0.385 2.44 0.56 2.6 ; 
+        END 
+    END L_HI 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.44 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.44 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.385 0.33 0.545 0.59 ; 
+            RECT 0.385 0.34 0.545 1.76 ; 
+            RECT 0.385 1.6 0.8 1.76 ; 
+            RECT 0.59 1.6 0.85 1.76 ; 
+            RECT 0.895 0 1.055 0.55 ; 
+            RECT 0.895 2.09 1.055 3.36 ; 
+    END 
+END furl_tiehi 
+MACRO furl_tielo
+    CLASS CORE TIELOW ;
+    FOREIGN furl_tielo 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.44 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN L_LO 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.375 0.695 0.585 0.985 ; 
+                RECT 0.385 0.33 0.545 0.93 ; 
+                RECT 0.385 0.76 0.56 0.92 ; 
+                RECT 0.4 0.76 0.56 1.34 ; 
+                RECT 0.4 1.18 1.04 1.34 ; 
+                RECT 0.855 1.115 1.065 1.405 ; 
+        END 
+    END L_LO 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 1.44 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 1.44 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.385 1.6 0.545 3.02 ; 
+            RECT 0.385 1.6 0.8 1.76 ; 
+            RECT 0.385 2.77 0.545 3.03 ; 
+            RECT 0.59 1.6 0.85 1.76 ; 
+            RECT 0.895 0 1.055 0.89 ; 
+            RECT 0.895 2.77 1.055 3.36 ; 
+    END 
+END furl_tielo 
 END LIBRARY 
 

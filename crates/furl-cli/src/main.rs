@@ -45,17 +45,39 @@ fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     for d in [2, 4, 8] {
         cells.push(furl::switch::footer(&tech, d).0);
     }
+    // Cells drawn from cells/*.stick, sorted by name.  Any cell that cannot
+    // be drawn clean fails the build before anything is written.
+    let drawn = furl::draw::draw_dir(&root.join("cells"), &tech).map_err(|e| anyhow::anyhow!("furl build: {e}"))?;
+    for d in &drawn {
+        if cells.iter().any(|c| c.cell.name == d.lib.cell.name) {
+            bail!("furl build: cell {} is both drawn by code and in cells/{}.stick", d.lib.cell.name, d.lib.cell.name);
+        }
+    }
+    cells.extend(drawn.iter().map(|d| d.lib.clone()));
     let tap = cells.iter().find(|c| c.cell.name == "furl_tap").context("no tap cell")?;
     let pitch = max_tap_pitch_sites(&tech, tap);
+    // Every file's bytes first, then the writes.
+    let mut files: Vec<(PathBuf, Vec<u8>)> = Vec::new();
     for lc in &cells {
         let bytes = gds_bytes(&tech, &lc.cell.name, &[&lc.cell])?;
-        write_atomic(&out.join("gds").join(format!("{}.gds", lc.cell.name)), &bytes)?;
+        files.push((out.join("gds").join(format!("{}.gds", lc.cell.name)), bytes));
     }
     let all: Vec<_> = cells.iter().map(|c| &c.cell).collect();
-    write_atomic(&out.join("gds/furl.gds"), &gds_bytes(&tech, "furl", &all)?)?;
-    write_atomic(&out.join("cells.json"), cells_json(&tech, &cells, pitch).as_bytes())?;
-    write_atomic(&root.join("views/lef/furl.lef"), lef_cells(&tech, &cells)?.as_bytes())?;
-    write_atomic(&root.join("views/lef/furl_tech.lef"), lef_site(&tech)?.as_bytes())?;
+    files.push((out.join("gds/furl.gds"), gds_bytes(&tech, "furl", &all)?));
+    files.push((out.join("cells.json"), cells_json(&tech, &cells, pitch).into_bytes()));
+    files.push((out.join("draw.json"), furl::draw::reports_json(&drawn).into_bytes()));
+    files.push((root.join("views/lef/furl.lef"), lef_cells(&tech, &cells)?.into_bytes()));
+    files.push((root.join("views/lef/furl_tech.lef"), lef_site(&tech)?.into_bytes()));
+    for (path, bytes) in &files {
+        write_atomic(path, bytes)?;
+    }
+    for d in &drawn {
+        let r = &d.report;
+        println!(
+            "furl: {:<14} {:>2} sites  {:>2} transistors  route {:>6} us ({} rip-ups)",
+            r.cell, r.sites, r.transistors, r.route_us, r.rip_ups
+        );
+    }
     println!("furl: {} cells, max tap pitch {} sites -> {}", cells.len(), pitch, out.display());
     Ok(())
 }

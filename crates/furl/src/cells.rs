@@ -208,74 +208,6 @@ pub fn endcap(t: &Tech) -> LibCell {
     LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false, functions: Default::default() }
 }
 
-/// `furl_inv_1`, drawn directly (until the stick flow of the router issue
-/// draws it from `cells/furl_inv_1.stick`): Wn 0.74, Wp 1.10, L 0.13, three
-/// sites.  Source columns on the left strap to the rails, the drain column on
-/// the right is the output; the gate contact sits left of the gate, between
-/// the lines, so the input pad clears the output strip by more than M1.b.
-pub fn inv_1(t: &Tech) -> LibCell {
-    let r = &t.rules;
-    let tp = &t.template;
-    let sites = 3;
-    let h = tp.height.0;
-    let mut c = frame(t, "furl_inv_1", sites, None);
-    let (wn, wp) = (740, 1100);
-    let enc = r.cnt_act_enc.0;
-    let cs = r.cnt_size.0;
-    let gx = 720; // gate centre
-    let gl = 130;
-    let xs = gx - gl / 2 - r.cnt_act_to_gat.0 - cs / 2; // source contact centre
-    let xd = gx + gl / 2 + r.cnt_act_to_gat.0 + cs / 2; // drain contact centre
-    let ax0 = xs - cs / 2 - enc;
-    let ax1 = xd + cs / 2 + enc;
-    let n = Rect::new(ax0, tp.nmos_y0.0, ax1, tp.nmos_y0.0 + wn);
-    let p = Rect::new(ax0, tp.pmos_y1.0 - wp, ax1, tp.pmos_y1.0);
-    c.add(Layer::Activ, n, None);
-    c.add(Layer::Activ, p, None);
-    // Gate and its contact pad.
-    c.add(Layer::GatPoly, Rect::new(gx - gl / 2, n.p0.y.0 - r.gat_endcap.0, gx + gl / 2, p.p1.y.0 + r.gat_endcap.0), Some("A"));
-    let gc = Rect::centered(xs, tp.gate_cnt_y.0, cs, cs);
-    c.add(Layer::GatPoly, gc.grow(r.cnt_gat_enc.0).union_bbox(&Rect::new(gx - gl / 2, gc.p0.y.0 - enc, gx + gl / 2, gc.p1.y.0 + enc)), Some("A"));
-    c.add(Layer::Cont, gc, Some("A"));
-    let ec = r.m1_cnt_endcap.0;
-    // Input pad: covers the Metal2 track x = 480 and Metal1 track y = 1680.
-    let a = Rect::new(350, 1460, 600, 1840); // 0.095 um2 >= M1.d
-    c.add(Layer::Metal1, a, Some("A"));
-    add_pin(&mut c, "A", Direction::Input, PinUse::Signal, Layer::Metal1, a);
-    // Sources to the rails.
-    let ns = sd_contacts(t, xs, n.p0.y.0, n.p1.y.0, "VSS");
-    let ps = sd_contacts(t, xs, p.p0.y.0, p.p1.y.0, "VDDV");
-    for k in &ns {
-        c.add(Layer::Cont, *k, Some("VSS"));
-    }
-    for k in &ps {
-        c.add(Layer::Cont, *k, Some("VDDV"));
-    }
-    let ntop = ns.iter().map(|k| k.p1.y.0).max().unwrap_or(n.p1.y.0);
-    let pbot = ps.iter().map(|k| k.p0.y.0).min().unwrap_or(p.p0.y.0);
-    c.add(Layer::Metal1, Rect::new(xs - cs / 2, 0, xs + cs / 2, ntop + ec), Some("VSS"));
-    c.add(Layer::Metal1, Rect::new(xs - cs / 2, pbot - ec, xs + cs / 2, h), Some("VDDV"));
-    // Drains: one strip, the output, wide enough for a Via1 on x = 960.
-    let nd = sd_contacts(t, xd, n.p0.y.0, n.p1.y.0, "Y");
-    let pd = sd_contacts(t, xd, p.p0.y.0, p.p1.y.0, "Y");
-    for k in nd.iter().chain(pd.iter()) {
-        c.add(Layer::Cont, *k, Some("Y"));
-    }
-    let y0 = nd.iter().map(|k| k.p0.y.0).min().unwrap_or(n.p0.y.0) - ec;
-    let y1 = pd.iter().map(|k| k.p1.y.0).max().unwrap_or(p.p1.y.0) + ec;
-    let y = Rect::new(855, y0, 1065, y1);
-    c.add(Layer::Metal1, y, Some("Y"));
-    add_pin(&mut c, "Y", Direction::Output, PinUse::Signal, Layer::Metal1, y);
-    LibCell {
-        cell: c,
-        class: CellClass::Core,
-        sites,
-        tapless: true,
-        has_devices: true,
-        functions: [("Y".to_string(), "!A".to_string())].into(),
-    }
-}
-
 /// All cells drawn directly by code.
 pub fn physical_cells(t: &Tech) -> Vec<LibCell> {
     let mut v = vec![tap(t)];
@@ -283,7 +215,6 @@ pub fn physical_cells(t: &Tech) -> Vec<LibCell> {
         v.push(fill(t, n));
     }
     v.push(endcap(t));
-    v.push(inv_1(t));
     v
 }
 

@@ -11,3 +11,4 @@ pub mod write;
 pub mod stick;
 pub mod place;
 pub mod route;
+pub mod draw;

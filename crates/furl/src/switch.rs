@@ -190,7 +190,13 @@ fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
     let mut x = VDD_STRAP_X;
     while x + v / 2 + r.v1_m1_enc.0 <= bus.p1.x.0 && x + hw <= sites * site - r.m2_space.0 / 2 {
         if x - v / 2 - r.v1_m1_enc.0 >= bus.p0.x.0 {
-            let s = Rect::new(x - hw, 0, x + hw, h);
+            // A header's VDD straps run edge to edge so that a header column
+            // (and the taps' VDD straps) join by abutment.  A footer's true-VSS
+            // straps stop Mn.b short of both edges: a full-height strap would
+            // touch the VDD strap of a tap or header stacked above or below at
+            // the same x; the block grid joins them instead.
+            let inset = if kind == SwitchKind::Footer { r.m2_space.0 } else { 0 };
+            let s = Rect::new(x - hw, inset, x + hw, h - inset);
             c.add(Layer::Metal2, s, Some(supply));
             add_pin(&mut c, supply, Direction::Inout, PinUse::Power, Layer::Metal2, s);
             for y in &vias_y {

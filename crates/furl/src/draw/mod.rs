@@ -1,0 +1,928 @@
+//! Stage 3: draw — a placement becomes a routed, polished library cell.
+//!
+//! In: a [`Placement`] (from [`crate::place::place`]) and the [`Tech`].
+//! Out: a [`Drawn`] cell: the [`LibCell`] (GDS and LEF come from it) and a
+//! [`DrawReport`] (sites, devices, router time and rip-ups, access points).
+//! A cell that cannot be made clean is a [`DrawError`] naming the cell, the
+//! pin or net, where, and the nets in the way; nothing partial is returned.
+//!
+//! Steps, in order (each one's result is plain data):
+//!
+//! 1. **columns** ([`columns::columns`]): the x of every slot from the rule
+//!    distances; the width is rounded up to whole sites and the content is
+//!    shifted inside it (centred first, then shifts that put a column on a
+//!    Metal2 track, in a fixed order).
+//! 2. **devices**: Activ pieces (NMOS bottom-aligned at `nmos_y0`, PMOS
+//!    top-aligned at `pmos_y1`, each gate as wide as its finger), gate
+//!    stripes (a P and an N gate of one net in one slot share one stripe
+//!    across the gap), contact columns ([`cells::sd_contacts`]) and their
+//!    Metal1 strips; supply strips are drawn into their rail.
+//! 3. **route** ([`crate::route`]): GatPoly is a routing layer with nodes in
+//!    the gap row only (`gate_cnt_y`, 0.30 wide: a gate contact's pad), `Cont`
+//!    a via from it to Metal1; Metal1 runs on the 0.42 tracks and the column
+//!    x's; pin access points are Via1 sites to isolated Metal2 nodes on the
+//!    Metal2 tracks, so the Via1's Metal1 patch (0.21 x 0.29) is kept clear of
+//!    every other net by the router's conflict relation.  Rails, strips,
+//!    contacts and stripes are fixed shapes.  The Via1 cuts and Metal2 nodes
+//!    are not drawn: a pin is its Metal1.
+//! 4. **polish** ([`polish`]): same-net gaps below M1.b filled, Metal1
+//!    pieces grown to M1.d, then checks: spacing of every net to every other
+//!    (Metal1, GatPoly), side edges, pin access (every signal pin covers two
+//!    Via1 landing points), and connectivity against the placement's nets
+//!    ([`crate::route::check_connectivity`]).
+//!
+//! Pin access is routed in two phases: first every pin gets one landing
+//! point anywhere; then a second one is required on the other side of the
+//! centre line, or, where no route reaches that side, anywhere else.  Which
+//! pins ended up one-sided is in the report ([`DrawReport::one_sided`]): on
+//! Metal1 alone a pin cannot cross an output strip that spans the gap
+//! (NAND2's A, a buffer's A), so both sides cannot be a hard rule there.
+//!
+//! Set `FURL_DRAW_DEBUG=1` to see every layout tried and why it was dropped.
+//!
+//! ```text
+//!   y=3.36 ═══════════════ VDDV rail ════════════════
+//!          [VDDV]|A|[ Y ]          P line (top-aligned at 3.05)
+//!            ║   |    ║            supply strip into the rail
+//!   y=1.68  [A]══╪    ║            gate contact in the gap (track 4)
+//!            ║   |    ║            output strip across the gap
+//!          [VSS ]|A|[ Y ]          N line (bottom-aligned at 0.27)
+//!   y=0    ═══════════════ VSS rail ═════════════════
+//! ```
+
+mod columns;
+mod logic;
+mod polish;
+pub mod rules;
+#[cfg(test)]
+mod tests;
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+
+use furl_geom::{Dbu, Direction, Layer, PinUse, Point, Rect, Shape};
+use serde::Serialize;
+use thiserror::Error;
+
+use crate::cells::{self, CellClass, LibCell};
+use crate::place::{Line, Placement, SlotItem};
+use crate::route::{
+    self, Dirs, Grid, GridSpec, LayerSpec, NetSpec, NodeAt, Obstacle, RouteError, RouteOptions, Routes,
+    TerminalSpec, ViaSpec,
+};
+use crate::stick::{self, Rail, StickError};
+use crate::tech::Tech;
+
+pub use columns::{columns, Columns};
+pub use logic::functions;
+
+/// How many sites beyond the least width the drawing may add when a
+/// narrower cell does not route or fails a check.
+pub const MAX_EXTRA_SITES: i64 = 2;
+
+/// Everything that can stop a cell from being drawn.
+#[derive(Debug, Error)]
+pub enum DrawError {
+    #[error(transparent)]
+    Stick(#[from] StickError),
+    #[error("{file}: placement: {source}")]
+    Place { file: PathBuf, source: crate::place::PlaceError },
+    #[error("cell {cell}: {msg}")]
+    Unsupported { cell: String, msg: String },
+    #[error("cell {cell}: the content needs {need} sites, but the stick file fixes the width at {fixed}")]
+    TooNarrow { cell: String, need: i64, fixed: i64 },
+    /// A pin cannot be reached where it must be: off the grid, enclosed,
+    /// or with too few access points.
+    #[error("cell {cell}: pin {pin} unreachable ({kind}): {why}{}", by_text(by))]
+    Unreachable { cell: String, pin: String, kind: String, why: String, by: Vec<String> },
+    #[error("cell {cell}: net {net} unroutable: {detail}")]
+    Unroutable { cell: String, net: String, detail: String },
+    /// A polish check found a fault in the drawn cell.
+    #[error("cell {cell}: {msg}")]
+    Check { cell: String, msg: String },
+    #[error("{}", .0.iter().map(|e| e.to_string()).collect::<Vec<_>>().join("; "))]
+    Several(Vec<DrawError>),
+}
+
+fn by_text(by: &[String]) -> String {
+    if by.is_empty() {
+        String::new()
+    } else {
+        format!(", blocked by {}", by.join(", "))
+    }
+}
+
+impl DrawError {
+    fn cell_err(cell: &str, msg: impl Into<String>) -> DrawError {
+        DrawError::Check { cell: cell.to_string(), msg: msg.into() }
+    }
+    /// True if the fault is a pin off the routing grid (no width or shift can mend it).
+    pub fn is_off_grid(&self) -> bool {
+        match self {
+            DrawError::Unreachable { kind, .. } => kind == "off-grid",
+            DrawError::Several(v) => v.iter().any(|e| e.is_off_grid()),
+            _ => false,
+        }
+    }
+}
+
+/// What the drawing did, for reports.
+#[derive(Clone, Debug, Serialize, PartialEq, Eq)]
+pub struct DrawReport {
+    pub cell: String,
+    pub sites: i64,
+    pub width_nm: i64,
+    /// Least content width (nm) before rounding to sites.
+    pub content_nm: i64,
+    /// Shift of the content from the left-aligned position (nm).
+    pub shift_nm: i64,
+    pub devices: usize,
+    /// Transistors as drawn (fingers).
+    pub transistors: usize,
+    /// Breaks in the P and N active lines.
+    pub breaks_p: u32,
+    pub breaks_n: u32,
+    /// Layouts tried (widths x shifts) before the one kept.
+    pub attempts: u32,
+    /// Router wall time of the kept layout and of all attempts (µs).
+    pub route_us: u64,
+    pub route_us_all: u64,
+    pub iterations: u32,
+    pub rip_ups: u32,
+    pub expansions: u64,
+    /// Via1 landing points per signal pin (nm).
+    pub access: BTreeMap<String, Vec<(i64, i64)>>,
+    /// Pins whose landing points all lie on one side of the centre line.
+    pub one_sided: Vec<String>,
+}
+
+/// A drawn cell.
+#[derive(Clone, Debug)]
+pub struct Drawn {
+    pub lib: LibCell,
+    pub report: DrawReport,
+    pub routes: Routes,
+    pub grid: GridSpec,
+    /// Per net, the points the connectivity check expects joined.
+    pub expected: BTreeMap<String, Vec<(Layer, Point)>>,
+}
+
+/// The reports of drawn cells as pretty JSON (one trailing newline).
+pub fn reports_json(drawn: &[Drawn]) -> String {
+    let v: Vec<&DrawReport> = drawn.iter().map(|d| &d.report).collect();
+    let mut s = serde_json::to_string_pretty(&v).unwrap_or_default();
+    s.push('\n');
+    s
+}
+
+/// Parse, place and draw one stick file.
+pub fn draw_stick(path: &Path, t: &Tech) -> Result<Drawn, DrawError> {
+    let sc = stick::parse_file(path, t)?;
+    let pl = crate::place::place(&sc, t).map_err(|source| DrawError::Place { file: path.to_path_buf(), source })?;
+    draw(&pl, t)
+}
+
+/// Every `*.stick` file in `dir`, drawn, sorted by cell name.  All cells are
+/// drawn; any failure makes the whole call fail (every error is reported).
+pub fn draw_dir(dir: &Path, t: &Tech) -> Result<Vec<Drawn>, DrawError> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(dir)
+        .map_err(|e| DrawError::Unsupported { cell: dir.display().to_string(), msg: format!("cannot read: {e}") })?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().is_some_and(|x| x == "stick"))
+        .collect();
+    files.sort();
+    let mut out = Vec::new();
+    let mut errs = Vec::new();
+    for f in &files {
+        match draw_stick(f, t) {
+            Ok(d) => out.push(d),
+            Err(e) => errs.push(e),
+        }
+    }
+    if !errs.is_empty() {
+        return Err(if errs.len() == 1 { errs.pop().unwrap() } else { DrawError::Several(errs) });
+    }
+    out.sort_by(|a, b| a.lib.cell.name.cmp(&b.lib.cell.name));
+    Ok(out)
+}
+
+/// Draw a placement: the least width first, content centred, then other
+/// shifts and wider cells (up to [`MAX_EXTRA_SITES`]); the first layout that
+/// routes and passes every check is kept.  On failure the error of the
+/// first layout tried at the least width is returned.
+pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
+    let cell = p.header.name.clone();
+    let ex = rules::extra(t)?;
+    let cols = columns(p, t, &ex)?;
+    let site = t.template.site_width.0;
+    let need = ((cols.width + site - 1) / site).max(2);
+    let widths: Vec<i64> = match p.header.width_sites {
+        Some(w) if (w as i64) < need => return Err(DrawError::TooNarrow { cell, need, fixed: w as i64 }),
+        Some(w) => vec![w as i64],
+        None => (need..=need + MAX_EXTRA_SITES).collect(),
+    };
+    let mut first_err: Option<DrawError> = None;
+    let mut attempts = 0u32;
+    let mut route_all = Duration::ZERO;
+    for sites in widths {
+        for shift in shifts(p, &cols, sites, t) {
+            attempts += 1;
+            let x: Vec<i64> = cols.x.iter().map(|v| v + shift).collect();
+            match attempt(p, t, &ex, &x, sites) {
+                Ok((mut d, dt)) => {
+                    route_all += dt;
+                    d.report.content_nm = cols.width;
+                    d.report.shift_nm = shift;
+                    d.report.attempts = attempts;
+                    d.report.route_us_all = route_all.as_micros() as u64;
+                    return Ok(d);
+                }
+                Err((e, dt)) => {
+                    route_all += dt;
+                    if std::env::var_os("FURL_DRAW_DEBUG").is_some() {
+                        eprintln!("draw {cell}: {sites} sites, shift {shift}: {e}");
+                    }
+                    let off = e.is_off_grid();
+                    if first_err.is_none() {
+                        first_err = Some(e);
+                    }
+                    // an off-grid pin of the best-aligned shift stays off grid
+                    if off && attempts == 1 {
+                        return Err(first_err.unwrap());
+                    }
+                }
+            }
+        }
+    }
+    Err(first_err.unwrap_or_else(|| DrawError::cell_err(&cell, "no layout was tried")))
+}
+
+/// Shifts to try for a width, best first: fewest via (`O`) columns off the
+/// Metal2 tracks, then nearest the centred position, then smallest.
+fn shifts(p: &Placement, cols: &Columns, sites: i64, t: &Tech) -> Vec<i64> {
+    let site = t.template.site_width.0;
+    let pitch = t.template.m2_pitch.0;
+    let slack = sites * site - cols.width;
+    let centre = (slack / 2) / 5 * 5;
+    let mut cand: BTreeSet<i64> = BTreeSet::new();
+    cand.insert(centre);
+    cand.insert(0);
+    cand.insert(slack / 5 * 5);
+    for x in &cols.x {
+        let s = (pitch - x.rem_euclid(pitch)) % pitch;
+        let mut v = s;
+        while v <= slack {
+            cand.insert(v);
+            v += pitch;
+        }
+    }
+    let vias: Vec<i64> = p
+        .slots
+        .iter()
+        .enumerate()
+        .filter(|(_, s)| [&s.p, &s.n].iter().any(|it| matches!(it, SlotItem::Diff { via: true, .. })))
+        .map(|(i, _)| cols.x[i])
+        .collect();
+    let mut v: Vec<i64> = cand.into_iter().filter(|s| *s >= 0 && *s <= slack && s % 5 == 0).collect();
+    v.sort_by_key(|s| {
+        let off = vias.iter().filter(|x| (*x + s).rem_euclid(pitch) != 0).count();
+        (off, (s - centre).abs(), *s)
+    });
+    v
+}
+
+/// A diffusion column of one line, as drawn.
+#[derive(Clone, Debug)]
+struct Strip {
+    slot: usize,
+    line: Line,
+    net: String,
+    /// Metal1 over the contacts (a supply strip reaches into its rail).
+    rect: Rect,
+    /// Drawn into its rail (not a routing terminal).
+    to_rail: bool,
+}
+
+/// A gate column.
+#[derive(Clone, Debug)]
+struct Stripe {
+    slot: usize,
+    net: String,
+    rect: Rect,
+}
+
+/// The fixed part of a layout: frame, devices, strips and stripes.
+struct Fixed {
+    cell: furl_geom::Cell,
+    strips: Vec<Strip>,
+    stripes: Vec<Stripe>,
+    /// Contacts on Activ, with their net.
+    contacts: Vec<(Rect, String)>,
+}
+
+fn line_items(p: &Placement, l: Line) -> Vec<&SlotItem> {
+    p.line(l).collect()
+}
+
+/// Step 2: devices, contacts, strips, stripes.
+fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) -> Result<Fixed, DrawError> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let name = &p.header.name;
+    let mut c = cells::frame(t, name, sites, None);
+    let (cs, enc, ec) = (r.cnt_size.0, r.cnt_act_enc.0, r.m1_cnt_endcap.0);
+    let h = tp.height.0;
+    let mut strips = Vec::new();
+    let mut contacts = Vec::new();
+    for line in [Line::P, Line::N] {
+        let items = line_items(p, line);
+        // y span of a height `w` on this line
+        let span = |w: i64| match line {
+            Line::N => (tp.nmos_y0.0, tp.nmos_y0.0 + w),
+            Line::P => (tp.pmos_y1.0 - w, tp.pmos_y1.0),
+        };
+        for (a, b) in columns::pieces(&items) {
+            // Gates and their widths in this piece.
+            let gate_w = |i: usize| match items[i] {
+                SlotItem::Gate { w, .. } => Some(w.0),
+                _ => None,
+            };
+            let gate_l = |i: usize| match items[i] {
+                SlotItem::Gate { l, .. } => l.0,
+                _ => 0,
+            };
+            for i in a..=b {
+                if let Some(w) = gate_w(i) {
+                    let (y0, y1) = span(w);
+                    let l = gate_l(i);
+                    c.add(Layer::Activ, Rect::new(x[i] - l / 2, y0, x[i] + l / 2, y1), None);
+                }
+            }
+            // Diffusion regions: runs of diffusion slots between gates (or ends).
+            let mut i = a;
+            while i <= b {
+                if gate_w(i).is_some() {
+                    i += 1;
+                    continue;
+                }
+                let s = i;
+                while i <= b && gate_w(i).is_none() {
+                    i += 1;
+                }
+                let e = i - 1; // diffusion slots s..=e
+                let left_gate = (s > a).then(|| s - 1);
+                let right_gate = (e < b).then_some(e + 1);
+                let x0 = match left_gate {
+                    Some(g) => x[g] + gate_l(g) / 2,
+                    None => x[s] - ext(t, ex, items[s]),
+                };
+                let x1 = match right_gate {
+                    Some(g) => x[g] - gate_l(g) / 2,
+                    None => x[e] + ext(t, ex, items[e]),
+                };
+                let wl = left_gate.and_then(gate_w);
+                let wr = right_gate.and_then(gate_w);
+                let (hmin, hmax) = match (wl, wr) {
+                    (Some(p_), Some(q)) => (p_.min(q), p_.max(q)),
+                    (Some(p_), None) | (None, Some(p_)) => (p_, p_),
+                    (None, None) => {
+                        return Err(DrawError::Unsupported {
+                            cell: name.clone(),
+                            msg: format!("{line} line: diffusion without a gate in slots {s}..{e}"),
+                        })
+                    }
+                };
+                let (ny0, ny1) = span(hmin);
+                c.add(Layer::Activ, Rect::new(x0, ny0, x1, ny1), None);
+                // The wider part keeps Gat.d from the narrower gate's poly.
+                let mut wide = None;
+                if hmax > hmin {
+                    let (wy0, wy1) = span(hmax);
+                    let wr_ = if wl == Some(hmax) {
+                        Rect::new(x0, wy0, x1 - ex.gat_to_act, wy1)
+                    } else {
+                        Rect::new(x0 + ex.gat_to_act, wy0, x1, wy1)
+                    };
+                    c.add(Layer::Activ, wr_, None);
+                    wide = Some(wr_);
+                }
+                for j in s..=e {
+                    let SlotItem::Diff { net, contact: true, .. } = items[j] else { continue };
+                    let cx = x[j];
+                    // Contacts in the full height only where the wide part encloses them.
+                    let (y0, y1) = match wide {
+                        Some(wr_) if cx - cs / 2 - enc >= wr_.p0.x.0 && cx + cs / 2 + enc <= wr_.p1.x.0 => {
+                            (wr_.p0.y.0, wr_.p1.y.0)
+                        }
+                        _ => (ny0, ny1),
+                    };
+                    let cts = contacts_toward_rail(t, cx, y0, y1, net, line);
+                    if cts.is_empty() {
+                        return Err(DrawError::Unsupported {
+                            cell: name.clone(),
+                            msg: format!(
+                                "{line} line slot {j}: diffusion of `{net}` ({} nm high) has no room for a contact",
+                                y1 - y0
+                            ),
+                        });
+                    }
+                    for k in &cts {
+                        c.add(Layer::Cont, *k, Some(net));
+                        contacts.push((*k, net.clone()));
+                    }
+                    let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(y0) - ec;
+                    let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(y1) + ec;
+                    let own_rail = matches!((line, net.as_str()), (Line::N, "VSS") | (Line::P, "VDDV"));
+                    let rect = match (own_rail, line) {
+                        (true, Line::N) => Rect::new(cx - cs / 2, 0, cx + cs / 2, hi),
+                        (true, Line::P) => Rect::new(cx - cs / 2, lo, cx + cs / 2, h),
+                        _ => on_track(t, Rect::new(cx - cs / 2, lo, cx + cs / 2, hi)),
+                    };
+                    strips.push(Strip { slot: j, line, net: net.clone(), rect, to_rail: own_rail });
+                }
+            }
+        }
+    }
+    // Gate stripes: shared across the gap, else from the line to the gap row.
+    let mut stripes = Vec::new();
+    let gy = tp.gate_cnt_y.0;
+    for (i, s) in p.slots.iter().enumerate() {
+        let (pg, ng) = (gate_of(&s.p), gate_of(&s.n));
+        let (net, l, y0, y1) = match (pg, ng) {
+            (Some((pn, pl)), Some(_)) => (pn, pl, tp.nmos_y0.0 - r.gat_endcap.0, tp.pmos_y1.0 + r.gat_endcap.0),
+            (Some((pn, pl)), None) => (pn, pl, gy, tp.pmos_y1.0 + r.gat_endcap.0),
+            (None, Some((nn, nl))) => (nn, nl, tp.nmos_y0.0 - r.gat_endcap.0, gy),
+            (None, None) => continue,
+        };
+        let rect = Rect::new(x[i] - l / 2, y0, x[i] + l / 2, y1);
+        c.add(Layer::GatPoly, rect, Some(net));
+        stripes.push(Stripe { slot: i, net: net.to_string(), rect });
+    }
+    for st in &strips {
+        c.add(Layer::Metal1, st.rect, Some(&st.net));
+    }
+    Ok(Fixed { cell: c, strips, stripes, contacts })
+}
+
+/// Contacts of `net` on an Activ span `y0..y1` at `cx`, as many as
+/// [`cells::sd_contacts`] fits (a net other than a rail's keeps M1.b from the
+/// rails), but pushed toward the line's own rail (NMOS down, PMOS up)
+/// instead of centred: the strips then stay off the Metal1 tracks next to
+/// the gap, where gate pads and pin landing points go.
+fn contacts_toward_rail(t: &Tech, cx: i64, y0: i64, y1: i64, net: &str, line: Line) -> Vec<Rect> {
+    let cts = cells::sd_contacts(t, cx, y0, y1, net);
+    let (Some(lo), Some(hi)) = (cts.iter().map(|k| k.p0.y.0).min(), cts.iter().map(|k| k.p1.y.0).max()) else {
+        return cts;
+    };
+    let enc = t.rules.cnt_act_enc.0;
+    let tp = &t.template;
+    let dy = match line {
+        // as low as the Activ and (for a non-VSS net) the VSS rail allow
+        Line::N => {
+            let floor = if net == "VSS" { y0 + enc } else { (y0 + enc).max(tp.sig_m1_bot.0) };
+            floor - lo
+        }
+        Line::P => {
+            let ceil = if net == "VDDV" { y1 - enc } else { (y1 - enc).min(tp.sig_m1_top.0) };
+            ceil - hi
+        }
+    };
+    cts.iter().map(|k| k.translate(0, dy)).collect()
+}
+
+/// A signal strip that covers no Metal1 track is stretched to the nearest
+/// one it may reach (keeping M1.b from both rails), so the router can
+/// join it there.
+fn on_track(t: &Tech, r: Rect) -> Rect {
+    let tp = &t.template;
+    let pitch = tp.m1_pitch.0;
+    let (lo, hi) = (r.p0.y.0, r.p1.y.0);
+    if (1..tp.height.0 / pitch).any(|j| (lo..=hi).contains(&(j * pitch))) {
+        return r;
+    }
+    let half = t.rules.m1_width.0 / 2;
+    let ymin = tp.rail_width.0 / 2 + t.rules.m1_space.0;
+    let ymax = tp.height.0 - tp.rail_width.0 / 2 - t.rules.m1_space.0;
+    let c = r.center().y.0;
+    let best = (1..tp.height.0 / pitch)
+        .map(|j| j * pitch)
+        .filter(|y| y - half >= ymin && y + half <= ymax)
+        .min_by_key(|y| ((y - c).abs(), *y));
+    match best {
+        Some(y) => Rect::new(r.p0.x.0, lo.min(y - half), r.p1.x.0, hi.max(y + half)),
+        None => r,
+    }
+}
+
+fn gate_of(it: &SlotItem) -> Option<(&str, i64)> {
+    match it {
+        SlotItem::Gate { net, l, .. } => Some((net.as_str(), l.0)),
+        _ => None,
+    }
+}
+
+fn ext(t: &Tech, ex: &rules::Extra, it: &SlotItem) -> i64 {
+    match columns::kind(it) {
+        columns::Kind::CDiff => t.rules.cnt_size.0 / 2 + t.rules.cnt_act_enc.0,
+        columns::Kind::UDiff => ex.act_sd_ext / 2,
+        _ => 0,
+    }
+}
+
+/// Which nets are supplies (drawn rails), by name.
+fn rail_of(p: &Placement, net: &str) -> Option<Rail> {
+    p.ports.iter().find(|q| q.name == net).and_then(|q| q.rail)
+}
+
+/// Step 3 input: the routing grid and the nets.
+struct Problem {
+    spec: GridSpec,
+    nets: Vec<NetSpec>,
+    /// Signal port nets that need access points.
+    pins: Vec<String>,
+    /// Every Via1 landing point (Metal2 node) of the cell.
+    landing: Vec<NodeAt>,
+    /// x of the centre line.
+    centre: i64,
+}
+
+const ACCESS_A: &str = "access point 1";
+const ACCESS_B: &str = "access point 2";
+
+/// The nets with access terminals added: `first` per pin (all landing
+/// points if none yet), and a second terminal from `second` if given.
+/// Landing points allowed for a pin's second access terminal, given its first.
+type SecondAccess<'a> = &'a dyn Fn(&str, NodeAt) -> Vec<NodeAt>;
+
+fn with_access(prob: &Problem, first: &BTreeMap<String, NodeAt>, second: Option<SecondAccess>) -> Vec<NetSpec> {
+    let mut nets = prob.nets.clone();
+    for n in nets.iter_mut().filter(|n| prob.pins.contains(&n.name)) {
+        let a = match first.get(&n.name) {
+            Some(p1) => vec![*p1],
+            None => prob.landing.clone(),
+        };
+        n.terminals.push(TerminalSpec { name: ACCESS_A.into(), access: a, joined: false });
+        if let (Some(f), Some(p1)) = (second, first.get(&n.name)) {
+            n.terminals.push(TerminalSpec { name: ACCESS_B.into(), access: f(&n.name, *p1), joined: false });
+        }
+    }
+    nets
+}
+
+/// Where each pin's access terminal landed (its Via1).
+fn landed(routes: &Routes, pins: &[String]) -> BTreeMap<String, NodeAt> {
+    let mut m = BTreeMap::new();
+    for pin in pins {
+        if let Some(v) = routes.net(pin).and_then(|n| n.vias.iter().find(|v| v.cut == Layer::Via1)) {
+            m.insert(pin.clone(), NodeAt { layer: Layer::Metal2, at: v.at });
+        }
+    }
+    m
+}
+
+fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<Problem, DrawError> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let name = &p.header.name;
+    let w = sites * tp.site_width.0;
+    let h = tp.height.0;
+    let pitch1 = tp.m1_pitch.0;
+    let pitch2 = tp.m2_pitch.0;
+    let gy = tp.gate_cnt_y.0;
+    let mut xs1: Vec<i64> = x.to_vec();
+    xs1.extend((0..=sites).map(|k| k * pitch2));
+    xs1.sort_unstable();
+    xs1.dedup();
+    let ys1: Vec<i64> = (0..=h / pitch1).map(|j| j * pitch1).collect();
+    let mut xsp: Vec<i64> = x.to_vec();
+    xsp.sort_unstable();
+    xsp.dedup();
+    let xs2: Vec<i64> = (1..sites).map(|k| k * pitch2).collect();
+    if xs2.is_empty() {
+        return Err(DrawError::Unsupported { cell: name.clone(), msg: "a cell needs 2 sites or more".into() });
+    }
+    // Metal2: isolated nodes on the tracks (only a Via1 reaches them); the
+    // half-pitch rows between them do not exist.
+    let half = pitch1 / 2;
+    let ys2: Vec<i64> = (0..=2 * (h / pitch1)).map(|j| j * half).collect();
+    let dbu = |v: &[i64]| v.iter().map(|&a| Dbu(a)).collect::<Vec<_>>();
+    let pad = columns::pad_w(t);
+    let m1 = LayerSpec {
+        layer: Layer::Metal1,
+        xs: dbu(&xs1),
+        ys: dbu(&ys1),
+        dirs: Dirs::Both,
+        width: r.m1_width,
+        space: r.m1_space,
+        cost_h: 1,
+        cost_v: 1,
+    };
+    let poly = LayerSpec {
+        layer: Layer::GatPoly,
+        xs: dbu(&xsp),
+        ys: vec![Dbu(gy)],
+        dirs: Dirs::Horizontal,
+        width: Dbu(pad),
+        space: r.gat_space,
+        cost_h: 2,
+        cost_v: 2,
+    };
+    let m2 = LayerSpec {
+        layer: Layer::Metal2,
+        xs: dbu(&xs2),
+        ys: dbu(&ys2),
+        dirs: Dirs::Vertical,
+        width: r.m2_width,
+        space: r.m2_space,
+        cost_h: 1,
+        cost_v: 1,
+    };
+    let removed: Vec<NodeAt> =
+        xs2.iter().flat_map(|&a| ys2.iter().filter(|y| *y % pitch1 != 0).map(move |&y| NodeAt::new(Layer::Metal2, a, y))).collect();
+    let cont = ViaSpec {
+        name: "Cont".into(),
+        cut: Layer::Cont,
+        lower: Layer::GatPoly,
+        upper: Layer::Metal1,
+        cut_size: r.cnt_size,
+        cut_space: r.cnt_space,
+        lower_pad: [Dbu(pad), Dbu(pad)],
+        upper_pad: [Dbu(r.cnt_size.0 + 2 * r.m1_cnt_endcap.0), r.cnt_size],
+        cost: 1000,
+        at: Some(xsp.iter().map(|&a| Point::new(a, gy)).collect()),
+    };
+    let v1 = r.v1_size.0;
+    let via1 = ViaSpec {
+        name: "Via1".into(),
+        cut: Layer::Via1,
+        lower: Layer::Metal1,
+        upper: Layer::Metal2,
+        cut_size: r.v1_size,
+        cut_space: r.v1_space,
+        lower_pad: [Dbu(v1 + 2 * r.v1_m1_enc.0), Dbu(v1 + 2 * r.v1_m1_endcap.0)],
+        upper_pad: [r.m2_width, Dbu(v1 + 2 * r.m2_v1_endcap.0)],
+        cost: 1000,
+        at: None,
+    };
+    // Side edges: Metal1 keeps edge_m1, GatPoly edge_gat from them.
+    let far = 10 * h;
+    let mut obstacles = Vec::new();
+    for (layer, edge, space) in [(Layer::Metal1, tp.edge_m1.0, r.m1_space.0), (Layer::GatPoly, tp.edge_gat.0, r.gat_space.0)] {
+        let inset = space - edge; // an obstacle this far outside the edge keeps `edge`
+        obstacles.push(Obstacle { layer, rect: Rect::new(-far, -far, -inset, far) });
+        obstacles.push(Obstacle { layer, rect: Rect::new(w + inset, -far, w + far, far) });
+    }
+    let mut fixed: Vec<Shape> = Vec::new();
+    for sh in f.cell.on(Layer::Metal1) {
+        fixed.push(sh.clone());
+    }
+    for st in &f.stripes {
+        fixed.push(Shape { layer: Layer::GatPoly, rect: st.rect, net: Some(st.net.clone()) });
+    }
+    for (k, n) in &f.contacts {
+        fixed.push(Shape { layer: Layer::Cont, rect: *k, net: Some(n.clone()) });
+    }
+    let spec = GridSpec {
+        layers: vec![poly, m1, m2],
+        vias: vec![cont, via1],
+        removed,
+        blocked: vec![],
+        owned: vec![],
+        obstacles,
+        fixed,
+    };
+
+    // ---- nets and terminals
+    let mut terms: BTreeMap<String, Vec<TerminalSpec>> = BTreeMap::new();
+    let line_name = |l: Line| if l == Line::P { "P" } else { "N" };
+    for st in f.strips.iter().filter(|s| !s.to_rail) {
+        let access: Vec<NodeAt> = ys1
+            .iter()
+            .filter(|&&y| y >= st.rect.p0.y.0 && y <= st.rect.p1.y.0)
+            .map(|&y| NodeAt::new(Layer::Metal1, x[st.slot], y))
+            .collect();
+        if access.is_empty() {
+            return Err(DrawError::Unsupported {
+                cell: name.clone(),
+                msg: format!("{} line slot {}: the `{}` strip covers no Metal1 track", line_name(st.line), st.slot, st.net),
+            });
+        }
+        terms.entry(st.net.clone()).or_default().push(TerminalSpec {
+            name: format!("{} diffusion at slot {}", line_name(st.line), st.slot),
+            access,
+            joined: true,
+        });
+    }
+    let mut seen_gate: BTreeSet<usize> = BTreeSet::new();
+    for sp in &f.stripes {
+        if seen_gate.insert(sp.slot) {
+            terms.entry(sp.net.clone()).or_default().push(TerminalSpec {
+                name: format!("gate at slot {}", sp.slot),
+                access: vec![NodeAt::new(Layer::GatPoly, x[sp.slot], gy)],
+                joined: false,
+            });
+        }
+    }
+    // Via (`O`) columns of signal nets: a Via1 landing point on that column.
+    for (i, s) in p.slots.iter().enumerate() {
+        for (line, it) in [(Line::P, &s.p), (Line::N, &s.n)] {
+            if let SlotItem::Diff { net, via: true, .. } = it {
+                if rail_of(p, net).is_some() {
+                    if rail_of(p, net) == Some(Rail::Vdd) {
+                        return Err(DrawError::Unsupported {
+                            cell: name.clone(),
+                            msg: format!("slot {i}: a true-VDD diffusion needs a Metal2 strap, which the draw stage does not make"),
+                        });
+                    }
+                    continue;
+                }
+                terms.entry(net.clone()).or_default().push(TerminalSpec {
+                    name: format!("via `O` at slot {i} ({} line)", line_name(line)),
+                    access: ys1.iter().map(|&y| NodeAt::new(Layer::Metal2, x[i], y)).collect(),
+                    joined: false,
+                });
+            }
+        }
+    }
+    // Supplies that reach a gate or a strip off their rail's side: the drawn
+    // supply metal is one joined terminal.
+    for rail in ["VSS", "VDDV"] {
+        if !terms.contains_key(rail) {
+            continue;
+        }
+        let shapes: Vec<Rect> =
+            f.cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(rail)).map(|s| s.rect).collect();
+        let access: Vec<NodeAt> = xs1
+            .iter()
+            .flat_map(|&a| ys1.iter().map(move |&y| (a, y)))
+            .filter(|&(a, y)| shapes.iter().any(|s| s.contains_point(Point::new(a, y))))
+            .map(|(a, y)| NodeAt::new(Layer::Metal1, a, y))
+            .collect();
+        terms.entry(rail.to_string()).or_default().push(TerminalSpec { name: format!("{rail} rail"), access, joined: true });
+    }
+    // Signal pins: their access terminals are added per routing phase.
+    let mut pins = Vec::new();
+    for port in p.ports.iter().filter(|q| q.rail.is_none()) {
+        if !terms.contains_key(&port.name) {
+            return Err(DrawError::Unreachable {
+                cell: name.clone(),
+                pin: port.name.clone(),
+                kind: "no terminal".into(),
+                why: "no device terminal of the pin is drawn".into(),
+                by: vec![],
+            });
+        }
+        pins.push(port.name.clone());
+    }
+    let landing: Vec<NodeAt> =
+        xs2.iter().flat_map(|&a| ys1.iter().map(move |&y| NodeAt::new(Layer::Metal2, a, y))).collect();
+    // Net order: ports in file order, then internal nets by name.
+    let mut order: Vec<String> = p.ports.iter().map(|q| q.name.clone()).filter(|n| terms.contains_key(n)).collect();
+    for n in terms.keys() {
+        if !order.contains(n) {
+            order.push(n.clone());
+        }
+    }
+    let nets = order
+        .into_iter()
+        .filter_map(|n| {
+            let t = terms.remove(&n)?;
+            (t.len() >= 2 || pins.contains(&n)).then_some(NetSpec { name: n, terminals: t })
+        })
+        .collect();
+    Ok(Problem { spec, nets, pins, landing, centre: w / 2 })
+}
+
+/// Map a router failure to the cell's terms: a pin terminal that cannot be
+/// reached names the pin.
+fn route_error(cell: &str, pins: &[String], e: &RouteError) -> DrawError {
+    let one = |e: &RouteError| -> DrawError {
+        let um = |d: Dbu| d.to_um_string();
+        match e {
+            RouteError::OffGrid { net, terminal, layer, x, near_x, .. } => DrawError::Unreachable {
+                cell: cell.into(),
+                pin: net.clone(),
+                kind: "off-grid".into(),
+                why: format!(
+                    "{terminal}: its column x = {} µm is not on a {} track (nearest x = {} µm)",
+                    um(*x),
+                    layer.name(),
+                    um(*near_x)
+                ),
+                by: vec![],
+            },
+            RouteError::Enclosed { net, terminal, layer, x, y, by } if pins.contains(net) => DrawError::Unreachable {
+                cell: cell.into(),
+                pin: net.clone(),
+                kind: "enclosed".into(),
+                why: format!("{terminal} near {} ({} µm, {} µm) cannot be reached", layer.name(), um(*x), um(*y)),
+                by: by.clone(),
+            },
+            RouteError::Enclosed { net, .. } | RouteError::Blocked { net, .. } | RouteError::Unroutable { net, .. } => {
+                DrawError::Unroutable { cell: cell.into(), net: net.clone(), detail: e.to_string() }
+            }
+            other => DrawError::Unroutable { cell: cell.into(), net: "*".into(), detail: other.to_string() },
+        }
+    };
+    // one error per terminal (an off-grid column is off grid at every y)
+    let mut seen = BTreeSet::new();
+    let all: Vec<DrawError> = e
+        .all()
+        .into_iter()
+        .filter(|e| match e {
+            RouteError::OffGrid { net, terminal, .. } => seen.insert((net.clone(), terminal.clone())),
+            _ => true,
+        })
+        .map(one)
+        .collect();
+    if all.len() == 1 {
+        all.into_iter().next().unwrap()
+    } else {
+        DrawError::Several(all)
+    }
+}
+
+type AttemptResult = Result<(Drawn, Duration), (DrawError, Duration)>;
+
+/// One layout: given column x's and a width.
+fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) -> AttemptResult {
+    let name = p.header.name.clone();
+    let z = Duration::ZERO;
+    let f = devices(p, t, ex, x, sites).map_err(|e| (e, z))?;
+    let prob = problem(p, t, x, sites, &f).map_err(|e| (e, z))?;
+    let grid = Grid::new(prob.spec.clone()).map_err(|e| (DrawError::cell_err(&name, format!("routing grid: {e}")), z))?;
+    // Phase 1: one access point per pin, anywhere.  Phase 2: a second one,
+    // on the other side of the centre line first, else anywhere else.
+    let opts = RouteOptions::default();
+    let t0 = Instant::now();
+    let elapsed = || t0.elapsed();
+    let first = route::route(&grid, &with_access(&prob, &BTreeMap::new(), None), &opts)
+        .map_err(|e| (route_error(&name, &prob.pins, &e), elapsed()))?;
+    let p1 = landed(&first, &prob.pins);
+    let c = prob.centre;
+    let other_side = |_: &str, q: NodeAt| -> Vec<NodeAt> {
+        let (qx, qy) = (q.at.x.0, q.at.y.0);
+        prob.landing
+            .iter()
+            .copied()
+            .filter(|n| {
+                let x = n.at.x.0;
+                (qx < c && x >= c) || (qx > c && x <= c) || (qx == c && (x != c || n.at.y.0 != qy))
+            })
+            .collect()
+    };
+    let anywhere = |_: &str, q: NodeAt| -> Vec<NodeAt> { prob.landing.iter().copied().filter(|n| *n != q).collect() };
+    let mut routed = route::route(&grid, &with_access(&prob, &p1, Some(&other_side)), &opts);
+    if routed.is_err() {
+        routed = route::route(&grid, &with_access(&prob, &p1, Some(&anywhere)), &opts);
+    }
+    let dt = elapsed();
+    let routes = routed.map_err(|e| (route_error(&name, &prob.pins, &e), dt))?;
+    let out = polish::finish(p, t, ex, sites, f, &grid, &routes, &prob.pins).map_err(|e| (e, dt))?;
+    let polish::Finished { cell, access, expected } = out;
+    let class = match p.header.class {
+        stick::CellClass::Core | stick::CellClass::Retention => CellClass::Core,
+        stick::CellClass::Welltap => CellClass::Welltap,
+        stick::CellClass::Spacer => CellClass::Spacer,
+        stick::CellClass::Endcap => CellClass::Endcap,
+        stick::CellClass::Switch => CellClass::Switch,
+        stick::CellClass::Tie => CellClass::Tiehigh,
+    };
+    let functions = functions(p).map_err(|m| (DrawError::cell_err(&name, m), dt))?;
+    let class = if class == CellClass::Tiehigh && functions.values().any(|f| f == "0") { CellClass::Tielow } else { class };
+    let transistors = p.devices.iter().map(|d| d.fingers.len()).sum();
+    let report = DrawReport {
+        cell: name.clone(),
+        sites,
+        width_nm: cell.outline.width().0,
+        content_nm: 0,
+        shift_nm: 0,
+        devices: p.devices.len(),
+        transistors,
+        breaks_p: p.breaks.p,
+        breaks_n: p.breaks.n,
+        attempts: 0,
+        route_us: dt.as_micros() as u64,
+        route_us_all: 0,
+        iterations: routes.stats.iterations,
+        rip_ups: routes.stats.rip_ups,
+        expansions: routes.stats.expansions,
+        one_sided: access
+            .iter()
+            .filter(|(_, v)| {
+                let c = cell.outline.width().0 / 2;
+                !(v.iter().any(|(x, _)| *x <= c) && v.iter().any(|(x, _)| *x >= c))
+            })
+            .map(|(k, _)| k.clone())
+            .collect(),
+        access,
+    };
+    let lib = LibCell { cell, class, sites, tapless: true, has_devices: true, functions };
+    Ok((Drawn { lib, report, routes, grid: prob.spec, expected }, dt))
+}
+
+/// Pin facts of a port (direction and use) for `add_pin`.
+fn pin_kind(p: &Placement, name: &str) -> (Direction, PinUse) {
+    p.ports.iter().find(|q| q.name == name).map(|q| (q.direction, q.use_)).unwrap_or((Direction::Inout, PinUse::Signal))
+}

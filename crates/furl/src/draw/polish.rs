@@ -1,0 +1,459 @@
+//! Draw step 4: polish and check a routed cell.
+//!
+//! In: the fixed shapes (frame, devices, strips, stripes), the routes.
+//! Out: the finished [`Cell`] with its pins, the access points of every
+//! signal pin, and the points the connectivity check joined; or a
+//! [`DrawError`] naming what is wrong and where.
+//!
+//! * The router's Via1 cuts and Metal2 nodes only stand for where an upper
+//!   router may land; they are not drawn.  Their Metal1 patches stay.
+//! * Same-net Metal1 (and GatPoly) pieces closer than their spacing but not
+//!   touching (a notch, M1.b / Gat.b) are bridged.
+//! * A Metal1 piece below M1.d (0.09 µm²) is grown into free space.
+//! * Checks: spacing between nets (M1.b, M1.e, Gat.b, Cnt.b), side edges
+//!   (edge_m1, edge_gat), notches left, areas, pin access, connectivity.
+
+use std::collections::BTreeMap;
+
+use furl_geom::{Cell, Layer, Point, Rect, Shape};
+
+use super::{pin_kind, DrawError, Fixed};
+use crate::cells::add_pin;
+use crate::place::Placement;
+use crate::route::{self, check_connectivity, CutLayer, Grid, Routes};
+use crate::tech::Tech;
+
+pub(super) struct Finished {
+    pub cell: Cell,
+    pub access: BTreeMap<String, Vec<(i64, i64)>>,
+    pub expected: BTreeMap<String, Vec<(Layer, Point)>>,
+}
+
+/// Euclidean "closer than `space`" (touching counts as 0).
+pub(crate) fn too_close(a: &Rect, b: &Rect, space: i64) -> bool {
+    let dx = (a.p0.x.0 - b.p1.x.0).max(b.p0.x.0 - a.p1.x.0).max(0);
+    let dy = (a.p0.y.0 - b.p1.y.0).max(b.p0.y.0 - a.p1.y.0).max(0);
+    dx < space && dy < space && (dx as i128 * dx as i128 + dy as i128 * dy as i128) < (space as i128 * space as i128)
+}
+
+/// `r` minus `o`, as up to four rectangles.
+fn subtract(r: &Rect, o: &Rect) -> Vec<Rect> {
+    let Some(i) = r.intersection(o) else { return vec![*r] };
+    let mut out = Vec::new();
+    let (x0, y0, x1, y1) = (r.p0.x.0, r.p0.y.0, r.p1.x.0, r.p1.y.0);
+    let (ix0, iy0, ix1, iy1) = (i.p0.x.0, i.p0.y.0, i.p1.x.0, i.p1.y.0);
+    for c in [
+        Rect::new(x0, y0, x1, iy0),
+        Rect::new(x0, iy1, x1, y1),
+        Rect::new(x0, iy0, ix0, iy1),
+        Rect::new(ix1, iy0, x1, iy1),
+    ] {
+        if !c.is_empty() {
+            out.push(c);
+        }
+    }
+    out
+}
+
+/// True if the union of `rects` covers `r` (an empty `r` is covered).
+pub(crate) fn covered(r: &Rect, rects: &[Rect]) -> bool {
+    let mut rest = vec![*r];
+    for o in rects {
+        rest = rest.iter().flat_map(|p| subtract(p, o)).collect();
+        if rest.is_empty() {
+            return true;
+        }
+    }
+    rest.is_empty() || rest.iter().all(|p| p.is_empty())
+}
+
+/// Area of the union of `rects` (nm²).
+pub(crate) fn union_area(rects: &[Rect]) -> i128 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.p0.x.0, r.p1.x.0]).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    let mut a = 0i128;
+    for w in xs.windows(2) {
+        let (x0, x1) = (w[0], w[1]);
+        let mut iv: Vec<(i64, i64)> =
+            rects.iter().filter(|r| r.p0.x.0 <= x0 && r.p1.x.0 >= x1).map(|r| (r.p0.y.0, r.p1.y.0)).collect();
+        iv.sort_unstable();
+        let mut len = 0i64;
+        let mut cur: Option<(i64, i64)> = None;
+        for (a0, a1) in iv {
+            match cur {
+                Some((c0, c1)) if a0 <= c1 => cur = Some((c0, c1.max(a1))),
+                Some((c0, c1)) => {
+                    len += c1 - c0;
+                    cur = Some((a0, a1));
+                }
+                None => cur = Some((a0, a1)),
+            }
+        }
+        if let Some((c0, c1)) = cur {
+            len += c1 - c0;
+        }
+        a += (x1 - x0) as i128 * len as i128;
+    }
+    a
+}
+
+/// Groups of touching rectangles (indices), in order of first member.
+fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
+    let shapes: Vec<Shape> = rects.iter().map(|r| Shape { layer: Layer::Metal1, rect: *r, net: None }).collect();
+    let comp = route::components(&shapes, &[]);
+    let mut g: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for (i, c) in comp.iter().enumerate() {
+        g.entry(*c).or_default().push(i);
+    }
+    g.into_values().collect()
+}
+
+/// The region between two rectangles that do not touch.
+fn gap_region(a: &Rect, b: &Rect) -> Rect {
+    let ix0 = a.p0.x.0.max(b.p0.x.0);
+    let ix1 = a.p1.x.0.min(b.p1.x.0);
+    let iy0 = a.p0.y.0.max(b.p0.y.0);
+    let iy1 = a.p1.y.0.min(b.p1.y.0);
+    let gx = (a.p1.x.0.min(b.p1.x.0), a.p0.x.0.max(b.p0.x.0));
+    let gy = (a.p1.y.0.min(b.p1.y.0), a.p0.y.0.max(b.p0.y.0));
+    if ix0 < ix1 {
+        Rect::new(ix0, gy.0, ix1, gy.1)
+    } else if iy0 < iy1 {
+        Rect::new(gx.0, iy0, gx.1, iy1)
+    } else {
+        Rect::new(gx.0, gy.0, gx.1, gy.1)
+    }
+}
+
+/// Down to the 5 nm manufacturing grid.
+fn snap(v: i64) -> i64 {
+    v.div_euclid(GRID) * GRID
+}
+
+/// The kit's manufacturing grid (nm): every drawn edge is on it.
+pub(crate) const GRID: i64 = 5;
+
+/// Bridge same-net gaps below `space` on one layer (notches).  Returns the
+/// bridges added; every bridge overlaps both pieces it joins.
+fn fill_gaps(shapes: &mut Vec<Shape>, layer: Layer, space: i64, min_w: i64) -> Vec<Shape> {
+    let mut added = Vec::new();
+    for _round in 0..8 {
+        let mut new: Vec<Shape> = Vec::new();
+        let by_net = nets_on(shapes, layer);
+        for (net, rects) in &by_net {
+            for (i, a) in rects.iter().enumerate() {
+                for b in &rects[i + 1..] {
+                    if a.touches(b) || !too_close(a, b, space) {
+                        continue;
+                    }
+                    let g = gap_region(a, b);
+                    if covered(&g, rects) {
+                        continue;
+                    }
+                    let (gw, gh) = (g.width().0, g.height().0);
+                    let facing_x = a.p0.x.0.max(b.p0.x.0) < a.p1.x.0.min(b.p1.x.0);
+                    let facing_y = a.p0.y.0.max(b.p0.y.0) < a.p1.y.0.min(b.p1.y.0);
+                    let fill = if facing_x && gw < min_w {
+                        let c = snap(g.center().x.0);
+                        Rect::new(c - min_w / 2, g.p0.y.0, c + min_w / 2, g.p1.y.0)
+                    } else if facing_y && gh < min_w {
+                        let c = snap(g.center().y.0);
+                        Rect::new(g.p0.x.0, c - min_w / 2, g.p1.x.0, c + min_w / 2)
+                    } else if !facing_x && !facing_y {
+                        g.grow(min_w / 2)
+                    } else {
+                        g
+                    };
+                    if !new.iter().any(|s| s.rect == fill) {
+                        new.push(Shape { layer, rect: fill, net: Some(net.clone()) });
+                    }
+                }
+            }
+        }
+        if new.is_empty() {
+            break;
+        }
+        shapes.extend(new.iter().cloned());
+        added.extend(new);
+    }
+    added
+}
+
+fn nets_on(shapes: &[Shape], layer: Layer) -> BTreeMap<String, Vec<Rect>> {
+    let mut m: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    for s in shapes.iter().filter(|s| s.layer == layer) {
+        m.entry(s.net.clone().unwrap_or_default()).or_default().push(s.rect);
+    }
+    m
+}
+
+/// Spacing between nets on a layer; the first violation found.
+fn spacing_fault(shapes: &[Shape], layer: Layer, space: i64, wide: Option<(i64, i64)>) -> Option<String> {
+    let list: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer).collect();
+    for (i, a) in list.iter().enumerate() {
+        for b in &list[i + 1..] {
+            if a.net == b.net {
+                continue;
+            }
+            let is_wide = |r: &Rect| wide.is_some_and(|(th, _)| r.width().0 > th && r.height().0 > th);
+            let s = match wide {
+                Some((_, ws)) if is_wide(&a.rect) || is_wide(&b.rect) => ws,
+                _ => space,
+            };
+            if too_close(&a.rect, &b.rect, s) {
+                return Some(format!(
+                    "{} of nets {} and {} closer than {} nm: {} and {}",
+                    layer.name(),
+                    a.net.as_deref().unwrap_or("?"),
+                    b.net.as_deref().unwrap_or("?"),
+                    s,
+                    um_rect(&a.rect),
+                    um_rect(&b.rect)
+                ));
+            }
+        }
+    }
+    None
+}
+
+pub(crate) fn um_rect(r: &Rect) -> String {
+    format!(
+        "({}, {})-({}, {}) µm",
+        r.p0.x.to_um_string(),
+        r.p0.y.to_um_string(),
+        r.p1.x.to_um_string(),
+        r.p1.y.to_um_string()
+    )
+}
+
+/// Grow Metal1 pieces below M1.d.  Each piece grows one of its rectangles
+/// in one direction (up, down, right, left, first that keeps M1.b to every
+/// other net and edge_m1 to the sides).
+fn grow_areas(shapes: &mut Vec<Shape>, t: &Tech, min_area: i128, w: i64, rails: &[Rect]) -> Result<(), String> {
+    let space = t.rules.m1_space.0;
+    let edge = t.template.edge_m1.0;
+    let by_net = nets_on(shapes, Layer::Metal1);
+    for (net, rects) in by_net {
+        for g in groups(&rects) {
+            let members: Vec<Rect> = g.iter().map(|&i| rects[i]).collect();
+            let area = union_area(&members);
+            if area >= min_area {
+                continue;
+            }
+            let mut done = false;
+            'grow: for r in &members {
+                for dir in 0..4 {
+                    // the least extension (5 nm steps) that reaches M1.d
+                    let mut ext = GRID;
+                    while ext <= 4 * t.template.height.0 {
+                        let g = match dir {
+                            0 => Rect::new(r.p0.x.0, r.p1.y.0, r.p1.x.0, r.p1.y.0 + ext),
+                            1 => Rect::new(r.p0.x.0, r.p0.y.0 - ext, r.p1.x.0, r.p0.y.0),
+                            2 => Rect::new(r.p1.x.0, r.p0.y.0, r.p1.x.0 + ext, r.p1.y.0),
+                            _ => Rect::new(r.p0.x.0 - ext, r.p0.y.0, r.p0.x.0, r.p1.y.0),
+                        };
+                        if g.p0.x.0 < edge || g.p1.x.0 > w - edge {
+                            break;
+                        }
+                        let clash = shapes
+                            .iter()
+                            .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(&net))
+                            .any(|s| too_close(&s.rect, &g, space))
+                            || rails.iter().any(|rl| too_close(rl, &g, space) && !members.contains(rl));
+                        if clash {
+                            break;
+                        }
+                        let mut with = members.clone();
+                        with.push(g);
+                        if union_area(&with) >= min_area {
+                            shapes.push(Shape { layer: Layer::Metal1, rect: r.union_bbox(&g), net: Some(net.clone()) });
+                            done = true;
+                            break 'grow;
+                        }
+                        ext += GRID;
+                    }
+                }
+            }
+            if !done {
+                let bb = members.iter().skip(1).fold(members[0], |a, b| a.union_bbox(b));
+                return Err(format!(
+                    "Metal1 of net {net} at {} has {} nm² < M1.d and no room to grow",
+                    um_rect(&bb),
+                    area
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The Via1 landing points a net's Metal1 covers: (x on a Metal2 track,
+/// y on a Metal1 track) whose 0.21 x 0.29 patch lies inside the net's metal.
+pub(crate) fn landing_points(t: &Tech, sites: i64, rects: &[Rect]) -> Vec<(i64, i64)> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let (pw, ph) = (r.v1_size.0 + 2 * r.v1_m1_enc.0, r.v1_size.0 + 2 * r.v1_m1_endcap.0);
+    let mut out = Vec::new();
+    for k in 1..sites {
+        for j in 0..=tp.height.0 / tp.m1_pitch.0 {
+            let (x, y) = (k * tp.m2_pitch.0, j * tp.m1_pitch.0);
+            if covered(&Rect::centered(x, y, pw, ph), rects) {
+                out.push((x, y));
+            }
+        }
+    }
+    out
+}
+
+pub(super) fn finish(
+    p: &Placement,
+    t: &Tech,
+    ex: &super::rules::Extra,
+    sites: i64,
+    f: Fixed,
+    grid: &Grid,
+    routes: &Routes,
+    pins: &[String],
+) -> Result<Finished, DrawError> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let name = p.header.name.clone();
+    let w = sites * tp.site_width.0;
+    let fault = |m: String| DrawError::Check { cell: name.clone(), msg: m };
+    let Fixed { mut cell, strips, stripes, contacts: _ } = f;
+    let rails: Vec<Rect> = ["VSS", "VDDV"].iter().filter_map(|n| cell.pins.get(*n).map(|p| p.shapes[0].1)).collect();
+
+    // Routed shapes, without the upper router's Via1 cuts and Metal2 nodes.
+    let routed: Vec<Shape> =
+        route::to_shapes(grid, routes).into_iter().filter(|s| !matches!(s.layer, Layer::Via1 | Layer::Metal2)).collect();
+    let mut shapes: Vec<Shape> = cell.shapes.clone();
+    shapes.extend(routed);
+
+    // Notches, then areas.
+    fill_gaps(&mut shapes, Layer::GatPoly, r.gat_space.0, r.gat_width.0);
+    fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
+    grow_areas(&mut shapes, t, ex.m1_area, w, &rails).map_err(fault)?;
+    fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
+
+    // ---- checks
+    if let Some(m) = spacing_fault(&shapes, Layer::Metal1, r.m1_space.0, Some((ex.m1_wide_thresh, ex.m1_wide_space))) {
+        return Err(fault(m));
+    }
+    if let Some(m) = spacing_fault(&shapes, Layer::GatPoly, r.gat_space.0, None) {
+        return Err(fault(m));
+    }
+    if let Some(m) = spacing_fault(&shapes, Layer::Cont, r.cnt_space.0, None) {
+        return Err(fault(m));
+    }
+    for s in &shapes {
+        let edge = match s.layer {
+            Layer::Metal1 if !rails.contains(&s.rect) => tp.edge_m1.0,
+            Layer::GatPoly => tp.edge_gat.0,
+            _ => continue,
+        };
+        if s.rect.p0.x.0 < edge || s.rect.p1.x.0 > w - edge {
+            return Err(fault(format!(
+                "{} of net {} at {} is closer than {} nm to a side edge",
+                s.layer.name(),
+                s.net.as_deref().unwrap_or("?"),
+                um_rect(&s.rect),
+                edge
+            )));
+        }
+    }
+    for (layer, space) in [(Layer::Metal1, r.m1_space.0), (Layer::GatPoly, r.gat_space.0)] {
+        for (net, rects) in nets_on(&shapes, layer) {
+            for (i, a) in rects.iter().enumerate() {
+                for b in &rects[i + 1..] {
+                    if !a.touches(b) && too_close(a, b, space) && !covered(&gap_region(a, b), &rects) {
+                        return Err(fault(format!(
+                            "{} notch of net {net} between {} and {}",
+                            layer.name(),
+                            um_rect(a),
+                            um_rect(b)
+                        )));
+                    }
+                }
+            }
+        }
+    }
+
+    // ---- pin access
+    let m1 = nets_on(&shapes, Layer::Metal1);
+    let mut access = BTreeMap::new();
+    for pin in pins {
+        let own = m1.get(pin).cloned().unwrap_or_default();
+        let pts = landing_points(t, sites, &own);
+        if pts.len() < 2 {
+            // Who is in the way: nets within M1.b of a free landing patch next to the pin.
+            let mut by: Vec<String> = Vec::new();
+            for (net, rects) in &m1 {
+                if net == pin {
+                    continue;
+                }
+                let near = own.iter().any(|o| rects.iter().any(|q| too_close(o, q, 2 * r.m1_space.0 + r.m1_width.0)));
+                if near && !by.contains(net) {
+                    by.push(net.clone());
+                }
+            }
+            return Err(DrawError::Unreachable {
+                cell: name.clone(),
+                pin: pin.clone(),
+                kind: "too few landing points".into(),
+                why: format!(
+                    "{} Via1 landing point(s) {}, two needed",
+                    pts.len(),
+                    pts.iter().map(|(x, y)| format!("({} µm, {} µm)", um(*x), um(*y))).collect::<Vec<_>>().join(" "),
+                ),
+                by,
+            });
+        }
+        access.insert(pin.clone(), pts);
+    }
+
+    // ---- connectivity against the placement's nets
+    let mut expected: BTreeMap<String, Vec<(Layer, Point)>> = BTreeMap::new();
+    for s in &strips {
+        expected.entry(s.net.clone()).or_default().push((Layer::Metal1, s.rect.center()));
+    }
+    for s in &stripes {
+        expected.entry(s.net.clone()).or_default().push((Layer::GatPoly, s.rect.center()));
+    }
+    for (pin, pts) in &access {
+        for (x, y) in pts {
+            expected.entry(pin.clone()).or_default().push((Layer::Metal1, Point::new(*x, *y)));
+        }
+    }
+    for rl in &rails {
+        let net = shapes.iter().find(|s| s.rect == *rl).and_then(|s| s.net.clone()).unwrap_or_default();
+        expected.entry(net).or_default().push((Layer::Metal1, rl.center()));
+    }
+    let conductors: Vec<Shape> =
+        shapes.iter().filter(|s| matches!(s.layer, Layer::Metal1 | Layer::GatPoly | Layer::Cont)).cloned().collect();
+    let cuts = [CutLayer { cut: Layer::Cont, lower: Layer::GatPoly, upper: Layer::Metal1 }];
+    let issues = check_connectivity(&conductors, &cuts, &expected);
+    if !issues.is_empty() {
+        return Err(fault(format!(
+            "connectivity: {}",
+            issues.iter().map(|i| i.to_string()).collect::<Vec<_>>().join("; ")
+        )));
+    }
+
+    // ---- the cell: shapes and pins (a pin is its Metal1)
+    cell.shapes = shapes;
+    for pin in pins {
+        let (dir, use_) = pin_kind(p, pin);
+        let mut rects: Vec<Rect> = cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
+        rects.sort();
+        rects.dedup();
+        for rc in rects {
+            add_pin(&mut cell, pin, dir, use_, Layer::Metal1, rc);
+        }
+    }
+    Ok(Finished { cell, access, expected })
+}
+
+fn um(v: i64) -> String {
+    furl_geom::Dbu(v).to_um_string()
+}

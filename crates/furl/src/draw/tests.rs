@@ -1,0 +1,270 @@
+//! Tests of the draw stage: column positions against the rules, geometry
+//! rules on every drawn cell, a NAND2's connectivity checked from the
+//! placement's nets, determinism, and the planted off-grid pin.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use furl_geom::{Layer, Point, Rect, Shape};
+
+use super::polish::{landing_points, too_close};
+use super::*;
+use crate::route::{check_connectivity, CutLayer};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn tech() -> Tech {
+    Tech::load(crate::tech::default_path(&root())).unwrap()
+}
+
+fn placement(path: &Path, t: &Tech) -> Placement {
+    let sc = stick::parse_file(path, t).unwrap();
+    crate::place::place(&sc, t).unwrap()
+}
+
+fn cell_sticks() -> Vec<PathBuf> {
+    let mut v: Vec<PathBuf> = std::fs::read_dir(root().join("cells"))
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.extension().is_some_and(|x| x == "stick"))
+        .collect();
+    v.sort();
+    v
+}
+
+#[test]
+fn columns_follow_the_rules() {
+    let t = tech();
+    let ex = rules::extra(&t).unwrap();
+    // Inverter: contact | gate | contact, 255 apart (80 + 110 + 65); the
+    // first contact 0.15 inside its Activ, which keeps edge_pact 0.18.
+    let p = placement(&root().join("cells/furl_inv_1.stick"), &t);
+    let c = columns(&p, &t, &ex).unwrap();
+    assert_eq!(c.x, vec![330, 585, 840]);
+    assert_eq!(c.width, 840 + 150 + 180);
+    // Stacked gates of one net with an uncontacted diffusion between them:
+    // Gat.b apart (130/2 + 180 + 130/2 = 310).
+    let p = placement(&root().join("tests/cases/draw/stack2.stick"), &t);
+    let c = columns(&p, &t, &ex).unwrap();
+    assert_eq!(c.x, vec![330, 585, 740, 895, 1150]);
+    assert_eq!(c.x[3] - c.x[1], 310);
+    // A break: the two P pieces' Activ edges exactly Act.b apart.
+    let p = placement(&root().join("tests/cases/stick/nand2_fixed.stick"), &t);
+    let c = columns(&p, &t, &ex).unwrap();
+    let items: Vec<&SlotItem> = p.line(Line::P).collect();
+    let pcs = columns::pieces(&items);
+    assert_eq!(pcs.len(), 2, "nand2_fixed has a P break");
+    let (end_a, start_b) = (c.x[pcs[0].1] + 150, c.x[pcs[1].0] - 150);
+    assert!(start_b - end_a >= t.rules.act_space.0, "{} < Act.b", start_b - end_a);
+    // Long-L decap: contact to gate edge is still Cnt.f.
+    let p = placement(&root().join("cells/furl_decap_8.stick"), &t);
+    let c = columns(&p, &t, &ex).unwrap();
+    assert_eq!(c.x[1] - c.x[0], 80 + 110 + 1240 / 2);
+}
+
+/// Device-level rules on drawn geometry (a small rule check beside the
+/// kit's DRC): Cnt.c, Cnt.f, Gat.c, Act.b between pieces, side edges.
+fn device_rules(t: &Tech, d: &Drawn) {
+    let r = &t.rules;
+    let tp = &t.template;
+    let c = &d.lib.cell;
+    let name = &c.name;
+    let w = c.outline.width().0;
+    let act: Vec<Rect> = c.on(Layer::Activ).map(|s| s.rect).collect();
+    let poly: Vec<&Shape> = c.on(Layer::GatPoly).collect();
+    for k in c.on(Layer::Cont) {
+        let on_poly = poly.iter().any(|p| p.rect.contains(&k.rect));
+        if on_poly {
+            // gate contact: off Activ by Cnt.e
+            for a in &act {
+                assert!(!too_close(a, &k.rect, r.cnt_gat_to_act.0), "{name}: Cnt.e at {:?}", k.rect);
+            }
+            continue;
+        }
+        // Cnt.c: some Activ encloses the contact by 0.07
+        assert!(act.iter().any(|a| a.contains(&k.rect.grow(r.cnt_act_enc.0))), "{name}: Cnt.c at {:?}", k.rect);
+        // Cnt.f: 0.11 from every gate poly
+        for p in &poly {
+            assert!(!too_close(&p.rect, &k.rect, r.cnt_act_to_gat.0), "{name}: Cnt.f at {:?}", k.rect);
+        }
+    }
+    // Gat.c: every gate poly crossing an Activ passes it by 0.18 on the
+    // side away from the gap (the stripes are vertical).
+    for p in &poly {
+        for a in &act {
+            if let Some(i) = p.rect.intersection(a) {
+                if i.width() == p.rect.width() {
+                    let below = i.p0.y.0 - p.rect.p0.y.0;
+                    let above = p.rect.p1.y.0 - i.p1.y.0;
+                    assert!(below >= r.gat_endcap.0 || above >= r.gat_endcap.0, "{name}: Gat.c at {:?}", p.rect);
+                }
+            }
+        }
+    }
+    // Side edges.
+    for s in c.shapes.iter() {
+        let e = match s.layer {
+            Layer::Activ if s.rect.p0.y.0 >= tp.nwell_y.0 => tp.edge_pact.0,
+            Layer::Activ => tp.edge_act.0,
+            Layer::GatPoly => tp.edge_gat.0,
+            _ => continue,
+        };
+        assert!(s.rect.p0.x.0 >= e && s.rect.p1.x.0 <= w - e, "{name}: {} {:?} off the edge", s.layer.name(), s.rect);
+    }
+    // Every coordinate on the 5 nm grid.
+    for s in c.shapes.iter() {
+        for v in [s.rect.p0.x.0, s.rect.p0.y.0, s.rect.p1.x.0, s.rect.p1.y.0] {
+            assert_eq!(v % 5, 0, "{name}: {} {:?} off the 5 nm grid", s.layer.name(), s.rect);
+        }
+    }
+}
+
+#[test]
+fn every_cell_draws_clean_with_two_landing_points_per_pin() {
+    let t = tech();
+    for f in cell_sticks() {
+        let d = draw_stick(&f, &t).unwrap_or_else(|e| panic!("{e}"));
+        device_rules(&t, &d);
+        let c = &d.lib.cell;
+        for (pin, pts) in &d.report.access {
+            let own: Vec<Rect> = c.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
+            let found = landing_points(&t, d.lib.sites, &own);
+            assert!(found.len() >= 2, "{}: pin {pin} has {} landing points", c.name, found.len());
+            assert!(pts.iter().all(|p| found.contains(p)));
+            // the pin's LEF shapes are its Metal1
+            let lef: Vec<Rect> = c.pins[pin].shapes.iter().map(|(_, r)| *r).collect();
+            assert!(own.iter().all(|r| lef.contains(r)), "{}: pin {pin} misses Metal1 shapes", c.name);
+        }
+        // inv_1 in 3 sites (the kit's is 3 sites too).
+        if c.name == "furl_inv_1" {
+            assert_eq!(d.lib.sites, 3);
+        }
+    }
+}
+
+#[test]
+fn nand2_routes_and_connects_the_placements_nets() {
+    let t = tech();
+    let f = root().join("cells/furl_nand2_1.stick");
+    let p = placement(&f, &t);
+    let d = draw(&p, &t).unwrap();
+    assert_eq!(d.lib.functions["Y"], "!(A&B)");
+    // The points each net must join, taken from the placement alone: every
+    // gate (on its poly, inside its line) and every contacted diffusion
+    // (on Metal1 over its contacts), at the slot's x.
+    let ex = rules::extra(&t).unwrap();
+    let x: Vec<i64> = columns(&p, &t, &ex).unwrap().x.iter().map(|v| v + d.report.shift_nm).collect();
+    let tp = &t.template;
+    let mut expected: BTreeMap<String, Vec<(Layer, Point)>> = BTreeMap::new();
+    let c = &d.lib.cell;
+    for (i, s) in p.slots.iter().enumerate() {
+        for (line, it) in [(Line::P, &s.p), (Line::N, &s.n)] {
+            let y_line = if line == Line::P { tp.pmos_y1.0 - 200 } else { tp.nmos_y0.0 + 200 };
+            match it {
+                SlotItem::Gate { net, .. } => {
+                    expected.entry(net.clone()).or_default().push((Layer::GatPoly, Point::new(x[i], y_line)))
+                }
+                SlotItem::Diff { net, contact: true, .. } => {
+                    // a contact of this column
+                    let k = c
+                        .on(Layer::Cont)
+                        .find(|k| k.rect.center().x.0 == x[i] && (k.rect.center().y.0 > tp.nwell_y.0) == (line == Line::P))
+                        .expect("a contact in every contacted column");
+                    expected.entry(net.clone()).or_default().push((Layer::Metal1, k.rect.center()))
+                }
+                _ => {}
+            }
+        }
+    }
+    for n in ["A", "B", "Y", "VSS", "VDDV"] {
+        assert!(expected.contains_key(n), "placement has net {n}");
+    }
+    let shapes: Vec<Shape> = c
+        .shapes
+        .iter()
+        .filter(|s| matches!(s.layer, Layer::Metal1 | Layer::GatPoly | Layer::Cont))
+        .cloned()
+        .collect();
+    let cuts = [CutLayer { cut: Layer::Cont, lower: Layer::GatPoly, upper: Layer::Metal1 }];
+    let issues = check_connectivity(&shapes, &cuts, &expected);
+    assert!(issues.is_empty(), "{issues:?}");
+    // A break of a net is found: drop the routed Metal1 of Y.
+    let cut: Vec<Shape> = shapes
+        .iter()
+        .filter(|s| !(s.layer == Layer::Metal1 && s.net.as_deref() == Some("Y") && s.rect.height().0 < 400))
+        .cloned()
+        .collect();
+    let issues = check_connectivity(&cut, &cuts, &expected);
+    assert!(issues.iter().any(|i| i.to_string().contains("net Y")), "{issues:?}");
+    // The router's own numbers are reported.
+    assert!(d.report.iterations >= 1 && d.report.route_us > 0);
+}
+
+#[test]
+fn same_stick_same_gds_bytes() {
+    let t = tech();
+    for f in cell_sticks() {
+        let a = draw_stick(&f, &t).unwrap();
+        let b = draw_stick(&f, &t).unwrap();
+        let ga = crate::write::gds_bytes(&t, "x", &[&a.lib.cell]).unwrap();
+        let gb = crate::write::gds_bytes(&t, "x", &[&b.lib.cell]).unwrap();
+        assert_eq!(ga, gb, "{}", f.display());
+        assert_eq!(a.routes, b.routes);
+    }
+}
+
+#[test]
+fn planted_off_grid_pin_is_reported_unreachable() {
+    let t = tech();
+    let f = root().join("tests/cases/draw/furl_nand2_1_offgrid.stick");
+    let e = draw_stick(&f, &t).unwrap_err();
+    let m = e.to_string();
+    assert!(e.is_off_grid(), "{m}");
+    assert!(m.contains("cell furl_nand2_1") && m.contains("pin Y unreachable (off-grid)"), "{m}");
+    // The whole directory fails with it (so `furl build` writes nothing).
+    let dir = std::env::temp_dir().join(format!("furl-draw-offgrid-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(root().join("cells/furl_inv_1.stick"), dir.join("furl_inv_1.stick")).unwrap();
+    std::fs::copy(&f, dir.join("furl_nand2_1.stick")).unwrap();
+    let e = draw_dir(&dir, &t).unwrap_err().to_string();
+    std::fs::remove_dir_all(&dir).unwrap();
+    assert!(e.contains("furl_nand2_1") && e.contains("pin Y"), "{e}");
+}
+
+#[test]
+fn functions_come_from_the_transistors() {
+    let t = tech();
+    let want = [
+        ("furl_inv_1", "Y", "!A"),
+        ("furl_inv_4", "Y", "!A"),
+        ("furl_buf_1", "Y", "A"),
+        ("furl_nand2_1", "Y", "!(A&B)"),
+        ("furl_nor2_1", "Y", "!(A|B)"),
+        ("furl_tiehi", "L_HI", "1"),
+        ("furl_tielo", "L_LO", "0"),
+    ];
+    for (cell, pin, f) in want {
+        let p = placement(&root().join(format!("cells/{cell}.stick")), &t);
+        assert_eq!(functions(&p).unwrap()[pin], f, "{cell}");
+    }
+    let p = placement(&root().join("cells/furl_decap_4.stick"), &t);
+    assert!(functions(&p).unwrap().is_empty());
+}
+
+#[test]
+fn tie_cells_drive_through_a_device() {
+    // The output's Metal1 never touches a rail: it reaches a drain only.
+    let t = tech();
+    for (cell, pin, class) in [("furl_tiehi", "L_HI", CellClass::Tiehigh), ("furl_tielo", "L_LO", CellClass::Tielow)] {
+        let d = draw_stick(&root().join(format!("cells/{cell}.stick")), &t).unwrap();
+        assert_eq!(d.lib.class, class);
+        let c = &d.lib.cell;
+        let out: Vec<Rect> = c.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
+        for rail in ["VSS", "VDDV"] {
+            let r = c.pins[rail].shapes[0].1;
+            assert!(out.iter().all(|o| !too_close(o, &r, t.rules.m1_space.0)), "{cell}: {pin} near {rail}");
+        }
+    }
+}
