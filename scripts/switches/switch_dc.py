@@ -48,7 +48,8 @@ def run(cell: str, corner: str, out: Path):
     p = ports(cdl, cell)
     d = out / cell / corner
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    # one OpenMP thread per ngspice: the pool runs one per core (see scripts/views/common.py)
+    (d / ".spiceinit").write_text("set num_threads=1\n" + (PDK / "libs.tech/ngspice/.spiceinit").read_text())
     if "SLEEP" in p:  # PMOS header: VDD -> VDDV, on when SLEEP = 0
         conn = {"VDD": "vsup", "VDDV": "sw", "VSS": "0", "SLEEP": "en"}
         sw_on, sw_sat, en_on, en_off, vsup = vdd - DROP, 0, 0, vdd, vdd

@@ -108,7 +108,7 @@ def run_ngspice(deck: Path, timeout: float = 3600) -> str:
 
 def prepare_run_dir(d: Path, netlist: Path) -> None:
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(C.SPICEINIT, d / ".spiceinit")
+    C.write_spiceinit(d)
     shutil.copyfile(netlist, d / "cell.spice")
     (d / "results.txt").unlink(missing_ok=True)
 

@@ -25,6 +25,18 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 KIT_LIB_DIR = KIT / "libs.ref/sg13g2_stdcell/lib"
 KIT_CDL = KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+
+
+def write_spiceinit(d) -> None:
+    """The kit's .spiceinit beside a deck, after `set num_threads=1`.
+
+    ngspice evaluates devices with OpenMP threads by default; with one
+    ngspice per core (our process pools) the threads spin against each other:
+    8 parallel inverter decks took 53 s each instead of 4.4 s alone.  One
+    thread per process: 8 in parallel take 4.8 s.
+    """
+    from pathlib import Path as _P
+    _P(d, ".spiceinit").write_text("set num_threads=1\n" + SPICEINIT.read_text())
 MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
 NETGEN_SETUP = KIT / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
 MODELS = KIT / "libs.tech/ngspice/models"

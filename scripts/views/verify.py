@@ -93,7 +93,7 @@ def simulate(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path, work
     tstop = t0 + full + 0.5e-9 + 40e3 * ch.load * 1e-12 + 3 * full
     step = min(full / 200, 1e-12 + tstop / 4000)
     res = {}
-    shutil.copyfile(C.SPICEINIT, work / ".spiceinit")
+    C.write_spiceinit(work)
     shutil.copyfile(netlist, work / "cell.spice")
     for edge in ("rise", "fall"):
         a0, a1 = (0.0, V) if edge == "rise" else (V, 0.0)

@@ -90,28 +90,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module furl_inv_1 (
-  A, Y
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VNB, VSS
-`endif
-);
-  input A;
-  output Y;
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VNB;
-  inout VSS;
-`endif
-  assign Y = ~A;
-  specify
-    (A => Y) = (88:119:165, 82:105:147);  // negative_unate
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module furl_hdr_1 (
   SLEEP
 `ifdef USE_POWER_PINS
@@ -252,5 +230,229 @@ module furl_ftr_8 (
   inout VSS;
   inout VSSV;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_buf_1 (
+  A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (108:152:220, 104:146:212);  // positive_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_buf_4 (
+  A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (86:114:158, 89:120:166);  // positive_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_decap_4 (
+`ifdef USE_POWER_PINS
+  VDD, VDDV, VNB, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_decap_8 (
+`ifdef USE_POWER_PINS
+  VDD, VDDV, VNB, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_inv_1 (
+  A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (88:119:165, 82:105:147);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_inv_2 (
+  A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (64:84:110, 61:78:101);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_inv_4 (
+  A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (48:65:84, 47:61:79);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_nand2_1 (
+  A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (90:122:169, 116:155:232);  // negative_unate
+    (B => Y) = (92:125:174, 115:158:240);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_nor2_1 (
+  A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~(A | B);
+  specify
+    (A => Y) = (136:203:305, 86:110:156);  // negative_unate
+    (B => Y) = (137:200:297, 84:107:151);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_tiehi (
+  L_HI
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  output L_HI;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_tielo (
+  L_LO
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  output L_LO;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign L_LO = 1'b0;
 endmodule
 `endcelldefine

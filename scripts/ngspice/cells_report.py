@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""reports/cells.md: FURL's row cells beside the kit's (area, transistors,
+active breaks, input capacitance and FO4 delay from scripts/ngspice/fo4.py).
+
+    python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py
+"""
+import json, os, re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_LEF = PDK / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT = {"furl_inv_1": "sg13g2_inv_1", "furl_inv_2": "sg13g2_inv_2", "furl_inv_4": "sg13g2_inv_4",
+       "furl_buf_1": "sg13g2_buf_1", "furl_buf_4": "sg13g2_buf_4", "furl_nand2_1": "sg13g2_nand2_1",
+       "furl_nor2_1": "sg13g2_nor2_1", "furl_tiehi": "sg13g2_tiehi", "furl_tielo": "sg13g2_tielo",
+       "furl_decap_4": "sg13g2_decap_4", "furl_decap_8": "sg13g2_decap_8"}
+
+
+def kit_areas():
+    text = KIT_LEF.read_text()
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S):
+        s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+        if s:
+            out[m.group(1)] = (float(s.group(1)), float(s.group(2)))
+    return out
+
+
+def main():
+    cells = {c["name"]: c for c in json.loads((ROOT / "build/cells.json").read_text())["cells"]}
+    draw = {d["cell"]: d for d in json.loads((ROOT / "build/draw.json").read_text())}
+    fo4 = json.loads((ROOT / "build/fo4/fo4.json").read_text())
+    ka = kit_areas()
+    rows = []
+    for f, k in KIT.items():
+        if f not in cells:
+            continue
+        c, d = cells[f], draw.get(f, {})
+        area = c["width_nm"] * c["height_nm"] / 1e6
+        kw, kh = ka[k]
+        karea = kw * kh
+        fd, kd = fo4.get(f), fo4.get(k)
+        delay = f"{fd['delay_ps']:.1f} / {kd['delay_ps']:.1f}" if fd and kd else "–"
+        cin = f"{fd['cin_ff']:.2f} / {kd['cin_ff']:.2f}" if fd and kd else "–"
+        ratio_d = f"{fd['delay_ps'] / kd['delay_ps']:.3f}" if fd and kd else "–"
+        rows.append(f"| {f} | {c['sites']} | {area:.4f} | {k} | {round(kw / 0.48)} | {karea:.4f} | "
+                    f"**{area / karea:.2f}** | {d.get('transistors', '–')} | "
+                    f"{d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | {cin} | {delay} | {ratio_d} |")
+    md = f"""# FURL row cells beside the kit's
+
+Made by `python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py` after `make`.
+Areas: FURL from `build/cells.json` (rows of 3.36 µm), kit from
+`sg13g2_stdcell.lef` SIZE (rows of 3.78 µm). Input capacitance (charge of a full
+0→VDD ramp / VDD, no load) and FO4 delay (60 ps input ramp, four copies of the
+same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
+**hand-written schematics** of both libraries with one bench, typ corner (mos_tt,
+1.20 V, 25 °C). Delays after extraction at three corners are in
+`views/lib/*.lib` and `reports/timing.md`.
+
+| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+""" + "\n".join(rows) + """
+
+What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
+(0.18 P-Activ edge margin + 0.15 + 2 × 0.255 contacted pitch + 0.15 + 0.18), so it cannot
+fit 2 sites (0.96 µm) with a vertical gate: 3 sites, 0.89× the kit's area. The buffers
+take one site more than their content because the input pad, the inner node's gate pad
+and the output crossing the gap compete for the single gate-contact row; decaps have a
+fixed width chosen in their stick files. Tie cells use two transistors (a diode-connected
+device holds the gate of the output device), the kit's use four.
+"""
+    p = ROOT / "reports/cells.md"
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(md)
+    tmp.replace(p)
+    print(md)
+
+
+if __name__ == "__main__":
+    main()

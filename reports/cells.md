@@ -1,0 +1,32 @@
+# FURL row cells beside the kit's
+
+Made by `python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py` after `make`.
+Areas: FURL from `build/cells.json` (rows of 3.36 µm), kit from
+`sg13g2_stdcell.lef` SIZE (rows of 3.78 µm). Input capacitance (charge of a full
+0→VDD ramp / VDD, no load) and FO4 delay (60 ps input ramp, four copies of the
+same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
+**hand-written schematics** of both libraries with one bench, typ corner (mos_tt,
+1.20 V, 25 °C). Delays after extraction at three corners are in
+`views/lib/*.lib` and `reports/timing.md`.
+
+| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| furl_inv_1 | 3 | 4.8384 | sg13g2_inv_1 | 3 | 5.4432 | **0.89** | 2 | 0/0 | 3.71 / 3.75 | 50.8 / 50.9 | 1.000 |
+| furl_inv_2 | 4 | 6.4512 | sg13g2_inv_2 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 6.65 / 6.72 | 46.8 / 46.8 | 1.000 |
+| furl_inv_4 | 6 | 9.6768 | sg13g2_inv_4 | 6 | 10.8864 | **0.89** | 8 | 0/0 | 12.53 / 12.66 | 45.2 / 45.2 | 1.000 |
+| furl_buf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 |
+| furl_buf_4 | 9 | 14.5152 | sg13g2_buf_4 | 8 | 14.5152 | **1.00** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 |
+| furl_nand2_1 | 4 | 6.4512 | sg13g2_nand2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.71 / 3.75 | 66.3 / 66.5 | 0.997 |
+| furl_nor2_1 | 4 | 6.4512 | sg13g2_nor2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.56 / 3.59 | 80.3 / 80.2 | 1.002 |
+| furl_tiehi | 3 | 4.8384 | sg13g2_tiehi | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – |
+| furl_tielo | 3 | 4.8384 | sg13g2_tielo | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – |
+| furl_decap_4 | 4 | 6.4512 | sg13g2_decap_4 | 4 | 7.2576 | **0.89** | 2 | 0/0 | – | – | – |
+| furl_decap_8 | 8 | 12.9024 | sg13g2_decap_8 | 7 | 12.7008 | **1.02** | 2 | 0/0 | – | – | – |
+
+What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
+(0.18 P-Activ edge margin + 0.15 + 2 × 0.255 contacted pitch + 0.15 + 0.18), so it cannot
+fit 2 sites (0.96 µm) with a vertical gate: 3 sites, 0.89× the kit's area. The buffers
+take one site more than their content because the input pad, the inner node's gate pad
+and the output crossing the gap compete for the single gate-contact row; decaps have a
+fixed width chosen in their stick files. Tie cells use two transistors (a diode-connected
+device holds the gate of the output device), the kit's use four.
