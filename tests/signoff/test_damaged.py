@@ -43,8 +43,10 @@ def test_drc_reports_m1b_for_added_metal1(work):
     assert per_top[f"row_{tap}"].get("M1.b", 0) >= 1, per_top
     items = json.loads((build / "signoff" / "drc_items.json").read_text())["items"]
     dbox = kdb.DBox(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000).enlarged(0.2, 0.2)
-    hits = [o for it in items if it["rule"] == "M1.b" for o in it["occurrences"]
-            if o["top"] == f"row_{tap}" and dbox.overlaps(kdb.DBox.from_s(o["rel_bbox_um"]))]
+    # the box is in the tap's own coordinates: compare with the item's place in the tap
+    hits = [o for it in items if it["rule"] == "M1.b" and it["cell"] == tap
+            and dbox.overlaps(kdb.DBox.from_s(it["cell_bbox_um"]))
+            for o in it["occurrences"] if o["top"] == f"row_{tap}"]
     assert hits, f"no M1.b at {dbox} in row_{tap}: {[i for i in items if i['rule'] == 'M1.b']}"
     # the damage sits in the tap, so every row with a tap reports it (attribution by placement)
     for top, d in per_top.items():
@@ -117,7 +119,9 @@ def test_gap_between_tops_keeps_latchup_rules_apart(work, tmp_path):
     from common import PYTHON_EXE, RUN_DRC
     build, repo = work
     lib = load_library(build)
-    tapless = next((c for c in lib.cells.values() if c.tapless and c.has_devices), None)
+    # a tapless cell with NMOS and no tie of its own (switches carry their own ties)
+    tapless = lib.device_cell if lib.device_cell.tapless else next(
+        (c for c in lib.cells.values() if c.tapless and c.has_devices and c.cls == "core"), None)
     if tapless is None:
         pytest.skip("no tapless device cell in this build")
     assert rows.run(build, repo) == 0

@@ -24,7 +24,7 @@ def _cells():
 
 
 CELLS = _cells()
-TIMED = [c for c in CELLS if c.kind == "logic"]
+TIMED = [c for c in CELLS if c.kind == "logic" and C.arcs_of(c)]  # tie cells have no arcs
 
 
 def pytest_collection_modifyitems(config, items):

@@ -55,8 +55,11 @@ def test_cell_group(cell):
             got = {(t.attrs["related_pin"], p.args[0], t.attrs["timing_sense"]) for p in pins.values()
                    for t in p.find("timing")}
             assert got == {(a.pin, a.out, a.sense) for a in arcs}
-            leaks = {lp.attrs["when"] for lp in g.find("leakage_power")}
-            assert leaks == {C.when_string(s) for s in C.input_states(ci)}
+            leaks = {lp.attrs.get("when") for lp in g.find("leakage_power")}
+            if any(p.direction == "input" for p in ci.signal_pins):
+                assert leaks == {C.when_string(s) for s in C.input_states(ci)}
+            else:  # a tie cell: one state, given as cell_leakage_power
+                assert not leaks and float(g.attrs["cell_leakage_power"]) > 0
             for t in timing:
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     _, _, rows = C.table_of(t.one(k))

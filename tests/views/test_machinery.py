@@ -44,7 +44,7 @@ def stand_in(kit_name, name, ins, fns, tmp_path):
 
 def test_new_cells_through_the_flow(build, characterized, tmp_path):
     corner = C.CORNER_BY_NAME["typ"]
-    inv = TIMED[0]
+    inv = next(c for c in TIMED if list(c.functions.values()) == ["!A"])  # an inverter
     cells, raws = [inv], {inv.name: LB.load_raws(build, corner, [inv])[inv.name]}
     for kit_name, name, ins, fns in STAND_INS:
         cell, net = stand_in(kit_name, name, ins, fns, tmp_path)
