@@ -186,6 +186,32 @@ def build_tap_column(ly, lib: Library):
     return top, P
 
 
+HDR_COLUMN_CELL = "furl_hdr_4"
+HDR_COLUMN_ROWS = 8
+HDR_COLUMN_STAGED = ["furl_hdrchain_small", "furl_hdrchain_large", "furl_hdrchain_large", "furl_hdrchain_large"]
+
+
+def build_hdr_column(ly, lib: Library):
+    """Top `hdr_column`: HDR_COLUMN_ROWS rows of furl_hdr_4 and then a stack of
+    staged headers (small, then large), rows alternating N/FS, each row
+    endcap | header | endcap FN.  Every header starts at the same x, so their
+    true-VDD straps at x = 0.48 (cell coordinates) abut into one Metal2 line
+    over the column (checked by `conn`, kind "column").  No tap: the headers
+    tie their NWell to VDD themselves and the staged headers' buffer NMOS
+    have a substrate tie in the cell (LU.a/LU.b are met inside each cell)."""
+    top = ly.create_cell("hdr_column")
+    P = Placer(ly, top, lib)
+    stack = [HDR_COLUMN_CELL] * HDR_COLUMN_ROWS + [c for c in HDR_COLUMN_STAGED if c in lib.cells]
+    for r, cell in enumerate(stack):
+        x = 0
+        if lib.endcap:
+            x = P.place(lib.endcap.name, x, r, False)
+        x = P.place(cell, x, r, False)
+        if lib.endcap:
+            P.place(lib.endcap.name, x, r, True)
+    return top, P
+
+
 def is_footer(lib: Library, cell: str) -> bool:
     """A footer switches the bottom rail: its rail pin is VSSV, the true VSS is on Metal2."""
     return any(p.name == "VSSV" for p in lib.cells[cell].pins)
@@ -300,6 +326,9 @@ def run(build: Path, repo: Path) -> int:
     manifest["tops"]["abut_array"] = {"kind": "array", "instances": P.insts, "bbox": str(top.bbox()), **info}
     top, P = build_tap_column(ly, lib)
     manifest["tops"]["tap_column"] = {"kind": "column", "instances": P.insts, "bbox": str(top.bbox())}
+    if HDR_COLUMN_CELL in lib.cells:
+        top, P = build_hdr_column(ly, lib)
+        manifest["tops"]["hdr_column"] = {"kind": "column", "instances": P.insts, "bbox": str(top.bbox())}
     out = so / "rows.gds"
     ly.write(str(out))
     write_json(so / "rows.json", manifest)

@@ -6,6 +6,13 @@
 For each header and corner (typ: mos_tt 1.20 V 25 C; slow: mos_ss 1.08 V 125 C):
   Ron  = 50 mV / I(VDD->VDDV) with SLEEP = 0 and VDDV held 50 mV below VDD;
   Ioff = I(VDD) with SLEEP = VDD and VDDV held at 0 V (full drain bias, worst case).
+Staged headers (furl_hdrchain_*: SLEEP_IN, SLEEP_OUT): the same Ron/Ioff (Ioff is the
+whole cell's VDD current, the always-on buffer included; Ioff_sw the switch alone,
+the current into VDDV), and a transient "SLEEP_OUT follows SLEEP_IN": SLEEP_IN ramps
+(40 ps, 0-100 %) up at 0.2 ns and down at 2.2 ns, SLEEP_OUT drives the SLEEP_IN of a
+furl_hdrchain_large (the next stage of a column) plus 5 fF of wire; the buffer delay is
+50 % to 50 %, rise (SLEEP_OUT up: switch off) and fall (SLEEP_OUT down: wake-up), and
+SLEEP_OUT must settle within 10 % of the rails after each edge.
 One ngspice run per cell and corner, the kit's .spiceinit beside each deck; any
 "Unknown model type" or "ignored" model message fails the run.
 """
@@ -50,8 +57,9 @@ def run(cell: str, corner: str, out: Path):
     d.mkdir(parents=True, exist_ok=True)
     # one OpenMP thread per ngspice: the pool runs one per core (see scripts/views/common.py)
     (d / ".spiceinit").write_text("set num_threads=1\n" + (PDK / "libs.tech/ngspice/.spiceinit").read_text())
-    if "SLEEP" in p:  # PMOS header: VDD -> VDDV, on when SLEEP = 0
-        conn = {"VDD": "vsup", "VDDV": "sw", "VSS": "0", "SLEEP": "en"}
+    chain = "SLEEP_OUT" in p
+    if "SLEEP" in p or chain:  # PMOS header: VDD -> VDDV, on when SLEEP = 0
+        conn = {"VDD": "vsup", "VDDV": "sw", "VSS": "0", "SLEEP": "en", "SLEEP_IN": "en", "SLEEP_OUT": "out"}
         sw_on, sw_sat, en_on, en_off, vsup = vdd - DROP, 0, 0, vdd, vdd
         ion, ioff = "i(Vsw)", "-i(Vsup)"
     else:  # NMOS footer: VSSV -> VSS, on when NSLEEP = 1
@@ -59,11 +67,21 @@ def run(cell: str, corner: str, out: Path):
         sw_on, sw_sat, en_on, en_off, vsup = DROP, vdd, vdd, 0, 0
         ion, ioff = "-i(Vsw)", "i(Vsup)"
     inst = " ".join(conn[x] for x in p)
+    extra, load = "", ""
+    if chain:
+        nxt = "furl_hdrchain_large"
+        if nxt != cell:
+            extra = cdl_to_spice((ROOT / "cells" / f"{nxt}.cdl").read_text())
+        lp = ports((ROOT / "cells" / f"{nxt}.cdl").read_text(), nxt)
+        lconn = {"SLEEP_IN": "out", "SLEEP_OUT": "out2", "VDD": "vsup", "VDDV": "vsup", "VSS": "0"}  # its switch shorted: no current into VDDV
+        load = f"XLOAD {' '.join(lconn[x] for x in lp)} {nxt}\nCW out 0 5f\nCL2 out2 0 5f\n"
     deck = f"""* {cell} DC, {corner}
 .lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib {lib}
 .temp {temp}
 {cdl_to_spice(cdl)}
+{extra}
 XDUT {inst} {cell}
+{load}
 Vsup vsup 0 {vsup}
 Vdd vdd 0 {vdd}
 Vtop vtop 0 {vdd}
@@ -80,7 +98,8 @@ set isatv = "$&isat"
 alter Ven dc = {en_off}
 op
 let ioff = {ioff}
-echo "RESULT $ionv $isatv $&ioff" > result.txt
+let ioffsw = i(Vsw)
+echo "RESULT $ionv $isatv $&ioff $&ioffsw" > result.txt
 quit
 .endc
 .end
@@ -93,12 +112,53 @@ quit
     if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
         raise RuntimeError(f"{cell} {corner}: ngspice did not load the models (see {d/'dc.log'})")
     res = (d / "result.txt").read_text().split() if (d / "result.txt").exists() else []
-    if len(res) != 4:
+    if len(res) != 5:
         raise RuntimeError(f"{cell} {corner}: no result (see {d/'dc.log'})")
-    ion, isat, ioff = float(res[1]), float(res[2]), float(res[3])
+    ion, isat, ioff, ioffsw = float(res[1]), float(res[2]), float(res[3]), float(res[4])
     if ion <= 0 or isat <= 0:
         raise RuntimeError(f"{cell} {corner}: switch does not conduct (I = {ion})")
-    return {"ron": DROP / ion, "isat": isat, "ioff": abs(ioff)}
+    out = {"ron": DROP / ion, "isat": isat, "ioff": abs(ioff)}
+    if chain:
+        out["ioff_sw"] = abs(ioffsw)
+        out.update(transient(cell, corner, d, deck, vdd))
+    return out
+
+
+def transient(cell, corner, d: Path, dc_deck: str, vdd: float):
+    """SLEEP_OUT follows SLEEP_IN: buffer delays (s) of a staged header."""
+    head = dc_deck[:dc_deck.index("Vsup vsup")]
+    tr = 40e-12
+    deck = head + f"""Vsup vsup 0 {vdd}
+Vsw sw 0 {vdd - DROP}
+Ven en 0 PWL(0 0 0.2n 0 {0.2e-9 + tr} {vdd} 2.2n {vdd} {2.2e-9 + tr} 0)
+.tran 1p 4n
+.control
+run
+meas tran tin_r when v(en)={vdd / 2} rise=1
+meas tran tout_r when v(out)={vdd / 2} rise=1
+meas tran tin_f when v(en)={vdd / 2} fall=1
+meas tran tout_f when v(out)={vdd / 2} fall=1
+meas tran vhi find v(out) at=2.1n
+meas tran vlo find v(out) at=4n
+echo "RESULT $&tin_r $&tout_r $&tin_f $&tout_f $&vhi $&vlo" > tran.txt
+quit
+.endc
+.end
+"""
+    (d / "tran.cir").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
+    r = subprocess.run(["ngspice", "-b", "tran.cir"], cwd=d, capture_output=True, text=True, timeout=300, env=env)
+    log = r.stdout + r.stderr
+    (d / "tran.log").write_text(log)
+    if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
+        raise RuntimeError(f"{cell} {corner}: ngspice did not load the models (see {d/'tran.log'})")
+    res = (d / "tran.txt").read_text().split() if (d / "tran.txt").exists() else []
+    if len(res) != 7:
+        raise RuntimeError(f"{cell} {corner}: SLEEP_OUT does not follow SLEEP_IN (see {d/'tran.log'})")
+    tin_r, tout_r, tin_f, tout_f, vhi, vlo = map(float, res[1:])
+    if vhi < 0.9 * vdd or vlo > 0.1 * vdd:
+        raise RuntimeError(f"{cell} {corner}: SLEEP_OUT settles at {vhi:.3f} / {vlo:.3f} V, not at the rails")
+    return {"t_rise": tout_r - tin_r, "t_fall": tout_f - tin_f, "out_hi": vhi, "out_lo": vlo}
 
 
 def main():
@@ -107,6 +167,8 @@ def main():
     ap.add_argument("--out", default=str(ROOT / "build/switches"))
     ap.add_argument("--json", default=None)
     ap.add_argument("--report", default=None, help="write the markdown report here")
+    ap.add_argument("--build", default=str(ROOT / "build"), help="folder of `furl build` (cells.json)")
+    ap.add_argument("--lef", default=str(ROOT / "views/lef/furl.lef"))
     a = ap.parse_args()
     out = Path(a.out)
     jobs = [(c, k) for c in a.cells for k in CORNERS]
@@ -119,26 +181,34 @@ def main():
     Path(a.json or out / "dc.json").write_text(text + "\n")
     print(text)
     if a.report:
-        write_report(Path(a.report), table, " ".join(sys.argv[1:]))
+        write_report(Path(a.report), table, " ".join(sys.argv[1:]), Path(a.build), Path(a.lef))
 
 
-def write_report(path: Path, table, args):
-    cells = {c["name"]: c for c in json.loads((ROOT / "build/cells.json").read_text())["cells"]}
-    rows = []
+def write_report(path: Path, table, args, build: Path, lef_path: Path):
+    cells = {c["name"]: c for c in json.loads((build / "cells.json").read_text())["cells"]}
+    lef = lef_path.read_text()
+    rows, staged = [], []
     for name, r in table.items():
         cdl = (ROOT / "cells" / f"{name}.cdl").read_text()
         m = re.search(r"w=([0-9.]+)u .*ng=(\d+)", cdl)
-        kind = "header" if "SLEEP" in ports(cdl, name) else "footer"
+        chain = "SLEEP_OUT" in ports(cdl, name)
+        kind = "staged header" if chain else "header" if "SLEEP" in ports(cdl, name) else "footer"
         w, ng = float(m.group(1)), int(m.group(2))
         c = cells[name]
-        lef = (ROOT / "views/lef/furl.lef").read_text()
-        mac = lef[lef.index(f"MACRO {name} "):lef.index(f"END {name} ")]
-        sup = "VDD" if kind == "header" else "VSS"
-        pin = mac[mac.index(f"PIN {sup} "):mac.index(f"END {sup} ")]
-        straps = pin.count("RECT")
+        mac = re.search(rf"^MACRO {name}\s.*?^END {name}\b", lef, re.S | re.M).group(0)
+        sup = "VSS" if kind == "footer" else "VDD"
+        pin = re.search(rf"^\s*PIN {sup}\s.*?^\s*END {sup}\b", mac, re.S | re.M).group(0)
+        straps = pin.count("RECT") - (1 if chain else 0)  # a staged header's VDD pin has the buffer's Metal2 jumper too
         vias = straps * VIAS_PER_STRAP
         area = c["width_nm"] * c["height_nm"] / 1e6
         t, s = r["typ"], r["slow"]
+        if chain:
+            l = float(re.search(r"MP0 .* l=([0-9.]+)n", cdl).group(1)) / 1000
+            staged.append(f"| {name} | {w:g} | {ng} | {l:g} | {c['sites']} | {area:.3f} | {t['ron']:.1f} | {s['ron']:.1f} "
+                          f"| {t['ioff_sw']*1e9:.3f} | {s['ioff_sw']*1e9:.3f} | {t['ioff']*1e9:.3f} | {s['ioff']*1e9:.3f} "
+                          f"| {t['isat']*1e3:.3f} | {t['t_rise']*1e12:.1f} / {t['t_fall']*1e12:.1f} "
+                          f"| {s['t_rise']*1e12:.1f} / {s['t_fall']*1e12:.1f} |")
+            continue
         rows.append((kind, w, f"| {name} | {kind} | {w:g} | {ng} | {c['sites']} | {area:.3f} | {t['ron']:.1f} | {s['ron']:.1f} "
                         f"| {t['ioff']*1e9:.3f} | {s['ioff']*1e9:.3f} | {t['ron']*area:.0f} | {t['isat']*1e3:.3f} "
                         f"| {t['isat']/t['ioff']:.2e} | {straps} × {VIAS_PER_STRAP} = {vias} ({vias * 0.4:.1f} mA) |"))
@@ -163,6 +233,36 @@ study (a later issue) compares longer L and `sg13_hv_pmos`, which trade Ron·are
 | cell | kind | W µm | fingers | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff typ nA | Ioff slow nA | Ron·area typ Ω·µm² | Isat typ mA | Ion/Ioff typ | straps × Via1 (capacity) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 """ + "\n".join(r for _, _, r in rows) + """
+
+## Staged wake-up headers
+
+`furl_hdrchain_small` and `furl_hdrchain_large` are headers with an enable-in pin
+`SLEEP_IN` (drives the switch gates) and a buffered enable-out pin `SLEEP_OUT`
+(two inverters, PMOS 0.80 µm / NMOS 0.50 µm at L = 0.13 µm) that drives the next
+header of a column, so that a column wakes in stages (daisy chain; SLEEP high = off).
+The buffer runs on the true VDD (its PMOS sources reach the Metal2 VDD strap through
+Via1 and a Metal2 jumper) and on VSS, never on VDDV, so the chain works while VDDV is
+off. Its NMOS bodies are tied to VSS by a P+ substrate tie inside the cell (no VNB
+pin); a column of switches therefore needs no tap for latch-up.
+
+The small one is the trickle stage: 2 fingers of 1.00 µm at L = 0.52 µm (4 × Lmin).
+The longer gate cuts its saturation current, i.e. the inrush it lets into an empty
+VDDV, to about a quarter of `furl_hdr_1`'s (its switch leakage drops ~9× at typ,
+~2× at slow), so the first
+stage charges the domain slowly; the large ones (8 fingers at L = 0.13 µm, as
+`furl_hdr_4`) follow one buffer delay apart and take over once VDDV is near VDD.
+
+Ioff sw = the switch alone (current into VDDV, held at 0 V, SLEEP_IN = VDD); Ioff cell
+adds the always-on buffer's leakage (all of the cell's VDD current). Buffer delay:
+SLEEP_IN 50 % to SLEEP_OUT 50 %, input ramp 40 ps, SLEEP_OUT loaded by the SLEEP_IN
+of a `furl_hdrchain_large` plus 5 fF; rise = SLEEP_OUT rising (switching off),
+fall = SLEEP_OUT falling (waking up). The transient also checks that SLEEP_OUT
+settles within 10 % of the rails after each edge. Both cells have the same buffer and
+the same load, hence the same delay.
+
+| cell | W µm | fingers | L µm | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff sw typ nA | Ioff sw slow nA | Ioff cell typ nA | Ioff cell slow nA | Isat typ mA | delay typ rise / fall ps | delay slow rise / fall ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+""" + "\n".join(sorted(staged)) + """
 
 For comparison, the sky130 open library's header `sleep_pargate_plv_7` is a 7 µm PMOS
 in 9.12 × 3.33 µm = 30.4 µm².

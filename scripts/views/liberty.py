@@ -19,8 +19,16 @@ Supplies (pg_pin):
   switch cells (class "switch"): the rail their devices switch (VDDV of a
         header, VSSV of a footer) is internal_power / internal_ground, the
         rail they take the current from (VDD, VSS) primary; their control pin
-        is related to VDD where the cell has it, else VDDV; the full switch description (switch_cell_type, pg_function,
-        switch_function) is not written yet
+        is related to VDD where the cell has it, else VDDV.  They are
+        described as coarse-grain switches (`switch_attrs`):
+        switch_cell_type : coarse_grain; the switched rail's pg_pin has
+        direction output, pg_function (the supply it passes on) and
+        switch_function (the condition under which it is off: "SLEEP" for a
+        header, "!NSLEEP" for a footer); the supply pg_pin has direction
+        input; the enable pin has switch_pin : true.  Staged headers
+        (furl_hdrchain_*) also have a buffered enable output on the true VDD:
+        SLEEP_IN and SLEEP_OUT are always_on, SLEEP_OUT has function
+        "SLEEP_IN" (no timing yet).  dont_use / dont_touch are kept.
   VNB   the substrate of tapless cells (the NMOS body, tied to VSS by the
         taps): pg_type pwell, physical_connection device_layer.  Declared
         because it is a pin of the cell's CDL, of its LVS netlist and of its
@@ -116,6 +124,40 @@ def related_supplies(cell: C.CellInfo, cdl: C.Subckt | None, pgs: dict) -> tuple
     return pw[0], gd[0], bias
 
 
+def switch_attrs(cell: C.CellInfo, cdl: C.Subckt | None, pgs: dict):
+    """Coarse-grain switch description of a switch cell: (cell attrs, extra
+    lines per pg pin, extra lines per signal pin).  The switch devices are
+    those with a source/drain on the switched rail; their gate is the switch
+    pin.  Empty for other cells."""
+    if cell.cls != "switch" or cdl is None:
+        return [], {}, {}
+    rail = next((n for n, (t, _) in pgs.items() if t in ("internal_power", "internal_ground")), None)
+    if rail is None:
+        return [], {}, {}
+    sw = [d for d in cdl.devices if rail in (d.d, d.s)]
+    gates = sorted({d.g for d in sw})
+    supplies = sorted({(d.s if d.d == rail else d.d) for d in sw})
+    if len(gates) != 1 or len(supplies) != 1:
+        raise ValueError(f"{cell.name}: switch devices on {rail} need one gate and one supply: {gates} {supplies}")
+    gate, supply = gates[0], supplies[0]
+    pmos = all("pmos" in d.model for d in sw)
+    off = gate if pmos else f"!{gate}"  # header: off when the gate is high; footer: when it is low
+    pg = {rail: ["      direction : output;", f'      pg_function : "{supply}";', f'      switch_function : "{off}";'],
+          supply: ["      direction : input;"]}
+    pins = {gate: ["      switch_pin : true;"]}
+    sig = {p.name: p for p in cell.signal_pins}
+    outs = [p.name for p in cell.signal_pins if p.direction == "output"]
+    if outs:  # staged header: the enable buffer, on the true supply
+        for n in [gate] + outs:
+            pins.setdefault(n, []).append("      always_on : true;")
+        for o in outs:
+            pins[o].append(f'      function : "{gate}";')
+    missing = [n for n in pins if n not in sig]
+    if missing:
+        raise ValueError(f"{cell.name}: switch pins {missing} are not signal pins")
+    return ["    switch_cell_type : coarse_grain;"], pg, pins
+
+
 def sequential_groups(cell: C.CellInfo) -> list[str]:
     """Extension point: ff / latch / statetable groups of sequential cells."""
     raise NotImplementedError(f"{cell.name}: sequential cells have no Liberty writer yet")
@@ -136,7 +178,8 @@ def table(kind, template, i1, i2, rows, ind):
 def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
     cdl = C.read_cdl(cell)
     pgs = pg_pins(cell, cdl)
-    L = [f"  cell ({cell.name}) {{", f"    area : {f(cell.area_um2, 'area')};"]
+    sw_cell, sw_pg, sw_pin = switch_attrs(cell, cdl, pgs)
+    L = [f"  cell ({cell.name}) {{", f"    area : {f(cell.area_um2, 'area')};"] + sw_cell
     if cell.kind == "physical":
         L += ["    dont_touch : true;", "    dont_use : true;"]
         L += ["    " + x for x in PHYSICAL_FLAGS.get(cell.cls, [])]
@@ -148,6 +191,7 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
         L += [f"    pg_pin ({n}) {{", f"      voltage_name : {n};", f"      pg_type : {t};"]
         if dev:
             L.append("      physical_connection : device_layer;")
+        L += sw_pg.get(n, [])
         L.append("    }")
     pw, gd, bias = related_supplies(cell, cdl, pgs)
     if raw is not None:
@@ -164,6 +208,7 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
         L += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
         if p.use == "clock":
             L.append("      clock : true;")
+        L += sw_pin.get(p.name, [])
         L += [f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};"]
         if bias:
             L.append(f'      related_bias_pin : "{" ".join(bias)}";')

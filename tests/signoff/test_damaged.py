@@ -49,8 +49,9 @@ def test_drc_reports_m1b_for_added_metal1(work):
             for o in it["occurrences"] if o["top"] == f"row_{tap}"]
     assert hits, f"no M1.b at {dbox} in row_{tap}: {[i for i in items if i['rule'] == 'M1.b']}"
     # the damage sits in the tap, so every row with a tap reports it (attribution by placement)
+    manifest = json.loads((build / "signoff" / "rows.json").read_text())["tops"]
     for top, d in per_top.items():
-        if top.startswith("row_"):
+        if top.startswith("row_") and any(i["cell"] == tap for i in manifest[top]["instances"]):
             assert d.get("M1.b", 0) >= 1, (top, d)
 
 

@@ -675,6 +675,253 @@ MACRO furl_ftr_8
             RECT 8.925 0.49 9.085 2.96 ; 
     END 
 END furl_ftr_8 
+MACRO furl_hdrchain_small
+    CLASS CORE  ;
+    FOREIGN furl_hdrchain_small 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.28 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN SLEEP_IN 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.62 1.49 1.995 1.87 ; 
+        END 
+    END SLEEP_IN 
+    PIN SLEEP_OUT 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 4.23 0.95 4.39 2.65 ; 
+        END 
+    END SLEEP_OUT 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.35 0 0.61 3.36 ; 
+                RECT 2.27 0 2.53 3.36 ; 
+                RECT 2.27 2.25 3.81 2.45 ; 
+        END 
+    END VDD 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 5.28 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 5.28 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 2.725 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.665 2.08 1.825 3.36 ; 
+            RECT 2.565 0.4 2.725 3.02 ; 
+            RECT 3.075 0.95 3.235 2.65 ; 
+            RECT 3.075 1.58 4.05 1.78 ; 
+            RECT 3.56 2.205 3.77 2.495 ; 
+            RECT 3.585 0 3.745 1.21 ; 
+            RECT 3.585 2.05 3.745 2.65 ; 
+            RECT 4.74 0 4.9 0.945 ; 
+    END 
+END furl_hdrchain_small 
+MACRO furl_hdrchain_large
+    CLASS CORE  ;
+    FOREIGN furl_hdrchain_large 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 7.68 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN SLEEP_IN 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.145 1.49 3.59 1.87 ; 
+        END 
+    END SLEEP_IN 
+    PIN SLEEP_OUT 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 6.51 0.95 6.67 2.65 ; 
+        END 
+    END SLEEP_OUT 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.35 0 0.61 3.36 ; 
+                RECT 2.27 0 2.53 3.36 ; 
+                RECT 4.19 0 4.45 3.36 ; 
+                RECT 4.19 2.25 6.09 2.45 ; 
+        END 
+    END VDD 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 7.68 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 7.68 0.15 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.255 0.4 0.415 2.74 ; 
+            RECT 0.255 0.4 5.005 1.25 ; 
+            RECT 0.765 0.4 0.925 3.02 ; 
+            RECT 1.275 2.08 1.435 3.36 ; 
+            RECT 1.785 0.4 1.945 3.02 ; 
+            RECT 2.295 2.08 2.455 3.36 ; 
+            RECT 2.805 0.4 2.965 3.02 ; 
+            RECT 3.315 2.08 3.475 3.36 ; 
+            RECT 3.825 0.4 3.985 3.02 ; 
+            RECT 4.335 2.08 4.495 3.36 ; 
+            RECT 4.845 0.4 5.005 3.02 ; 
+            RECT 5.355 0.95 5.515 2.65 ; 
+            RECT 5.355 1.58 6.33 1.78 ; 
+            RECT 5.84 2.205 6.05 2.495 ; 
+            RECT 5.865 0 6.025 1.21 ; 
+            RECT 5.865 2.05 6.025 2.65 ; 
+            RECT 7.02 0 7.18 0.945 ; 
+    END 
+END furl_hdrchain_large 
+MACRO furl_a21oi_1
+    CLASS CORE  ;
+    FOREIGN furl_a21oi_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.36 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.335 1.535 1.545 1.825 ; 
+                RECT 1.36 1.6 1.76 1.76 ; 
+                RECT 1.55 1.6 1.81 1.76 ; 
+            LAYER Metal2 ;
+                RECT 1.34 1.16 1.54 1.78 ; 
+                RECT 1.34 1.535 1.54 1.825 ; 
+                RECT 1.34 1.825 1.54 1.88 ; 
+        END 
+    END A1 
+    PIN A2 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.855 1.535 1.065 1.825 ; 
+                RECT 0.87 1.6 1.13 1.76 ; 
+                RECT 0.87 1.6 1.13 1.885 ; 
+                RECT 0.88 1.6 1.08 1.76 ; 
+            LAYER Metal2 ;
+                RECT 0.86 1.16 1.06 1.78 ; 
+                RECT 0.86 1.535 1.06 1.825 ; 
+                RECT 0.86 1.825 1.06 1.88 ; 
+        END 
+    END A2 
+    PIN B1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 2.11 1.6 2.48 1.76 ; 
+                RECT 2.23 1.6 2.49 1.76 ; 
+                RECT 2.28 1.6 2.48 1.76 ; 
+                RECT 2.295 1.535 2.505 1.825 ; 
+            LAYER Metal2 ;
+                RECT 2.3 1.16 2.5 1.78 ; 
+                RECT 2.3 1.535 2.5 1.825 ; 
+                RECT 2.3 1.825 2.5 1.88 ; 
+        END 
+    END B1 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 3.36 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 3.36 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.94 0.33 2.1 0.93 ; 
+                RECT 1.94 0.76 2.44 0.92 ; 
+                RECT 2.28 0.76 2.44 1.34 ; 
+                RECT 2.28 1.18 2.96 1.34 ; 
+                RECT 2.62 2.02 2.96 2.18 ; 
+                RECT 2.62 2.09 2.78 3.03 ; 
+                RECT 2.62 2.44 2.96 2.6 ; 
+                RECT 2.775 1.955 2.985 2.245 ; 
+                RECT 2.775 2.245 2.985 2.375 ; 
+                RECT 2.775 2.375 2.985 2.665 ; 
+                RECT 2.8 1.18 2.96 2.18 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.4 1.18 0.56 2.18 ; 
+            RECT 0.4 1.18 2 1.34 ; 
+            RECT 0.4 2.02 0.74 2.18 ; 
+            RECT 0.58 0 0.74 0.89 ; 
+            RECT 0.58 2.09 0.74 3.03 ; 
+            RECT 1.26 2.09 1.42 3.36 ; 
+            RECT 1.815 1.115 2.025 1.405 ; 
+            RECT 1.815 1.955 2.025 2.245 ; 
+            RECT 1.84 2.02 2.1 2.18 ; 
+            RECT 1.94 2.09 2.1 3.03 ; 
+            RECT 2.62 0 2.78 0.89 ; 
+        LAYER Metal2 ;
+            RECT 1.82 1.115 2.02 1.405 ; 
+            RECT 1.82 1.16 2.02 2.2 ; 
+            RECT 1.82 1.955 2.02 2.245 ; 
+    END 
+END furl_a21oi_1 
 MACRO furl_buf_1
     CLASS CORE  ;
     FOREIGN furl_buf_1 0 0 ;
@@ -1232,6 +1479,103 @@ MACRO furl_nor2_1
             RECT 1.42 0 1.58 0.89 ; 
     END 
 END furl_nor2_1 
+MACRO furl_o21ai_1
+    CLASS CORE  ;
+    FOREIGN furl_o21ai_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.88 BY 3.36 ;
+    SYMMETRY X Y ;
+    SITE FurlSite ;
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.375 1.535 0.585 1.825 ; 
+                RECT 0.4 1.6 1.04 1.76 ; 
+                RECT 0.63 1.6 0.89 1.76 ; 
+                RECT 0.855 1.535 1.065 1.825 ; 
+        END 
+    END A1 
+    PIN A2 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.31 1.6 1.57 1.76 ; 
+                RECT 1.31 1.6 1.57 1.895 ; 
+                RECT 1.335 1.535 1.545 1.825 ; 
+            LAYER Metal2 ;
+                RECT 1.34 1.16 1.54 1.78 ; 
+                RECT 1.34 1.535 1.54 1.825 ; 
+                RECT 1.34 1.825 1.54 1.88 ; 
+        END 
+    END A2 
+    PIN B1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 2.295 1.535 2.505 1.825 ; 
+                RECT 2.32 1.6 2.54 1.76 ; 
+                RECT 2.32 1.6 2.54 1.89 ; 
+                RECT 2.33 1.6 2.59 1.76 ; 
+            LAYER Metal2 ;
+                RECT 2.3 1.16 2.5 1.78 ; 
+                RECT 2.3 1.535 2.5 1.825 ; 
+                RECT 2.3 1.825 2.5 1.88 ; 
+        END 
+    END B1 
+    PIN VDDV 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.21 2.88 3.51 ; 
+        END 
+    END VDDV 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.15 2.88 0.15 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.7 2.02 2 2.18 ; 
+                RECT 1.7 2.09 1.86 3.03 ; 
+                RECT 1.7 2.44 2 2.6 ; 
+                RECT 1.815 1.955 2.025 2.245 ; 
+                RECT 1.815 2.245 2.025 2.375 ; 
+                RECT 1.815 2.375 2.025 2.665 ; 
+                RECT 1.84 1.18 2 2.18 ; 
+                RECT 1.84 1.18 2.2 1.34 ; 
+                RECT 2.04 0.76 2.2 1.34 ; 
+                RECT 2.04 0.76 2.54 0.92 ; 
+                RECT 2.38 0.33 2.54 0.93 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.34 0.33 0.5 0.93 ; 
+            RECT 0.34 0.76 0.84 0.92 ; 
+            RECT 0.34 2.09 0.5 3.36 ; 
+            RECT 0.68 0.76 0.84 1.34 ; 
+            RECT 0.68 1.18 1.52 1.34 ; 
+            RECT 1.02 0 1.18 0.89 ; 
+            RECT 1.36 0.76 1.52 1.34 ; 
+            RECT 1.36 0.76 1.86 0.92 ; 
+            RECT 1.7 0.33 1.86 0.93 ; 
+            RECT 2.38 2.09 2.54 3.36 ; 
+    END 
+END furl_o21ai_1 
 MACRO furl_tiehi
     CLASS CORE TIEHIGH ;
     FOREIGN furl_tiehi 0 0 ;

@@ -45,6 +45,9 @@ fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     for d in [2, 4, 8] {
         cells.push(furl::switch::footer(&tech, d).0);
     }
+    for large in [false, true] {
+        cells.push(furl::switch::header_chain(&tech, large).0);
+    }
     // Cells drawn from cells/*.stick, sorted by name.  Any cell that cannot
     // be drawn clean fails the build before anything is written.
     let drawn = furl::draw::draw_dir(&root.join("cells"), &tech).map_err(|e| anyhow::anyhow!("furl build: {e}"))?;

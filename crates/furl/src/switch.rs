@@ -19,6 +19,10 @@
 //! ```
 //! The VDD straps lie on Metal2 tracks x = 0.48 + k·1.92 µm, edge to edge,
 //! so headers stacked in a column share the strap at x = 0.48.
+//!
+//! Staged-wake-up headers `furl_hdrchain_small|large` ([`header_chain`]) add
+//! a two-inverter enable buffer (SLEEP_IN -> SLEEP_OUT) on the true VDD at
+//! the right end, with their own substrate tie.
 
 use furl_geom::{Direction, Layer, PinUse, Rect};
 
@@ -74,6 +78,35 @@ pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
     switch(t, SwitchKind::Header, drive)
 }
 
+/// Gate length of the trickle header `furl_hdrchain_small` (nm).  Four times
+/// the minimum: the saturation current of the trickle finger pair (the
+/// inrush it lets into an empty VDDV) drops roughly with 1/L, and its
+/// leakage with it, so the first stage of a wake-up chain charges the
+/// domain slowly without a current spike on the true VDD.
+pub const CHAIN_SMALL_L: i64 = 520;
+/// Buffer devices of the staged headers (nm): NMOS W, PMOS W, L.
+pub const CHAIN_BUF_WN: i64 = 500;
+pub const CHAIN_BUF_WP: i64 = 800;
+
+/// The staged-wake-up headers: `furl_hdrchain_small` (2 fingers of 1.00 µm
+/// at L = [`CHAIN_SMALL_L`]) and `furl_hdrchain_large` (8 fingers of 1.00 µm
+/// at L = 0.13 µm, as `furl_hdr_4`).  SLEEP_IN drives the header gates and a
+/// two-inverter buffer whose output SLEEP_OUT drives the next header of a
+/// column (SLEEP high = off).  The buffer runs on the true VDD (its PMOS
+/// sources reach the VDD straps through Via1 and a Metal2 jumper) and VSS;
+/// its NMOS body is tied to VSS by a substrate tie inside the cell.
+///
+/// ```text
+///   header ... [S]   | [n1] g1 [VDD] g2   [OUT]  [P+ tie]
+///   gate bar ════════════╝      ║(n1 to g2 on M1, gap row)
+///                        [n1] g1 [VSS] g2   [OUT]
+/// ```
+pub fn header_chain(t: &Tech, large: bool) -> (LibCell, HeaderSpec) {
+    let name = if large { "furl_hdrchain_large" } else { "furl_hdrchain_small" };
+    let (nf, gl) = if large { (8, tp_gate_l(t)) } else { (2, CHAIN_SMALL_L) };
+    build(t, SwitchKind::Header, name, nf, gl, true)
+}
+
 /// The footer of drive `drive` (2, 4, 8): `2*drive` NMOS fingers of 1.00 µm.
 ///
 /// A footer-gated row uses the same template upside down in its supplies:
@@ -88,14 +121,19 @@ pub fn footer(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
 }
 
 fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
+    let name = format!("{}_{drive}", kind.prefix());
+    build(t, kind, &name, 2 * drive, tp_gate_l(t), false)
+}
+
+fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, HeaderSpec) {
     let r = &t.rules;
     let tp = &t.template;
     let h = tp.height.0;
     let (cs, enc, cg) = (r.cnt_size.0, r.cnt_act_enc.0, r.cnt_act_to_gat.0);
-    let gl = tp_gate_l(t);
-    let nf = 2 * drive;
+    let drive = nf / 2;
     let pitch = cs + 2 * cg + gl; // contact column to contact column
     let (supply, rail, gate) = kind.nets();
+    let gate = if chain { "SLEEP_IN" } else { gate };
     let wf = HEADER_FINGER_W;
     let site = tp.site_width.0;
     let ec = r.m1_cnt_endcap.0;
@@ -118,8 +156,23 @@ fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
     let cx0 = ax0 + enc + cs / 2;
     let cols: Vec<i64> = (0..=nf).map(|i| cx0 + i * pitch).collect();
     let ax1 = cols[nf as usize] + cs / 2 + enc;
-    let sites = (ax1 + tp.edge_pact.0 + site - 1) / site;
-    let name = format!("{}_{drive}", kind.prefix());
+    // Buffer columns (staged headers): n1, shared source, OUT; then the
+    // substrate tie.  Pitch `bp` at L = 0.13; OUT sits farther from g2 so
+    // that the n1 jumper on the g2 contact keeps M1.b from the OUT strip.
+    let lmin = tp_gate_l(t);
+    let bp = cs + 2 * cg + lmin;
+    let bc0 = ax1 + r.act_space.0 + enc + cs / 2;
+    let bc1 = bc0 + bp;
+    let bg2 = bc1 + bp / 2;
+    let bc2 = bg2 + cs / 2 + r.m1_cnt_endcap.0 + r.m1_space.0 + cs / 2;
+    // Substrate tie right of OUT: its pSD island keeps pSD.d from the N+
+    // Activ, pSD.b/2 from the bottom and right edges, and ends at 1.135 µm,
+    // pSD.b below the band; its top (1.105) puts two contacts on the 5 nm grid.
+    let psd_isl_x0 = bc2 + cs / 2 + enc + r.psd_space_nact.0;
+    let ptie = Rect::new(psd_isl_x0 + r.psd_enc_pact_pw.0, isl + r.psd_enc_pact_pw.0, psd_isl_x0 + r.psd_enc_pact_pw.0 + cs + 2 * enc, 1105);
+    let right = if chain { ptie.p1.x.0 + r.psd_enc_pact_pw.0 + isl } else { ax1 + tp.edge_pact.0 };
+    let sites = (right + site - 1) / site;
+    let name = name.to_string();
     let (act, bus) = match kind {
         SwitchKind::Header => (Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0), (400, 1250)),
         SwitchKind::Footer => (Rect::new(ax0, tp.nmos_y0.0, ax1, tp.nmos_y0.0 + wf), (2110, 2960)),
@@ -155,7 +208,7 @@ fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
     let bar = Rect::new(
         cols[0] + pitch / 2 - gl / 2,
         tp.gate_cnt_y.0 - cs / 2 - r.cnt_gat_enc.0,
-        cols[nf as usize] - pitch / 2 + gl / 2,
+        if chain { bc0 + bp / 2 + lmin / 2 } else { cols[nf as usize] - pitch / 2 + gl / 2 },
         tp.gate_cnt_y.0 + cs / 2 + r.cnt_gat_enc.0,
     );
     c.add(Layer::GatPoly, bar, Some(gate));
@@ -258,6 +311,11 @@ fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
     c.add(Layer::Metal1, pad, Some(gate));
     add_pin(&mut c, gate, Direction::Input, PinUse::Signal, Layer::Metal1, pad);
 
+    if chain {
+        let straps_last = *straps.last().expect("a staged header has a VDD strap");
+        add_buffer(t, &mut c, [bc0, bc1, bg2, bc2], ptie, bar, straps_last);
+    }
+
     let spec = HeaderSpec {
         name: name.clone(),
         drive,
@@ -276,6 +334,74 @@ fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
         functions: Default::default(),
     };
     (lc, spec)
+}
+
+/// The two-inverter buffer of a staged header (SLEEP_IN -> n1 -> SLEEP_OUT)
+/// at columns `x = [n1, source, g2, OUT]`, its substrate tie `ptie`, and the
+/// Metal2 jumper from the VDD strap at `strap_x` to the PMOS source.
+fn add_buffer(t: &Tech, c: &mut furl_geom::Cell, x: [i64; 4], ptie: Rect, bar: Rect, strap_x: i64) {
+    let r = &t.rules;
+    let tp = &t.template;
+    let (cs, enc, ec) = (r.cnt_size.0, r.cnt_act_enc.0, r.m1_cnt_endcap.0);
+    let gl = tp_gate_l(t);
+    let [c0, c1, g2, c2] = x;
+    let g1 = c0 + (c1 - c0) / 2;
+    let ax0 = c0 - cs / 2 - enc;
+    let ax1 = c2 + cs / 2 + enc;
+    let nact = Rect::new(ax0, tp.nmos_y1.0 - CHAIN_BUF_WN, ax1, tp.nmos_y1.0);
+    let pact = Rect::new(ax0, tp.pmos_y0.0, ax1, tp.pmos_y0.0 + CHAIN_BUF_WP);
+    c.add(Layer::Activ, nact, None);
+    c.add(Layer::Activ, pact, None);
+    // Gates: g1 on the header's gate bar (SLEEP_IN), g2 with a contact in the gap row.
+    let (ylo, yhi) = (nact.p0.y.0 - r.gat_endcap.0, pact.p1.y.0 + r.gat_endcap.0);
+    c.add(Layer::GatPoly, Rect::new(g1 - gl / 2, ylo, g1 + gl / 2, yhi), Some("SLEEP_IN"));
+    c.add(Layer::GatPoly, Rect::new(g2 - gl / 2, ylo, g2 + gl / 2, yhi), Some("n1"));
+    let gc = Rect::centered(g2, tp.gate_cnt_y.0, cs, cs);
+    c.add(Layer::GatPoly, Rect::new(g2 - cs / 2 - r.cnt_gat_enc.0, bar.p0.y.0, g2 + cs / 2 + r.cnt_gat_enc.0, bar.p1.y.0), Some("n1"));
+    c.add(Layer::Cont, gc, Some("n1"));
+    // Source/drain contacts and strips.
+    let col = |c: &mut furl_geom::Cell, cx: i64, a: Rect, net: &str, clear: &str| {
+        let cts = sd_contacts(t, cx, a.p0.y.0, a.p1.y.0, clear);
+        for k in &cts {
+            c.add(Layer::Cont, *k, Some(net));
+        }
+        let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap();
+        let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap();
+        (lo - ec, hi + ec)
+    };
+    let mut drains = Vec::new();
+    for (cx, net) in [(c0, "n1"), (c2, "SLEEP_OUT")] {
+        let (lo, _) = col(c, cx, nact, net, "-");
+        let (_, hi) = col(c, cx, pact, net, "-");
+        let s = Rect::new(cx - cs / 2, lo, cx + cs / 2, hi);
+        c.add(Layer::Metal1, s, Some(net));
+        drains.push(s);
+    }
+    // n1 to the g2 contact along the gap row.
+    let jy = tp.gate_cnt_y.0;
+    c.add(Layer::Metal1, Rect::new(c0 - cs / 2, jy - 100, g2 + cs / 2 + ec, jy + 100), Some("n1"));
+    // NMOS source to the VSS rail.
+    let (_, hi) = col(c, c1, nact, "VSS", "VSS");
+    c.add(Layer::Metal1, Rect::new(c1 - cs / 2, 0, c1 + cs / 2, hi), Some("VSS"));
+    // PMOS source: Via1 at the centre of its contacts, Metal2 jumper to the strap.
+    let (lo, hi) = col(c, c1, pact, "VDD", "-");
+    let v = r.v1_size.0;
+    let vy = (lo + hi) / 2;
+    let vp = Rect::new(c1 - v / 2 - r.v1_m1_enc.0, vy - v / 2 - r.v1_m1_endcap.0, c1 + v / 2 + r.v1_m1_enc.0, vy + v / 2 + r.v1_m1_endcap.0);
+    c.add(Layer::Metal1, Rect::new(c1 - cs / 2, lo.min(vp.p0.y.0), c1 + cs / 2, hi.max(vp.p1.y.0)), Some("VDD"));
+    c.add(Layer::Metal1, vp, Some("VDD"));
+    c.add(Layer::Via1, Rect::centered(c1, vy, v, v), Some("VDD"));
+    let hw = tp.vdd_m2_width.0 / 2;
+    let m2h = r.m2_width.0.max(v + 2 * r.m2_v1_enc.0) / 2;
+    let jumper = Rect::new(strap_x - hw, vy - m2h, c1 + v / 2 + r.m2_v1_endcap.0, vy + m2h);
+    c.add(Layer::Metal2, jumper, Some("VDD"));
+    add_pin(c, "VDD", Direction::Inout, PinUse::Power, Layer::Metal2, jumper);
+    // Substrate tie (P+ in a pSD island) to the VSS rail.
+    c.add(Layer::Activ, ptie, Some("VSS"));
+    c.add(Layer::PSD, ptie.grow(r.psd_enc_pact_pw.0), None);
+    let (_, hi) = col(c, ptie.center().x.0, ptie, "VSS", "VSS");
+    c.add(Layer::Metal1, Rect::new(ptie.center().x.0 - cs / 2, 0, ptie.center().x.0 + cs / 2, hi), Some("VSS"));
+    add_pin(c, "SLEEP_OUT", Direction::Output, PinUse::Signal, Layer::Metal1, drains[1]);
 }
 
 fn tp_gate_l(t: &Tech) -> i64 {
@@ -325,5 +451,26 @@ mod tests {
                 assert!(sh.rect.p0.y.0 - rail.p1.y.0 >= t.rules.m1_space.0, "{:?}", sh.rect);
             }
         }
+    }
+
+    #[test]
+    fn staged_headers_buffer_on_true_vdd() {
+        let t = tech();
+        for large in [false, true] {
+            let (lc, s) = header_chain(&t, large);
+            assert!(s.straps.contains(&VDD_STRAP_X));
+            for p in ["SLEEP_IN", "SLEEP_OUT", "VDD", "VDDV", "VSS"] {
+                assert!(lc.cell.pins.contains_key(p), "{}: no pin {p}", s.name);
+            }
+            let strap = lc.cell.pins["VDD"].shapes[0].1;
+            assert_eq!((strap.p0.y.0, strap.p1.y.0), (0, t.template.height.0));
+            // No Metal1 other than VDDV within M1.b of the VDDV rail.
+            let rail = lc.cell.pins["VDDV"].shapes[0].1;
+            for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() != Some("VDDV")) {
+                assert!(rail.p0.y.0 - sh.rect.p1.y.0 >= t.rules.m1_space.0, "{:?} {:?}", sh.net, sh.rect);
+            }
+        }
+        assert_eq!(header_chain(&t, false).1.l, CHAIN_SMALL_L);
+        assert_eq!(header_chain(&t, true).1.fingers, 8);
     }
 }

@@ -214,22 +214,40 @@ pub fn draw_dir(dir: &Path, t: &Tech) -> Result<Vec<Drawn>, DrawError> {
 pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
     let cell = p.header.name.clone();
     let ex = rules::extra(t)?;
-    let cols = columns(p, t, &ex)?;
+    let packed = columns(p, t, &ex)?;
     let site = t.template.site_width.0;
-    let need = ((cols.width + site - 1) / site).max(2);
+    let need = ((packed.width + site - 1) / site).max(2);
     let widths: Vec<i64> = match p.header.width_sites {
         Some(w) if (w as i64) < need => return Err(DrawError::TooNarrow { cell, need, fixed: w as i64 }),
         Some(w) => vec![w as i64],
         None => (need..=need + MAX_EXTRA_SITES).collect(),
     };
+    // Packed columns routed on Metal1 alone at every width first (the cells
+    // that route so keep their layout); then packed columns with Metal2
+    // routing; then spread columns (a contacted diffusion strip keeps M1.b
+    // from the gate pads beside it) with Metal2 routing, at their own least
+    // width and up to MAX_EXTRA_SITES more.
+    let spread_cols = spread(p, &packed, t);
+    let mut variants: Vec<(Columns, i64, bool)> = widths.iter().map(|&w| (packed.clone(), w, false)).collect();
+    variants.extend(widths.iter().map(|&w| (packed.clone(), w, true)));
+    if spread_cols != packed {
+        let need_s = ((spread_cols.width + site - 1) / site).max(2);
+        let ws: Vec<i64> = match p.header.width_sites {
+            Some(w) if (w as i64) < need_s => vec![],
+            Some(w) => vec![w as i64],
+            None => (need_s..=need_s + MAX_EXTRA_SITES).collect(),
+        };
+        variants.extend(ws.into_iter().map(|w| (spread_cols.clone(), w, true)));
+    }
     let mut first_err: Option<DrawError> = None;
     let mut attempts = 0u32;
     let mut route_all = Duration::ZERO;
-    for sites in widths {
-        for shift in shifts(p, &cols, sites, t) {
+    for (cols, sites, m2) in variants {
+        let cols = &cols;
+        for shift in shifts(p, cols, sites, t) {
             attempts += 1;
             let x: Vec<i64> = cols.x.iter().map(|v| v + shift).collect();
-            match attempt(p, t, &ex, &x, sites) {
+            match attempt(p, t, &ex, &x, sites, m2) {
                 Ok((mut d, dt)) => {
                     route_all += dt;
                     d.report.content_nm = cols.width;
@@ -256,6 +274,29 @@ pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
         }
     }
     Err(first_err.unwrap_or_else(|| DrawError::cell_err(&cell, "no layout was tried")))
+}
+
+/// Columns spread so that a contacted diffusion column and a gate column
+/// next to it are at least `m1_width + m1_space` apart: the diffusion's
+/// Metal1 strip then keeps M1.b from that gate's pad in the gap row, and an
+/// output strip can cross the gap beside an input's gate contact.
+fn spread(p: &Placement, cols: &Columns, t: &Tech) -> Columns {
+    let d = t.rules.m1_width.0 + t.rules.m1_space.0;
+    let is_gate = |i: usize| matches!(p.slots[i].p, SlotItem::Gate { .. }) || matches!(p.slots[i].n, SlotItem::Gate { .. });
+    let is_cdiff = |i: usize| {
+        [&p.slots[i].p, &p.slots[i].n].iter().any(|it| matches!(it, SlotItem::Diff { contact: true, .. }))
+    };
+    let mut x = cols.x.clone();
+    let mut add = 0;
+    for i in 1..x.len() {
+        let gap = cols.x[i] - cols.x[i - 1];
+        let pair = (is_gate(i - 1) && is_cdiff(i)) || (is_cdiff(i - 1) && is_gate(i));
+        if pair && gap < d {
+            add += (d - gap + 4) / 5 * 5;
+        }
+        x[i] = cols.x[i] + add;
+    }
+    Columns { x, width: cols.width + add }
 }
 
 /// Shifts to try for a width, best first: fewest via (`O`) columns off the
@@ -581,7 +622,7 @@ fn landed(routes: &Routes, pins: &[String]) -> BTreeMap<String, NodeAt> {
     m
 }
 
-fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<Problem, DrawError> {
+fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, m2: bool) -> Result<Problem, DrawError> {
     let r = &t.rules;
     let tp = &t.template;
     let name = &p.header.name;
@@ -604,8 +645,12 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<
     }
     // Metal2: isolated nodes on the tracks (only a Via1 reaches them); the
     // half-pitch rows between them do not exist.
+    // Without Metal2 routing: isolated nodes on the tracks (only a Via1
+    // reaches them), the half-pitch rows between them removed.  With it:
+    // the Metal1-track rows only, joined vertically.
     let half = pitch1 / 2;
-    let ys2: Vec<i64> = (0..=2 * (h / pitch1)).map(|j| j * half).collect();
+    let ys2: Vec<i64> = if m2 { ys1.clone() } else { (0..=2 * (h / pitch1)).map(|j| j * half).collect() };
+    let rim = |y: i64| m2 && (y == 0 || y == h);
     let dbu = |v: &[i64]| v.iter().map(|&a| Dbu(a)).collect::<Vec<_>>();
     let pad = columns::pad_w(t);
     let m1 = LayerSpec {
@@ -635,11 +680,19 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<
         dirs: Dirs::Vertical,
         width: r.m2_width,
         space: r.m2_space,
-        cost_h: 1,
-        cost_v: 1,
+        cost_h: if m2 { 4 } else { 1 },
+        cost_v: if m2 { 4 } else { 1 },
     };
-    let removed: Vec<NodeAt> =
-        xs2.iter().flat_map(|&a| ys2.iter().filter(|y| *y % pitch1 != 0).map(move |&y| NodeAt::new(Layer::Metal2, a, y))).collect();
+    // Metal2 routes vertically on its tracks between Metal1-track rows (an
+    // input crossing an output strip that spans the gap); the half-pitch
+    // rows and the rows on the cell edges (which would put Metal2 into the
+    // abutting cell) do not exist.
+    let removed: Vec<NodeAt> = xs2
+        .iter()
+        .flat_map(|&a| {
+            ys2.iter().filter(move |y| *y % pitch1 != 0 || rim(**y)).map(move |&y| NodeAt::new(Layer::Metal2, a, y))
+        })
+        .collect();
     let cont = ViaSpec {
         name: "Cont".into(),
         cut: Layer::Cont,
@@ -739,7 +792,7 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<
                 }
                 terms.entry(net.clone()).or_default().push(TerminalSpec {
                     name: format!("via `O` at slot {i} ({} line)", line_name(line)),
-                    access: ys1.iter().map(|&y| NodeAt::new(Layer::Metal2, x[i], y)).collect(),
+                    access: ys1.iter().filter(|&&y| !rim(y)).map(|&y| NodeAt::new(Layer::Metal2, x[i], y)).collect(),
                     joined: false,
                 });
             }
@@ -775,8 +828,10 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed) -> Result<
         }
         pins.push(port.name.clone());
     }
-    let landing: Vec<NodeAt> =
-        xs2.iter().flat_map(|&a| ys1.iter().map(move |&y| NodeAt::new(Layer::Metal2, a, y))).collect();
+    let landing: Vec<NodeAt> = xs2
+        .iter()
+        .flat_map(|&a| ys1.iter().filter(move |&&y| !rim(y)).map(move |&y| NodeAt::new(Layer::Metal2, a, y)))
+        .collect();
     // Net order: ports in file order, then internal nets by name.
     let mut order: Vec<String> = p.ports.iter().map(|q| q.name.clone()).filter(|n| terms.contains_key(n)).collect();
     for n in terms.keys() {
@@ -846,11 +901,11 @@ fn route_error(cell: &str, pins: &[String], e: &RouteError) -> DrawError {
 type AttemptResult = Result<(Drawn, Duration), (DrawError, Duration)>;
 
 /// One layout: given column x's and a width.
-fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) -> AttemptResult {
+fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2: bool) -> AttemptResult {
     let name = p.header.name.clone();
     let z = Duration::ZERO;
     let f = devices(p, t, ex, x, sites).map_err(|e| (e, z))?;
-    let prob = problem(p, t, x, sites, &f).map_err(|e| (e, z))?;
+    let prob = problem(p, t, x, sites, &f, m2).map_err(|e| (e, z))?;
     let grid = Grid::new(prob.spec.clone()).map_err(|e| (DrawError::cell_err(&name, format!("routing grid: {e}")), z))?;
     // Phase 1: one access point per pin, anywhere.  Phase 2: a second one,
     // on the other side of the centre line first, else anywhere else.

@@ -329,6 +329,11 @@ pub(super) fn finish(
         route::to_shapes(grid, routes).into_iter().filter(|s| !matches!(s.layer, Layer::Via1 | Layer::Metal2)).collect();
     let mut shapes: Vec<Shape> = cell.shapes.clone();
     shapes.extend(routed);
+    // Metal2 the router used for wiring (not only as a landing point): its
+    // wires and the Via1 cuts (with both pads) at their ends are drawn.
+    let m2 = internal_m2(routes);
+    shapes.extend(route::to_shapes(grid, &m2).into_iter().filter(|s| s.layer != Layer::Metal1));
+    grow_m2_areas(&mut shapes, t, tp.height.0).map_err(fault)?;
 
     // Notches, then areas.
     fill_gaps(&mut shapes, Layer::GatPoly, r.gat_space.0, r.gat_width.0);
@@ -345,6 +350,18 @@ pub(super) fn finish(
     }
     if let Some(m) = spacing_fault(&shapes, Layer::Cont, r.cnt_space.0, None) {
         return Err(fault(m));
+    }
+    if let Some(m) = spacing_fault(&shapes, Layer::Metal2, r.m2_space.0, None) {
+        return Err(fault(m));
+    }
+    if let Some(m) = spacing_fault(&shapes, Layer::Via1, r.v1_space.0, None) {
+        return Err(fault(m));
+    }
+    for s in shapes.iter().filter(|s| s.layer == Layer::Metal2) {
+        let lim = M2_EDGE;
+        if s.rect.p0.y.0 < lim || s.rect.p1.y.0 > tp.height.0 - lim || s.rect.p0.x.0 < 0 || s.rect.p1.x.0 > w {
+            return Err(fault(format!("Metal2 of net {} at {} is too near the cell edge", s.net.as_deref().unwrap_or("?"), um_rect(&s.rect))));
+        }
     }
     for s in &shapes {
         let edge = match s.layer {
@@ -381,10 +398,20 @@ pub(super) fn finish(
 
     // ---- pin access
     let m1 = nets_on(&shapes, Layer::Metal1);
+    let m2 = nets_on(&shapes, Layer::Metal2);
     let mut access = BTreeMap::new();
     for pin in pins {
         let own = m1.get(pin).cloned().unwrap_or_default();
-        let pts = landing_points(t, sites, &own);
+        let mut pts = landing_points(t, sites, &own);
+        // A pin routed on Metal2 is also reached on its Metal2 (the upper
+        // router lands on the wire itself): track points its Metal2 covers.
+        let own2 = m2.get(pin).cloned().unwrap_or_default();
+        for q in m2_points(t, sites, &own2) {
+            if !pts.contains(&q) {
+                pts.push(q);
+            }
+        }
+        pts.sort();
         if pts.len() < 2 {
             // Who is in the way: nets within M1.b of a free landing patch next to the pin.
             let mut by: Vec<String> = Vec::new();
@@ -421,17 +448,26 @@ pub(super) fn finish(
         expected.entry(s.net.clone()).or_default().push((Layer::GatPoly, s.rect.center()));
     }
     for (pin, pts) in &access {
+        let own2 = m2.get(pin).cloned().unwrap_or_default();
+        let on2 = m2_points(t, sites, &own2);
         for (x, y) in pts {
-            expected.entry(pin.clone()).or_default().push((Layer::Metal1, Point::new(*x, *y)));
+            let layer = if on2.contains(&(*x, *y)) { Layer::Metal2 } else { Layer::Metal1 };
+            expected.entry(pin.clone()).or_default().push((layer, Point::new(*x, *y)));
         }
     }
     for rl in &rails {
         let net = shapes.iter().find(|s| s.rect == *rl).and_then(|s| s.net.clone()).unwrap_or_default();
         expected.entry(net).or_default().push((Layer::Metal1, rl.center()));
     }
-    let conductors: Vec<Shape> =
-        shapes.iter().filter(|s| matches!(s.layer, Layer::Metal1 | Layer::GatPoly | Layer::Cont)).cloned().collect();
-    let cuts = [CutLayer { cut: Layer::Cont, lower: Layer::GatPoly, upper: Layer::Metal1 }];
+    let conductors: Vec<Shape> = shapes
+        .iter()
+        .filter(|s| matches!(s.layer, Layer::Metal1 | Layer::GatPoly | Layer::Cont | Layer::Via1 | Layer::Metal2))
+        .cloned()
+        .collect();
+    let cuts = [
+        CutLayer { cut: Layer::Cont, lower: Layer::GatPoly, upper: Layer::Metal1 },
+        CutLayer { cut: Layer::Via1, lower: Layer::Metal1, upper: Layer::Metal2 },
+    ];
     let issues = check_connectivity(&conductors, &cuts, &expected);
     if !issues.is_empty() {
         return Err(fault(format!(
@@ -450,10 +486,112 @@ pub(super) fn finish(
         for rc in rects {
             add_pin(&mut cell, pin, dir, use_, Layer::Metal1, rc);
         }
+        let mut rects2: Vec<Rect> = cell.on(Layer::Metal2).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
+        rects2.sort();
+        rects2.dedup();
+        for rc in rects2 {
+            add_pin(&mut cell, pin, dir, use_, Layer::Metal2, rc);
+        }
     }
     Ok(Finished { cell, access, expected })
 }
 
 fn um(v: i64) -> String {
     furl_geom::Dbu(v).to_um_string()
+}
+
+/// Metal2 kept this far (nm) from the top and bottom cell edges, so that
+/// Metal2 of two abutting cells keeps Mn.b (0.21 µm) between them.
+pub(crate) const M2_EDGE: i64 = 105;
+
+/// Mn.d: least Metal2 area, 0.144 µm² (kit rule table, `Mn_d` in
+/// sg13g2_tech_mod.json), in nm².
+pub(crate) const M2_AREA: i128 = 144_000;
+
+/// The part of the routes that is drawn on Metal2: every Metal2 wire, and
+/// the Via1s at points a Metal2 wire of the same net covers.  A Via1 with
+/// no Metal2 wire is only a landing point for the upper router: not drawn.
+fn internal_m2(routes: &Routes) -> Routes {
+    let mut out = routes.clone();
+    for n in &mut out.nets {
+        n.wires.retain(|w| w.layer == Layer::Metal2);
+        let wires = n.wires.clone();
+        n.vias.retain(|v| {
+            v.cut == Layer::Via1
+                && wires.iter().any(|w| {
+                    let (x, y) = (v.at.x.0, v.at.y.0);
+                    x >= w.from.x.0.min(w.to.x.0)
+                        && x <= w.from.x.0.max(w.to.x.0)
+                        && y >= w.from.y.0.min(w.to.y.0)
+                        && y <= w.from.y.0.max(w.to.y.0)
+                })
+        });
+    }
+    out
+}
+
+/// Grow Metal2 pieces below Mn.d along their track (up, else down), keeping
+/// Mn.b to every other net's Metal2 and [`M2_EDGE`] to the cell edges.
+fn grow_m2_areas(shapes: &mut Vec<Shape>, t: &Tech, h: i64) -> Result<(), String> {
+    let space = t.rules.m2_space.0;
+    let by_net = nets_on(shapes, Layer::Metal2);
+    for (net, rects) in by_net {
+        for g in groups(&rects) {
+            let members: Vec<Rect> = g.iter().map(|&i| rects[i]).collect();
+            if union_area(&members) >= M2_AREA {
+                continue;
+            }
+            let bb = members.iter().skip(1).fold(members[0], |a, b| a.union_bbox(b));
+            let need = |ext: i64| union_area(&[bb, Rect::new(bb.p0.x.0, bb.p0.y.0 - ext, bb.p1.x.0, bb.p1.y.0)]) >= M2_AREA;
+            let mut done = false;
+            'dirs: for up in [true, false] {
+                let mut ext = GRID;
+                while ext <= h {
+                    let g = if up {
+                        Rect::new(bb.p0.x.0, bb.p1.y.0, bb.p1.x.0, bb.p1.y.0 + ext)
+                    } else {
+                        Rect::new(bb.p0.x.0, bb.p0.y.0 - ext, bb.p1.x.0, bb.p0.y.0)
+                    };
+                    if g.p0.y.0 < M2_EDGE || g.p1.y.0 > h - M2_EDGE {
+                        break;
+                    }
+                    let clash = shapes
+                        .iter()
+                        .filter(|s| s.layer == Layer::Metal2 && s.net.as_deref() != Some(&net))
+                        .any(|s| too_close(&s.rect, &g, space));
+                    if clash {
+                        break;
+                    }
+                    if need(ext) {
+                        shapes.push(Shape { layer: Layer::Metal2, rect: g, net: Some(net.clone()) });
+                        done = true;
+                        break 'dirs;
+                    }
+                    ext += GRID;
+                }
+            }
+            if !done {
+                return Err(format!("Metal2 of net {net} at {} is below Mn.d and has no room to grow", um_rect(&bb)));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Points on the Metal2 tracks (x = k * m2_pitch, y on a Metal1 track) where
+/// a net's Metal2 holds a full-width wire (Mn.a square): an upper router
+/// reaches the pin there on Metal2.
+pub(crate) fn m2_points(t: &Tech, sites: i64, rects: &[Rect]) -> Vec<(i64, i64)> {
+    let tp = &t.template;
+    let w2 = t.rules.m2_width.0;
+    let mut out = Vec::new();
+    for k in 1..sites {
+        for j in 0..=tp.height.0 / tp.m1_pitch.0 {
+            let (x, y) = (k * tp.m2_pitch.0, j * tp.m1_pitch.0);
+            if covered(&Rect::centered(x, y, w2, w2), rects) {
+                out.push((x, y));
+            }
+        }
+    }
+    out
 }

@@ -268,3 +268,47 @@ fn tie_cells_drive_through_a_device() {
         }
     }
 }
+
+/// Debug aid: `FURL_DUMP=<stick> cargo test -p furl dump_placement -- --nocapture`.
+#[test]
+fn dump_placement() {
+    let Some(f) = std::env::var_os("FURL_DUMP") else { return };
+    let t = tech();
+    let p = placement(Path::new(&f), &t);
+    let ex = rules::extra(&t).unwrap();
+    let c = columns(&p, &t, &ex).unwrap();
+    let show = |it: &SlotItem| match it {
+        SlotItem::Empty => ".".to_string(),
+        SlotItem::Diff { net, contact, via } => format!("{net}{}{}", if *contact { "x" } else { "" }, if *via { "o" } else { "" }),
+        SlotItem::Gate { net, .. } => format!("[{net}]"),
+    };
+    for (i, s) in p.slots.iter().enumerate() {
+        println!("{i:3} x={:5} P {:10} N {:10}", c.x[i], show(&s.p), show(&s.n));
+    }
+}
+
+/// Debug aid: route a stick's internal nets only (no pin access), spread
+/// columns, `FURL_DUMP_ROUTE=<stick>`.
+#[test]
+fn dump_route() {
+    let Some(f) = std::env::var_os("FURL_DUMP_ROUTE") else { return };
+    let t = tech();
+    let p = placement(Path::new(&f), &t);
+    let ex = rules::extra(&t).unwrap();
+    let c = spread(&p, &columns(&p, &t, &ex).unwrap(), &t);
+    let site = t.template.site_width.0;
+    let sites = (c.width + site - 1) / site;
+    for s in shifts(&p, &c, sites, &t) {
+        let x: Vec<i64> = c.x.iter().map(|v| v + s).collect();
+        let fx = devices(&p, &t, &ex, &x, sites).unwrap();
+        let prob = problem(&p, &t, &x, sites, &fx, true).unwrap();
+        let grid = Grid::new(prob.spec.clone()).unwrap();
+        let r = route::route(&grid, &prob.nets, &RouteOptions::default());
+        println!("sites {sites} shift {s} x {:?}: {}", x, match &r { Ok(_) => "ok".to_string(), Err(e) => e.to_string() });
+        if let Ok(r) = r {
+            for n in &r.nets {
+                println!("  {} wires {:?}", n.name, n.wires.iter().map(|w| (w.layer.name(), w.from.x.0, w.from.y.0, w.to.x.0, w.to.y.0)).collect::<Vec<_>>());
+            }
+        }
+    }
+}

@@ -1,37 +1,60 @@
 # FURL — Fingered Unbroken-Row Layout
 
 A Rust generator of standard cells for the IHP SG13G2 kit, specialised in power
-gating (PMOS headers, NMOS footers, retention cells, always-on buffers) plus
-the plain cells OpenROAD needs. Cells are generated from the template in
-`tech/sg13g2.toml` and checked with the kit's own DRC and LVS decks.
+gating (PMOS headers, NMOS footers, later retention cells and always-on buffers)
+plus the plain cells OpenROAD needs. Each logic cell starts as a stick diagram
+(`cells/<cell>.stick`); FURL places it (one unbroken active line where the
+circuit allows, folded fingers around shared drains), connects it with its own
+grid router, polishes it, checks pin access and writes GDS, LEF, and — through
+its own extraction and ngspice characterization — Liberty and Verilog. Every cell
+is signed off with the kit's own DRC and LVS decks.
 
 ## The two commands (fresh `chip` machine)
 
 ```sh
-make          # build every cell and view: build/gds/<cell>.gds, build/gds/furl.gds,
-              # views/lef/furl.lef, views/lef/furl_tech.lef, build/cells.json
+make          # build every cell and view
 make check    # run every test; ends with a line "N passed, N failed"
 ```
 
-Both first run `scripts/setup/deps.sh`, which installs what is missing
-(cargo/make from Debian, `pytest` and `klayout` into `$PYTHON_EXE`); the kit
-(`$PDK_ROOT/ihp-sg13g2`) and the EDA tools come with the machine. `.ci/run`
-calls `make check`. `make help` lists the other targets (`drc`, `lvs`,
-`pins`, `damaged`, `rust-test`).
+`make` writes `build/gds/<cell>.gds`, `build/gds/furl.gds`, `build/cells.json`,
+`views/lef/furl.lef` + `views/lef/furl_tech.lef` (SITE `FurlSite`),
+`views/lib/furl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` and
+`views/verilog/furl.v`. Both first run `scripts/setup/deps.sh`, which installs
+what is missing (cargo/make from Debian, `pytest` and `klayout` into
+`$PYTHON_EXE`); the kit (`$PDK_ROOT/ihp-sg13g2`) and the EDA tools come with
+the machine. `.ci/run` calls `make check`. `make help` lists the other targets
+(`drc`, `lvs`, `pins`, `views`, `switches`, `damaged`, `rust-test`).
+
+`make check` runs, each step logged in `build/check/`: the build; a second build
+into another folder compared byte for byte (GDS and LEF) and against the
+committed LEF; `cargo test`; the sign-off harness (kit DRC on every cell in a
+row `endcap | tap | cell | inv | tap | endcap`, on an abutment array of every
+cell beside every other in both orientations and mirrored rows, and on a tap
+column; kit LVS of every row against the hand-written CDL; metal connectivity
+of the arrays; LEF/GDS pin consistency); OpenROAD reading the LEF; the views
+checks (committed Liberty/Verilog equal a fresh extraction + characterization,
+arcs re-simulated within 10 %, OpenSTA/Yosys/Icarus/Verilator read them); and
+the damaged copies each check must catch. Measured: 428 s on 8 cores
+(2026-12-16); the slowest steps are the views check and the damaged copies.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `tech/sg13g2.toml` | the template and rule values, each naming the kit rule it comes from (`M1.b`, `NW.c`, `LU.a`…) or its derivation; the layer map (GDS, LEF, Magic names) and device names |
-| `crates/geom` | geometry core: `Dbu` (1 nm), `Rect`, `Polygon`, the eight `Orient`s (mirror before rotate), `Cell`, pins, labels; exact µm conversion |
-| `crates/furl` | the generator: `tech` (template loader), `cells` (frame, tap, fills, endcap), `stick` and `place` (stick diagrams, placer), `write` (GDS via gds21, LEF via lef21, `cells.json`) |
+| `crates/geom` | geometry core: `Dbu` (1 nm), `Rect`, `Polygon`, the eight `Orient`s (mirror before rotate), `Cell`, pins, labels; exact µm conversion that fails on a remainder |
+| `crates/furl` | the generator, by stage: `tech` (template loader) → `stick` (parser) → `place` (Euler-path placer, folding) → `draw` (geometry, routing, polish, pin access) with `route` (FURL's grid router: A* trees, PathFinder rip-up, legal by construction) → `write` (GDS via gds21, LEF via lef21, `cells.json`); `cells` (row frame, tap, fills, endcap) and `switch` (headers, footers) are drawn by code |
 | `crates/furl-cli` | the `furl` binary (`furl build`) |
-| `cells/` | hand-written sources: a hand-written CDL per cell (and a stick file per logic cell) |
-| `views/lef/` | committed LEF: `furl.lef` (macros), `furl_tech.lef` (SITE `FurlSite`) |
-| `scripts/signoff/` | the sign-off harness (KLayout Python): rows, DRC, LVS, pins, report |
+| `cells/` | hand-written sources: a stick file per logic cell and a hand-written CDL per cell |
+| `docs/stick-format.md` | the stick-diagram format, with worked examples |
+| `views/` | committed LEF, Liberty, Verilog |
+| `scripts/signoff/` | the sign-off harness (KLayout Python) |
+| `scripts/views/`, `scripts/magic/` | extraction (Magic), characterization (ngspice), Liberty and Verilog writers |
+| `scripts/switches/`, `scripts/ngspice/` | switch DC bench, FO4/Cin bench, `reports/cells.md` |
+| `scripts/klayout/xor_kit.py` | XOR of every cell against the kit's (no copied cell) |
+| `scripts/openroad/` | OpenROAD scripts |
 | `scripts/ci/check.sh` | `make check` |
-| `reports/` | short committed reports (`signoff.md`) |
+| `reports/` | `signoff.md`, `cells.md`, `switches.md`, `timing.md` |
 | `tests/cases/`, `tests/fixtures/` | test inputs written here / taken from elsewhere |
 | `build/` | everything generated (git-ignored) |
 
@@ -40,23 +63,55 @@ calls `make check`. `make help` lists the other targets (`drc`, `lvs`,
 Row height 3.36 µm (8 Metal1 tracks of 0.42 µm), site 0.48 µm (the Metal2
 pitch; Metal2 tracks lie on the site edges, x = k·0.48). VSS is a 0.30 µm
 Metal1 rail centred on the bottom edge, the switched supply VDDV a 0.30 µm
-Metal1 rail centred on the top edge; rows flip (MX) every other row and share
-rails. The NWell and the pSD band start at y = 1.64 µm and reach 0.04 µm past
-the top edge. The NWell is biased from the **true VDD**, never from VDDV: it
-is tied in `furl_tap` and reaches the true VDD through a 0.30 µm Metal2 strap
-on the tap's centre track, edge to edge, so taps stacked in a column form the
-VDD line. Cells are tapless; taps must sit at most 81 sites (38.88 µm) apart,
-derived in `cells::max_tap_pitch_sites` from LU.a/LU.b (20 µm) and the tie
-geometry.
+Metal1 rail centred on the top edge (0.30 is the widest rail for which a
+0.16 µm wire on track 1 keeps M1.b and M1.e does not apply); rows flip (MX)
+every other row and share rails. NMOS Activ lies in 0.27–1.33 µm, PMOS Activ in
+1.95–3.05 µm (finger limits 1.06 / 1.10 µm); NWell and the pSD band run from
+1.64 µm exactly to the top edge and the full width of every cell, with openings
+only around NWell ties inside a cell — so no implant edge meets another cell's
+at a row or cell edge, whatever is placed beside, above or below. Gate
+contacts sit between the lines at y = 1.68 µm (Metal1 track 4).
+
+The NWell is biased from the **true VDD**, never from VDDV: `furl_tap` ties it
+to a 0.26 µm Metal2 strap on its centre track, edge to edge, so taps stacked in
+a column form the VDD line; it ties the substrate to VSS. Cells are tapless;
+taps must sit at most 81 sites (38.88 µm) apart, derived in
+`cells::max_tap_pitch_sites` from LU.a/LU.b (20 µm) and the tie geometry.
 
 Tapless cells have a substrate terminal that is not VSS inside the cell:
 their hand-written CDL carries it as a pin `VNB` (as sky130's cells do),
 tied to VSS by the taps in a row. The PMOS body is the pin `VDD`.
 
-## Libraries used
+### Power switches and footer-gated rows
 
-`gds21` 0.2 and `lef21` 0.2 write the files (`lef21` has no `UNITS`
-writer for macros and needs a class type for `ENDCAP`: FURL's endcap is
-`ENDCAP PRE`); `chrono` gives GDS its fixed dates, `rust_decimal` (lef21's
-number type) exact LEF numbers; `serde`, `serde_json`, `toml`, `thiserror`,
-`anyhow`.
+Headers (`furl_hdr_1…16`, x1 = 2 µm of `sg13_lv_pmos`, L 0.13 µm, doubled per
+drive) switch the true VDD (Metal2 straps at x = 0.48 + k·1.92 µm, edge to edge,
+so a header column shares them) onto the VDDV rail. Footers (`furl_ftr_2…8`)
+switch the bottom rail: in a footer-gated row that rail is the virtual ground
+**VSSV** (the logic cells' `VSS` pins join it), the true **VSS** enters on
+Metal2 straps that stop 0.21 µm short of the row edges (a full-height VSS strap
+would touch a VDD strap stacked above), and the footer ties the substrate to the
+true VSS itself. Measured Ron/Ioff: `reports/switches.md`.
+
+## Libraries used and how
+
+`gds21` 0.2 and `lef21` 0.2 write the files. lef21 0.2 writes `MACRO name ;`,
+`SITE name ;`/`END name ;` and a site's `CLASS CORE;`, which the LEF grammar
+rejects (OpenROAD drops the file); `write::lef_fix_names` rewrites exactly
+those lines, and `make check` has OpenROAD read the result. lef21 needs a
+class type for `ENDCAP`: FURL's endcap is `ENDCAP PRE`. `chrono` gives GDS its
+fixed dates, `rust_decimal` (lef21's number type) exact LEF numbers; `serde`,
+`serde_json`, `toml`, `thiserror`, `anyhow`.
+
+## Things measured about the tools (beyond `../shared/KIT-NOTES.md`)
+
+- ngspice evaluates devices with OpenMP threads by default: 8 inverter decks in
+  parallel took 53 s each against 4.4 s alone; with `set num_threads=1` in the
+  `.spiceinit` they take 4.8 s. Every FURL ngspice run sets it (whole-library
+  characterization: 738 s → 66 s on 8 cores).
+- `PDK=sky130A` is set on these machines: the kit's `.spiceinit` then cannot
+  load the PSP models; every run sets `PDK=ihp-sg13g2`.
+- The kit DRC's LU.b grows ties by 20 µm across empty space: DRC tops are placed
+  25 µm apart so none borrows another's ties (a test shows 5 µm hides a fault).
+- KLayout 0.30.8 crashed (SIGSEGV) in the kit's DRC in about 1 of 7 runs; the
+  harness re-runs a crashed DRC and never counts it as a pass.

@@ -1,6 +1,6 @@
 # Power switches
 
-Measured by `python3 scripts/switches/switch_dc.py --report reports/switches.md furl_hdr_1 furl_hdr_2 furl_hdr_4 furl_hdr_8 furl_hdr_16 furl_ftr_2 furl_ftr_4 furl_ftr_8` (ngspice on the hand-written
+Measured by `python3 scripts/switches/switch_dc.py --report reports/switches.md furl_hdr_1 furl_hdr_2 furl_hdr_4 furl_hdr_8 furl_hdr_16 furl_ftr_2 furl_ftr_4 furl_ftr_8 furl_hdrchain_small furl_hdrchain_large` (ngspice on the hand-written
 schematic `cells/<cell>.cdl`, kit models `cornerMOSlv.lib`; typ = mos_tt 1.20 V 25 °C,
 slow = mos_ss 1.08 V 125 °C). Headers are `sg13_lv_pmos`, footers `sg13_lv_nmos`, both
 L = 0.13 µm in fingers of 1.00 µm; x1 = 2.0 µm, doubled per drive.
@@ -25,6 +25,37 @@ study (a later issue) compares longer L and `sg13_hv_pmos`, which trade Ron·are
 | furl_hdr_4 | header | 8 | 8 | 11 | 17.741 | 246.7 | 364.2 | 0.329 | 3.119 | 4377 | 1.694 | 5.14e+06 | 4 × 2 = 8 (3.2 mA) |
 | furl_hdr_8 | header | 16 | 16 | 20 | 32.256 | 123.4 | 182.1 | 0.659 | 6.237 | 3979 | 3.387 | 5.14e+06 | 6 × 2 = 12 (4.8 mA) |
 | furl_hdr_16 | header | 32 | 32 | 37 | 59.674 | 61.7 | 91.1 | 1.318 | 12.474 | 3681 | 6.774 | 5.14e+06 | 10 × 2 = 20 (8.0 mA) |
+
+## Staged wake-up headers
+
+`furl_hdrchain_small` and `furl_hdrchain_large` are headers with an enable-in pin
+`SLEEP_IN` (drives the switch gates) and a buffered enable-out pin `SLEEP_OUT`
+(two inverters, PMOS 0.80 µm / NMOS 0.50 µm at L = 0.13 µm) that drives the next
+header of a column, so that a column wakes in stages (daisy chain; SLEEP high = off).
+The buffer runs on the true VDD (its PMOS sources reach the Metal2 VDD strap through
+Via1 and a Metal2 jumper) and on VSS, never on VDDV, so the chain works while VDDV is
+off. Its NMOS bodies are tied to VSS by a P+ substrate tie inside the cell (no VNB
+pin); a column of switches therefore needs no tap for latch-up.
+
+The small one is the trickle stage: 2 fingers of 1.00 µm at L = 0.52 µm (4 × Lmin).
+The longer gate cuts its saturation current, i.e. the inrush it lets into an empty
+VDDV, to about a quarter of `furl_hdr_1`'s (its switch leakage drops ~9× at typ,
+~2× at slow), so the first
+stage charges the domain slowly; the large ones (8 fingers at L = 0.13 µm, as
+`furl_hdr_4`) follow one buffer delay apart and take over once VDDV is near VDD.
+
+Ioff sw = the switch alone (current into VDDV, held at 0 V, SLEEP_IN = VDD); Ioff cell
+adds the always-on buffer's leakage (all of the cell's VDD current). Buffer delay:
+SLEEP_IN 50 % to SLEEP_OUT 50 %, input ramp 40 ps, SLEEP_OUT loaded by the SLEEP_IN
+of a `furl_hdrchain_large` plus 5 fF; rise = SLEEP_OUT rising (switching off),
+fall = SLEEP_OUT falling (waking up). The transient also checks that SLEEP_OUT
+settles within 10 % of the rails after each edge. Both cells have the same buffer and
+the same load, hence the same delay.
+
+| cell | W µm | fingers | L µm | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff sw typ nA | Ioff sw slow nA | Ioff cell typ nA | Ioff cell slow nA | Isat typ mA | delay typ rise / fall ps | delay slow rise / fall ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| furl_hdrchain_large | 8 | 8 | 0.13 | 16 | 25.805 | 246.7 | 364.2 | 0.336 | 3.121 | 0.455 | 3.890 | 1.694 | 115.3 / 100.1 | 171.7 / 153.3 |
+| furl_hdrchain_small | 2 | 2 | 0.52 | 11 | 17.741 | 3556.2 | 5216.9 | 0.009 | 0.435 | 0.133 | 1.206 | 0.111 | 115.3 / 100.1 | 171.7 / 153.3 |
 
 For comparison, the sky130 open library's header `sleep_pargate_plv_7` is a 7 µm PMOS
 in 9.12 × 3.33 µm = 30.4 µm².
