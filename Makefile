@@ -9,7 +9,7 @@ SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
 RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
 CHECK_LOG := $(BUILD)/check
 
-.PHONY: all help deps cells views switches rust-test signoff drc lvs pins damaged check clean
+.PHONY: all help deps cells views switches sim datasheets rust-test signoff drc lvs pins damaged check clean
 
 all: deps cells views ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog)
 
@@ -34,6 +34,12 @@ views: cells ## extract (Magic), characterize (ngspice) and write views/lib/*.li
 switches: cells ## Ron/Ioff of the switches at typ and slow, reports/switches.md
 	python3 scripts/switches/switch_dc.py --report reports/switches.md $$($(PY) -c "import json;print(' '.join(c['name'] for c in json.load(open('$(BUILD)/cells.json'))['cells'] if c['class']=='switch'))")
 
+sim: cells ## function check of every cell on its extracted netlist at typ and slow (build/sim/func.json)
+	python3 scripts/sim/func.py
+
+datasheets: cells ## one-page datasheet per cell: build/datasheets/<cell>.svg
+	python3 scripts/datasheet/datasheet.py
+
 rust-test: ## cargo unit tests
 	cargo test -q --workspace
 
@@ -50,7 +56,7 @@ pins: cells ## LEF/GDS pin consistency
 	$(SIGNOFF) pins
 
 damaged: cells ## damaged copies that the checks must catch
-	$(PY) -m pytest -q tests/signoff
+	$(PY) -m pytest -q tests/signoff tests/xor tests/sim
 
 check: deps ## run every test: cargo tests, sign-off (DRC, LVS, pins), damaged copies; ends "N passed, N failed"
 	@bash scripts/ci/check.sh

@@ -61,7 +61,13 @@ if step openroad_lef openroad -no_init -exit scripts/openroad/read_lef.tcl; then
 step views python3 scripts/views/views.py check; rc=$?
 count_cargo views
 [ $rc -ne 0 ] && tail -30 "$L/views.log"
-step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor; rc=$?
+# Function check: extracted netlists in ngspice (typ, slow) against furl.v (Icarus); one result per cell x corner
+step sim python3 scripts/sim/func.py; rc=$?
+p=$(grep -Ec ' (typ|slow) +[a-z]+ +PASS ' "$L/sim.log"); f=$(grep -Ec ' (typ|slow) +[a-z]+ +FAIL ' "$L/sim.log")
+pass=$((pass+p)); fail=$((fail+f))
+[ $rc -ne 0 ] && [ "$f" = 0 ] && fail=$((fail+1))
+[ $rc -ne 0 ] && grep -E ' FAIL |Error|Traceback' "$L/sim.log" | head -20
+step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor tests/sim; rc=$?
 count_cargo damaged
 [ $rc -ne 0 ] && tail -30 "$L/damaged.log"
 echo "check took $(( $(date +%s) - t0 )) s on $(nproc) cores"
