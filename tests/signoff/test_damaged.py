@@ -81,13 +81,28 @@ def supplies_to_short(lib):
     return ("VDD", "VDDV") if {"VDD", "VDDV"} <= names else ("VDD", "VSS")
 
 
+def header_cell(lib):
+    """The smallest header switch (true VDD on Metal2, switched VDDV rail), or None."""
+    hs = [c for c in lib.cells.values() if c.cls == "switch" and {"VDD", "VDDV"} <= {p.name for p in c.pins}
+          and not c.name.startswith("furl_hdrchain")]
+    return min(hs, key=lambda c: c.width_nm) if hs else None
+
+
+@pytest.mark.parametrize("where", ["tap", "switch"])
 @pytest.mark.parametrize("kind", ["via", "m1"])
-def test_lvs_fails_on_vdd_vddv_short(work, kind):
-    """(c) VDD (true supply: strap / tie) bridged to the VDDV rail in a row: LVS must fail.
+def test_lvs_fails_on_vdd_vddv_short(work, kind, where):
+    """(c) VDD (true supply: strap / tie) bridged to the VDDV rail in a row, inside
+    the tap or inside a header switch: LVS must fail.
     (With the kit stand-in, which has no VDDV, VDD is bridged to VSS.)"""
     build, repo = work
     lib = load_library(build)
-    tap = lib.tap.name
+    if where == "switch":
+        hdr = header_cell(lib)
+        if hdr is None:
+            pytest.skip("no header switch in this build")
+        tap = hdr.name
+    else:
+        tap = lib.tap.name
     a, b = supplies_to_short(lib)
     assert rows.run(build, repo) == 0
     row = f"row_{tap}"
