@@ -11,7 +11,7 @@ CHECK_LOG := $(BUILD)/check
 
 .PHONY: all help deps cells views switches sim datasheets rust-test signoff drc lvs pins damaged check clean
 
-all: deps cells views ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog)
+all: deps cells views datasheets ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog, datasheets in build/datasheets)
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -37,7 +37,7 @@ switches: cells ## Ron/Ioff of the switches at typ and slow, reports/switches.md
 sim: cells ## function check of every cell on its extracted netlist at typ and slow (build/sim/func.json)
 	python3 scripts/sim/func.py
 
-datasheets: cells ## one-page datasheet per cell: build/datasheets/<cell>.svg
+datasheets: views ## one-page datasheet per cell: build/datasheets/<cell>.svg
 	python3 scripts/datasheet/datasheet.py
 
 rust-test: ## cargo unit tests

@@ -234,6 +234,70 @@ endmodule
 `endcelldefine
 
 `celldefine
+module furl_hdrchain_small (
+  SLEEP_IN, SLEEP_OUT
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP_IN;
+  output SLEEP_OUT;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdrchain_large (
+  SLEEP_IN, SLEEP_OUT
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP_IN;
+  output SLEEP_OUT;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_a21oi_1 (
+  A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~((A1 & A2) | B1);
+  specify
+    (A1 => Y) = (143:214:320, 126:169:256);  // negative_unate
+    (A2 => Y) = (148:222:332, 125:172:264);  // negative_unate
+    (B1 => Y) = (143:210:312, 84:108:151);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module furl_buf_1 (
   A, Y
 `ifdef USE_POWER_PINS
@@ -374,6 +438,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+module furl_mux2_1 (
+  A0, A1, S, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A0;
+  input A1;
+  input S;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign X = ((A0 & ~S) | (A1 & S));
+  specify
+    (A0 => X) = (126:176:261, 140:199:302);  // positive_unate
+    (A1 => X) = (130:182:270, 145:206:314);  // positive_unate
+    (S => X) = (153:223:333, 169:239:366);  // non_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module furl_nand2_1 (
   A, B, Y
 `ifdef USE_POWER_PINS
@@ -422,6 +512,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+module furl_o21ai_1 (
+  A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ~((A1 & B1) | (A2 & B1));
+  specify
+    (A1 => Y) = (147:221:332, 125:172:263);  // negative_unate
+    (A2 => Y) = (147:217:323, 120:165:252);  // negative_unate
+    (B1 => Y) = (91:122:170, 122:163:246);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module furl_tiehi (
   L_HI
 `ifdef USE_POWER_PINS
@@ -454,5 +570,53 @@ module furl_tielo (
   inout VSS;
 `endif
   assign L_LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_xnor2_1 (
+  A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign Y = ((~A & ~B) | (A & B));
+  specify
+    (A => Y) = (147:220:331, 156:218:330);  // non_unate
+    (B => Y) = (147:217:324, 151:211:319);  // non_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_xor2_1 (
+  A, B, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  input B;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign X = ((A & ~B) | (~A & B));
+  specify
+    (A => X) = (173:254:381, 135:198:300);  // non_unate
+    (B => X) = (171:253:380, 135:193:290);  // non_unate
+  endspecify
 endmodule
 `endcelldefine

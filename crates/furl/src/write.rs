@@ -266,6 +266,11 @@ struct JsonCell<'a> {
     tapless: bool,
     has_devices: bool,
     functions: &'a std::collections::BTreeMap<String, String>,
+    /// A core cell with devices and outputs but no functions holds state
+    /// (latch, flip-flop: `furl::draw::logic::is_sequential`); written only
+    /// when true, so the views flow does not time it as logic.
+    #[serde(skip_serializing_if = "std::ops::Not::not")]
+    sequential: bool,
     pins: Vec<JsonPin<'a>>,
 }
 
@@ -301,6 +306,10 @@ pub fn cells_json(tech: &Tech, cells: &[LibCell], max_tap_pitch_sites: i64) -> S
                 tapless: lc.tapless,
                 has_devices: lc.has_devices,
                 functions: &lc.functions,
+                sequential: lc.class == CellClass::Core
+                    && lc.has_devices
+                    && lc.functions.is_empty()
+                    && lc.cell.pins.values().any(|p| p.direction == Direction::Output),
                 pins: lc
                     .cell
                     .pins

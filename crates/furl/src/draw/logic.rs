@@ -84,6 +84,12 @@ pub fn functions(p: &Placement) -> Result<BTreeMap<String, String>, String> {
     if inputs.len() > 8 {
         return Err(format!("{} inputs: too many to evaluate", inputs.len()));
     }
+    // A state-holding cell (latch, flip-flop) has no Boolean function of its
+    // inputs: its `functions` stay empty and `cells.json` marks it
+    // `"sequential": true` (see [`is_sequential`]).
+    if is_sequential(p) {
+        return Ok(BTreeMap::new());
+    }
     let n = inputs.len() as u32;
     let mut out = BTreeMap::new();
     for o in &outputs {
@@ -184,4 +190,79 @@ fn expression(inputs: &[String], table: &[bool]) -> String {
             }
         }
     }
+}
+
+/// True if the transistors hold state: a loop through gates, where a
+/// device's gate net drives its drain and source nets (supplies excluded,
+/// and a diode-connected device, gate on its own drain or source, is not a
+/// loop by itself: tie cells).  Static CMOS logic is loop-free.
+pub fn is_sequential(p: &Placement) -> bool {
+    let supply = |n: &str| p.ports.iter().any(|q| q.name == n && q.rail.is_some());
+    // channel-connected groups of nets (joined through drains and sources,
+    // not through supplies)
+    let mut group: BTreeMap<&str, usize> = BTreeMap::new();
+    let mut next = 0usize;
+    for d in &p.devices {
+        for c in [&d.d, &d.s] {
+            if !supply(c) && !group.contains_key(c.as_str()) {
+                group.insert(c.as_str(), next);
+                next += 1;
+            }
+        }
+    }
+    loop {
+        let mut changed = false;
+        for d in &p.devices {
+            if let (Some(&a), Some(&b)) = (group.get(d.d.as_str()), group.get(d.s.as_str())) {
+                if a != b {
+                    let m = a.min(b);
+                    for v in group.values_mut() {
+                        if *v == a || *v == b {
+                            *v = m;
+                        }
+                    }
+                    changed = true;
+                }
+            }
+        }
+        if !changed {
+            break;
+        }
+    }
+    // a gate net drives every net of its device's channel group
+    let mut edges: BTreeMap<&str, Vec<&str>> = BTreeMap::new();
+    for d in &p.devices {
+        if supply(&d.g) {
+            continue;
+        }
+        for c in [&d.d, &d.s] {
+            let Some(&gc) = group.get(c.as_str()) else { continue };
+            for (n, _) in group.iter().filter(|(n, g)| **g == gc && **n != d.g.as_str()) {
+                edges.entry(d.g.as_str()).or_default().push(n);
+            }
+        }
+    }
+    // depth-first search for a back edge
+    fn visit<'a>(
+        n: &'a str,
+        edges: &BTreeMap<&'a str, Vec<&'a str>>,
+        state: &mut BTreeMap<&'a str, u8>,
+    ) -> bool {
+        match state.get(n) {
+            Some(1) => return true,
+            Some(2) => return false,
+            _ => {}
+        }
+        state.insert(n, 1);
+        for m in edges.get(n).into_iter().flatten() {
+            if visit(m, edges, state) {
+                return true;
+            }
+        }
+        state.insert(n, 2);
+        false
+    }
+    let mut state = BTreeMap::new();
+    let starts: Vec<&str> = edges.keys().copied().collect();
+    starts.into_iter().any(|n| visit(n, &edges, &mut state))
 }

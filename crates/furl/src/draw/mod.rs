@@ -23,8 +23,18 @@
 //!    x's; pin access points are Via1 sites to isolated Metal2 nodes on the
 //!    Metal2 tracks, so the Via1's Metal1 patch (0.21 x 0.29) is kept clear of
 //!    every other net by the router's conflict relation.  Rails, strips,
-//!    contacts and stripes are fixed shapes.  The Via1 cuts and Metal2 nodes
-//!    are not drawn: a pin is its Metal1.
+//!    contacts and stripes are fixed shapes.  Layouts are tried in three
+//!    modes ([`M2Use`]): Metal1 only (Via1 landing points are isolated
+//!    Metal2 nodes, not drawn; a pin is its Metal1) — every cell that routes
+//!    so keeps that layout; then Metal2 wires on the vertical tracks
+//!    x = k·0.48 (rows y = j·0.42 strictly inside the cell, so Metal2 stays
+//!    0.105 from the top and bottom edges); then, for spread columns only,
+//!    Metal2 also horizontal on those rows.  Drawn Metal2 and the Via1 cuts
+//!    at its ends are kept (Mn.b, V1.b checked, Mn.d grown); a pin routed
+//!    on Metal2 also has its Metal2 as pin shapes and access points.
+//!    **Spread columns**: a contacted diffusion and a gate beside it at least
+//!    M1 width + M1.b (0.34) apart, so an output strip can cross the gap
+//!    beside a gate contact.
 //! 4. **polish** ([`polish`]): same-net gaps below M1.b filled, Metal1
 //!    pieces grown to M1.d, then checks: spacing of every net to every other
 //!    (Metal1, GatPoly), side edges, pin access (every signal pin covers two
@@ -80,6 +90,9 @@ pub use logic::functions;
 /// How many sites beyond the least width the drawing may add when a
 /// narrower cell does not route or fails a check.
 pub const MAX_EXTRA_SITES: i64 = 2;
+
+/// Shifts tried per width in the layouts that route on Metal2.
+pub const MAX_M2_SHIFTS: usize = 6;
 
 /// Everything that can stop a cell from being drawn.
 #[derive(Debug, Error)]
@@ -228,8 +241,8 @@ pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
     // from the gate pads beside it) with Metal2 routing, at their own least
     // width and up to MAX_EXTRA_SITES more.
     let spread_cols = spread(p, &packed, t);
-    let mut variants: Vec<(Columns, i64, bool)> = widths.iter().map(|&w| (packed.clone(), w, false)).collect();
-    variants.extend(widths.iter().map(|&w| (packed.clone(), w, true)));
+    let mut variants: Vec<(Columns, i64, M2Use)> = widths.iter().map(|&w| (packed.clone(), w, M2Use::None)).collect();
+    variants.extend(widths.iter().map(|&w| (packed.clone(), w, M2Use::Vertical)));
     if spread_cols != packed {
         let need_s = ((spread_cols.width + site - 1) / site).max(2);
         let ws: Vec<i64> = match p.header.width_sites {
@@ -237,14 +250,21 @@ pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
             Some(w) => vec![w as i64],
             None => (need_s..=need_s + MAX_EXTRA_SITES).collect(),
         };
-        variants.extend(ws.into_iter().map(|w| (spread_cols.clone(), w, true)));
+        variants.extend(ws.iter().map(|&w| (spread_cols.clone(), w, M2Use::Vertical)));
+        // last resort: Metal2 also horizontal inside the cell (on the Metal1
+        // track rows, between the Metal2 tracks), for nets that must pass
+        // each other along the gap row
+        variants.extend(ws.iter().map(|&w| (spread_cols.clone(), w, M2Use::Both)));
     }
     let mut first_err: Option<DrawError> = None;
     let mut attempts = 0u32;
     let mut route_all = Duration::ZERO;
     for (cols, sites, m2) in variants {
         let cols = &cols;
-        for shift in shifts(p, cols, sites, t) {
+        // Metal2 layouts: the best few shifts per width only (keeps the
+        // search, and so build and test times, bounded for large cells).
+        let cap = if m2 == M2Use::None { usize::MAX } else { MAX_M2_SHIFTS };
+        for shift in shifts(p, cols, sites, t).into_iter().take(cap) {
             attempts += 1;
             let x: Vec<i64> = cols.x.iter().map(|v| v + shift).collect();
             match attempt(p, t, &ex, &x, sites, m2) {
@@ -297,6 +317,17 @@ fn spread(p: &Placement, cols: &Columns, t: &Tech) -> Columns {
         x[i] = cols.x[i] + add;
     }
     Columns { x, width: cols.width + add }
+}
+
+/// How the router may use Metal2 inside a cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum M2Use {
+    /// Only Via1 landing points (isolated Metal2 nodes, not drawn).
+    None,
+    /// Vertical wires on the Metal2 tracks x = k * m2_pitch.
+    Vertical,
+    /// Vertical wires, and horizontal ones on the Metal1 track rows.
+    Both,
 }
 
 /// Shifts to try for a width, best first: fewest via (`O`) columns off the
@@ -622,7 +653,8 @@ fn landed(routes: &Routes, pins: &[String]) -> BTreeMap<String, NodeAt> {
     m
 }
 
-fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, m2: bool) -> Result<Problem, DrawError> {
+fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Use) -> Result<Problem, DrawError> {
+    let m2 = mode != M2Use::None;
     let r = &t.rules;
     let tp = &t.template;
     let name = &p.header.name;
@@ -677,10 +709,14 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, m2: bool) 
         layer: Layer::Metal2,
         xs: dbu(&xs2),
         ys: dbu(&ys2),
-        dirs: Dirs::Vertical,
+        dirs: if mode == M2Use::Both { Dirs::Both } else { Dirs::Vertical },
         width: r.m2_width,
         space: r.m2_space,
-        cost_h: if m2 { 4 } else { 1 },
+        cost_h: match mode {
+            M2Use::None => 1,
+            M2Use::Vertical => 4,
+            M2Use::Both => 12,
+        },
         cost_v: if m2 { 4 } else { 1 },
     };
     // Metal2 routes vertically on its tracks between Metal1-track rows (an
@@ -901,7 +937,7 @@ fn route_error(cell: &str, pins: &[String], e: &RouteError) -> DrawError {
 type AttemptResult = Result<(Drawn, Duration), (DrawError, Duration)>;
 
 /// One layout: given column x's and a width.
-fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2: bool) -> AttemptResult {
+fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2: M2Use) -> AttemptResult {
     let name = p.header.name.clone();
     let z = Duration::ZERO;
     let f = devices(p, t, ex, x, sites).map_err(|e| (e, z))?;

@@ -5,8 +5,9 @@
 //! signal pin, and the points the connectivity check joined; or a
 //! [`DrawError`] naming what is wrong and where.
 //!
-//! * The router's Via1 cuts and Metal2 nodes only stand for where an upper
-//!   router may land; they are not drawn.  Their Metal1 patches stay.
+//! * A Via1 with no Metal2 wire only stands for where an upper router may
+//!   land: not drawn (its Metal1 patch stays).  Metal2 wires and the Via1s
+//!   at their ends are drawn; Metal2 below Mn.d is grown along its track.
 //! * Same-net Metal1 (and GatPoly) pieces closer than their spacing but not
 //!   touching (a notch, M1.b / Gat.b) are bridged.
 //! * A Metal1 piece below M1.d (0.09 µm²) is grown into free space.

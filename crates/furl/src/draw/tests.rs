@@ -130,8 +130,15 @@ fn every_cell_draws_clean_with_two_landing_points_per_pin() {
         let c = &d.lib.cell;
         for (pin, pts) in &d.report.access {
             let own: Vec<Rect> = c.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
-            let found = landing_points(&t, d.lib.sites, &own);
+            let mut found = landing_points(&t, d.lib.sites, &own);
+            // a pin routed on Metal2 is also reached on its Metal2 wire
+            let own2: Vec<Rect> = c.on(Layer::Metal2).filter(|s| s.net.as_deref() == Some(pin)).map(|s| s.rect).collect();
+            found.extend(super::polish::m2_points(&t, d.lib.sites, &own2));
+            found.sort();
+            found.dedup();
             assert!(found.len() >= 2, "{}: pin {pin} has {} landing points", c.name, found.len());
+            let lef2: Vec<Rect> = c.pins[pin].shapes.iter().filter(|(l, _)| *l == Layer::Metal2).map(|(_, r)| *r).collect();
+            assert!(own2.iter().all(|r| lef2.contains(r)), "{}: pin {pin} misses Metal2 shapes", c.name);
             assert!(pts.iter().all(|p| found.contains(p)));
             // the pin's LEF shapes are its Metal1
             let lef: Vec<Rect> = c.pins[pin].shapes.iter().map(|(_, r)| *r).collect();
@@ -301,7 +308,7 @@ fn dump_route() {
     for s in shifts(&p, &c, sites, &t) {
         let x: Vec<i64> = c.x.iter().map(|v| v + s).collect();
         let fx = devices(&p, &t, &ex, &x, sites).unwrap();
-        let prob = problem(&p, &t, &x, sites, &fx, true).unwrap();
+        let prob = problem(&p, &t, &x, sites, &fx, M2Use::Vertical).unwrap();
         let grid = Grid::new(prob.spec.clone()).unwrap();
         let r = route::route(&grid, &prob.nets, &RouteOptions::default());
         println!("sites {sites} shift {s} x {:?}: {}", x, match &r { Ok(_) => "ok".to_string(), Err(e) => e.to_string() });
@@ -310,5 +317,19 @@ fn dump_route() {
                 println!("  {} wires {:?}", n.name, n.wires.iter().map(|w| (w.layer.name(), w.from.x.0, w.from.y.0, w.to.x.0, w.to.y.0)).collect::<Vec<_>>());
             }
         }
+    }
+}
+
+/// Debug aid: draw one stick file, `FURL_DRAW_ONE=<stick>`.
+#[test]
+fn draw_one() {
+    let Some(f) = std::env::var_os("FURL_DRAW_ONE") else { return };
+    let t = tech();
+    match draw_stick(Path::new(&f), &t) {
+        Ok(d) => println!(
+            "OK {} sites, {} transistors, breaks p {} n {}, attempt {}, content {} nm",
+            d.report.sites, d.report.transistors, d.report.breaks_p, d.report.breaks_n, d.report.attempts, d.report.content_nm
+        ),
+        Err(e) => println!("ERR {e}"),
     }
 }

@@ -346,7 +346,10 @@ fn tokens(line_no: usize, line: &str) -> Vec<Tok> {
     out
 }
 
-const RESERVED: [&str; 5] = ["X", "O", "P", "N", "end"];
+// `X` and `O` are not reserved: a mark line is told from an active line by
+// its first token (an active line starts with `P` or `N`), so a port may be
+// named `X` as the kit's mux2, xor2, and2... outputs are.
+const RESERVED: [&str; 3] = ["P", "N", "end"];
 
 fn is_name(s: &str) -> bool {
     let mut cs = s.chars();
@@ -460,7 +463,7 @@ impl<'t> Parser<'t> {
             return Err(self.syntax(t, format!("a {what} name (a letter or `_`, then letters, digits, `_`)")));
         }
         if RESERVED.contains(&t.text.as_str()) {
-            return Err(self.syntax(t, format!("a {what} name other than the reserved X, O, P, N, end")));
+            return Err(self.syntax(t, format!("a {what} name other than the reserved P, N, end")));
         }
         Ok(())
     }

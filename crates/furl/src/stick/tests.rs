@@ -144,7 +144,7 @@ fn more_rejections() {
     assert!(err(&inv.replace("power  rail=VDDV", "power  rail=VSS")).contains("rail VSS on a power port"));
     assert!(err(&inv.replace("input  signal", "input  signal rail=VDD")).contains("not a supply but names a rail"));
     // Reserved and duplicated names.
-    assert!(err(&inv.replace("port A ", "port X ")).contains("reserved"));
+    assert!(err(&inv.replace("port A ", "port P ")).contains("reserved"));
     assert!(err(&inv.replace("device MN ", "device A ")).contains("duplicate name (device, already a port) `A`"));
     assert!(err(&inv.replace("s=VSS  b=VSS", "s=VSS  b=VSS s=VSS")).contains("duplicate key `s`"));
     // Mark lines need a line above, and the drawing an `end`.

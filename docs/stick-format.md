@@ -51,7 +51,8 @@ column: one poly line crossing both actives.
 * Tokens are separated by blanks.  Columns are counted in characters from
   1; a tab counts as one column, so draw with spaces.
 * A *name* (cell, port, net, device) is a letter or `_` followed by letters,
-  digits and `_`.  `X`, `O`, `P`, `N` and `end` are reserved.
+  digits and `_`.  `P`, `N` and `end` are reserved (`X` and `O` may name a port or net:
+  a mark line is one that does not start with `P` or `N`).
   Ports, internal nets and devices share one namespace.
 * Lengths are micrometres as decimal strings (`1.12`, `0.13`, `4`),
   converted exactly to 1 nm database units (`furl_geom::Dbu::from_um_str`);
