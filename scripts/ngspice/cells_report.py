@@ -13,7 +13,9 @@ KIT_LEF = PDK / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT = {"furl_inv_1": "sg13g2_inv_1", "furl_inv_2": "sg13g2_inv_2", "furl_inv_4": "sg13g2_inv_4",
        "furl_buf_1": "sg13g2_buf_1", "furl_buf_4": "sg13g2_buf_4", "furl_nand2_1": "sg13g2_nand2_1",
        "furl_nor2_1": "sg13g2_nor2_1", "furl_tiehi": "sg13g2_tiehi", "furl_tielo": "sg13g2_tielo",
-       "furl_decap_4": "sg13g2_decap_4", "furl_decap_8": "sg13g2_decap_8"}
+       "furl_decap_4": "sg13g2_decap_4", "furl_decap_8": "sg13g2_decap_8",
+       "furl_a21oi_1": "sg13g2_a21oi_1", "furl_o21ai_1": "sg13g2_o21ai_1", "furl_mux2_1": "sg13g2_mux2_1",
+       "furl_xor2_1": "sg13g2_xor2_1", "furl_xnor2_1": "sg13g2_xnor2_1"}
 
 
 def kit_areas():
@@ -67,7 +69,12 @@ fit 2 sites (0.96 µm) with a vertical gate: 3 sites, 0.89× the kit's area. The
 take one site more than their content because the input pad, the inner node's gate pad
 and the output crossing the gap compete for the single gate-contact row; decaps have a
 fixed width chosen in their stick files. Tie cells use two transistors (a diode-connected
-device holds the gate of the output device), the kit's use four.
+device holds the gate of the output device), the kit's use four. The logic set (a21oi,
+o21ai, mux2, xor2, xnor2) is 7–24 % larger than the kit's: the draw stage widens
+contacted columns to 0.34 µm from a neighbouring gate so an output can cross the gap
+beside a gate contact, and mux2 is built from 2-input NANDs (14 transistors against 12).
+The FO4 bench drives A1 (a21oi, o21ai), A0 (mux2) or A, the other inputs held
+non-controlling.
 """
     p = ROOT / "reports/cells.md"
     tmp = p.with_suffix(".tmp")

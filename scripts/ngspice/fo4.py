@@ -27,7 +27,12 @@ PAIRS = {
     "furl_inv_1": ("sg13g2_inv_1", {}), "furl_inv_2": ("sg13g2_inv_2", {}), "furl_inv_4": ("sg13g2_inv_4", {}),
     "furl_buf_1": ("sg13g2_buf_1", {}), "furl_buf_4": ("sg13g2_buf_4", {}),
     "furl_nand2_1": ("sg13g2_nand2_1", {"B": 1}), "furl_nor2_1": ("sg13g2_nor2_1", {"B": 0}),
+    "furl_a21oi_1": ("sg13g2_a21oi_1", {"A2": 1, "B1": 0}), "furl_o21ai_1": ("sg13g2_o21ai_1", {"A2": 0, "B1": 1}),
+    "furl_mux2_1": ("sg13g2_mux2_1", {"A1": 0, "S": 0}), "furl_xor2_1": ("sg13g2_xor2_1", {"B": 0}),
+    "furl_xnor2_1": ("sg13g2_xnor2_1", {"B": 0}),
 }
+# the input driven by the bench (the first input of the cell's function)
+DRIVEN = {"furl_a21oi_1": "A1", "furl_o21ai_1": "A1", "furl_mux2_1": "A0"}
 
 
 def subckt(text: str, name: str):
@@ -64,7 +69,7 @@ def conn(ports, inp, out, levels, a_net, y_net):
 
 def run(cell: str, text: str, levels: dict, out: Path):
     ports, sub = subckt(text, cell)
-    inp = "A" if "A" in ports else ports[0]
+    inp = next((DRIVEN[f] for f, (k, _) in PAIRS.items() if cell in (f, k) and f in DRIVEN), "A")
     outp = "Y" if "Y" in ports else "X"
     d = out / cell
     d.mkdir(parents=True, exist_ok=True)

@@ -22,6 +22,11 @@ same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
 | furl_tielo | 3 | 4.8384 | sg13g2_tielo | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – |
 | furl_decap_4 | 4 | 6.4512 | sg13g2_decap_4 | 4 | 7.2576 | **0.89** | 2 | 0/0 | – | – | – |
 | furl_decap_8 | 8 | 12.9024 | sg13g2_decap_8 | 7 | 12.7008 | **1.02** | 2 | 0/0 | – | – | – |
+| furl_a21oi_1 | 7 | 11.2896 | sg13g2_a21oi_1 | 5 | 9.0720 | **1.24** | 6 | 0/0 | 3.55 / 3.59 | 98.2 / 98.2 | 0.999 |
+| furl_o21ai_1 | 6 | 9.6768 | sg13g2_o21ai_1 | 5 | 9.0720 | **1.07** | 6 | 0/0 | 3.49 / 3.87 | 106.8 / 127.9 | 0.835 |
+| furl_mux2_1 | 13 | 20.9664 | sg13g2_mux2_1 | 10 | 18.1440 | **1.16** | 14 | 0/1 | 3.71 / 3.52 | 106.1 / 123.4 | 0.859 |
+| furl_xor2_1 | 10 | 16.1280 | sg13g2_xor2_1 | 8 | 14.5152 | **1.11** | 10 | 1/0 | 5.78 / 5.81 | 168.9 / 168.5 | 1.002 |
+| furl_xnor2_1 | 10 | 16.1280 | sg13g2_xnor2_1 | 8 | 14.5152 | **1.11** | 10 | 0/1 | 5.79 / 5.82 | 153.4 / 152.9 | 1.003 |
 
 What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
 (0.18 P-Activ edge margin + 0.15 + 2 × 0.255 contacted pitch + 0.15 + 0.18), so it cannot
@@ -29,4 +34,9 @@ fit 2 sites (0.96 µm) with a vertical gate: 3 sites, 0.89× the kit's area. The
 take one site more than their content because the input pad, the inner node's gate pad
 and the output crossing the gap compete for the single gate-contact row; decaps have a
 fixed width chosen in their stick files. Tie cells use two transistors (a diode-connected
-device holds the gate of the output device), the kit's use four.
+device holds the gate of the output device), the kit's use four. The logic set (a21oi,
+o21ai, mux2, xor2, xnor2) is 7–24 % larger than the kit's: the draw stage widens
+contacted columns to 0.34 µm from a neighbouring gate so an output can cross the gap
+beside a gate contact, and mux2 is built from 2-input NANDs (14 transistors against 12).
+The FO4 bench drives A1 (a21oi, o21ai), A0 (mux2) or A, the other inputs held
+non-controlling.
