@@ -84,8 +84,33 @@ def sensitize(cell: C.CellInfo, pin: str, out: str) -> tuple[dict, int, int]:
     raise ValueError(f"{cell.name}: {out} does not depend on {pin}")
 
 
+def sensitize_all(cell: C.CellInfo, pin: str, out: str) -> list[tuple[dict, int, int]]:
+    """Every side assignment of the other inputs under which `out` follows `pin`."""
+    f = C.parse_function(cell.functions[out])
+    others = [p for p in cell.inputs if p != pin]
+    res = []
+    for k in range(1 << len(others)):
+        env = {p: (k >> n) & 1 for n, p in enumerate(others)}
+        y0, y1 = f.eval({**env, pin: 0}), f.eval({**env, pin: 1})
+        if y0 != y1:
+            res.append((env, y0, y1))
+    if not res:
+        raise ValueError(f"{cell.name}: {out} does not depend on {pin}")
+    return res
+
+
 def simulate(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path, work: Path) -> dict:
-    side, y0, y1 = sensitize(cell, ch.pin, ch.out)
+    """The arc's values as the table defines them: for each output edge the
+    worst (largest) over every sensitizing side assignment of the other inputs."""
+    res: dict = {}
+    for side, y0, y1 in sensitize_all(cell, ch.pin, ch.out):
+        for k, v in simulate_side(cell, ch, corner, netlist, work, side, y0, y1).items():
+            res[k] = max(res.get(k, v), v)
+    return res
+
+
+def simulate_side(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path, work: Path,
+                  side: dict, y0: int, y1: int) -> dict:
     V = corner.vdd
     sub = C.parse_subckt(netlist.read_text(), cell.name)
     full = ch.slew * 1e-9 / 0.6

@@ -88,6 +88,15 @@ def module_lines(cell: C.CellInfo, libs: dict[str, C.LGroup], senses: dict) -> l
             L += ["  endspecify"]
     elif cell.kind == "sequential":
         L += sequential_body(cell)
+    else:  # a physical cell's output with a Liberty function (a staged header's buffered enable)
+        for pg in libs["typ"].find("cell"):
+            if pg.args[0] != cell.name:
+                continue
+            for pin in pg.find("pin"):
+                fn = pin.attrs.get("function")
+                if fn and pin.attrs.get("direction") == "output":
+                    fn = fn[0][0] if isinstance(fn, list) else fn
+                    L.append(f"  assign {pin.args[0]} = {C.parse_function(str(fn).strip(chr(34))).verilog()};")
     L += ["endmodule", "`endcelldefine", ""]
     return L
 

@@ -71,7 +71,7 @@ exit
     assert not bad, "\n".join(bad)
     assert "data arrival time" in out and "slack (MET)" in out, out
     if TIMED:
-        assert TIMED[0].name in out, out
+        assert any(c.name in out for c in TIMED), out  # the reported paths run through FURL cells
         arr = [float(x) for x in re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time", out, re.M)]
         assert arr and max(arr) > 0, out
 

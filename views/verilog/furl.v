@@ -249,6 +249,7 @@ module furl_hdrchain_small (
   inout VDDV;
   inout VSS;
 `endif
+  assign SLEEP_OUT = SLEEP_IN;
 endmodule
 `endcelldefine
 
@@ -268,6 +269,7 @@ module furl_hdrchain_large (
   inout VDDV;
   inout VSS;
 `endif
+  assign SLEEP_OUT = SLEEP_IN;
 endmodule
 `endcelldefine
 
