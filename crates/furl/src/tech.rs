@@ -129,6 +129,8 @@ pub struct Rules {
     pub psd_enc_pgate: Dbu,
     pub psd_space_ngate: Dbu,
     pub latchup_max: Dbu,
+    /// M1.d minimum Metal1 area, nm² (written in µm² in the tech file).
+    pub m1_area_nm2: i128,
 }
 
 /// The row template (see the `[template]` table for each value's origin).
@@ -277,6 +279,8 @@ impl Tech {
             psd_enc_pgate: r("psd_enc_pgate")?,
             psd_space_ngate: r("psd_space_ngate")?,
             latchup_max: r("latchup_max")?,
+            // µm² read as a µm string: 0.09 -> 90 (x 1000) = 90 000 nm²
+            m1_area_nm2: r("m1_area_nm2")?.0 as i128 * 1000,
         };
         let t = |k: &str| c.get("template", &raw.template, k);
         let template = Template {

@@ -1,8 +1,5 @@
-//! Rule values the draw stage needs beyond [`crate::tech::Rules`], read from
-//! the same `[rules]` table of the tech file (each entry there cites its
-//! kit rule): Act.c, Gat.d, M1.d, M1.e.
-
-use furl_geom::Dbu;
+//! Rule values the draw stage uses, taken from [`crate::tech::Rules`]
+//! (each cites its kit rule in the tech file): Act.c, Gat.d, M1.d, M1.e.
 
 use super::DrawError;
 use crate::tech::Tech;
@@ -21,26 +18,14 @@ pub struct Extra {
     pub m1_wide_thresh: i64,
 }
 
-/// Read the extra values from `t.file`.
+/// The values, from the tech file's `[rules]` as loaded in [`Tech`].
 pub fn extra(t: &Tech) -> Result<Extra, DrawError> {
-    let err = |m: String| DrawError::Unsupported { cell: t.file.display().to_string(), msg: m };
-    let text = std::fs::read_to_string(&t.file).map_err(|e| err(format!("cannot read: {e}")))?;
-    let v: toml::Value = toml::from_str(&text).map_err(|e| err(e.to_string()))?;
-    let get = |k: &str| -> Result<i64, DrawError> {
-        let s = v
-            .get("rules")
-            .and_then(|r| r.get(k))
-            .and_then(|e| e.get("um"))
-            .and_then(|u| u.as_str())
-            .ok_or_else(|| err(format!("[rules] {k}: missing")))?;
-        Dbu::from_um_str(s).map(|d| d.0).map_err(|e| err(format!("[rules] {k}: {e}")))
-    };
+    let r = &t.rules;
     Ok(Extra {
-        act_sd_ext: get("act_sd_ext")?,
-        gat_to_act: get("gat_to_act")?,
-        // written in µm² as if µm: 0.09 -> 90 "nm" -> 90 000 nm²
-        m1_area: get("m1_area_nm2")? as i128 * 1000,
-        m1_wide_space: get("m1_wide_space")?,
-        m1_wide_thresh: get("m1_wide_thresh")?,
+        act_sd_ext: r.act_sd_ext.0,
+        gat_to_act: r.gat_to_act.0,
+        m1_area: r.m1_area_nm2,
+        m1_wide_space: r.m1_wide_space.0,
+        m1_wide_thresh: r.m1_wide_thresh.0,
     })
 }
