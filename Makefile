@@ -9,7 +9,7 @@ SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
 RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
 CHECK_LOG := $(BUILD)/check
 
-.PHONY: all help deps cells views switches sim datasheets rust-test signoff drc lvs pins damaged check clean
+.PHONY: all help deps cells views switches sim datasheets rust-test signoff drc lvs pins damaged check clean block block-gcd
 
 all: deps cells views datasheets ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog, datasheets in build/datasheets)
 
@@ -57,6 +57,13 @@ pins: cells ## LEF/GDS pin consistency
 
 damaged: cells ## damaged copies that the checks must catch
 	$(PY) -m pytest -q tests/signoff tests/xor tests/sim
+
+BLOCK_DESIGNS ?= alu8
+block: cells ## OpenROAD block flow on FURL cells (build/block/<design>.gds, kit DRC/LVS, OpenSTA, kit-platform comparison), reports/block.md
+	$(PY) scripts/block/block.py check $(BLOCK_DESIGNS) && $(PY) scripts/block/block.py report
+
+block-gcd: cells ## the block flow on ORFS's gcd ($$FLOW_HOME/designs/src/gcd)
+	$(PY) scripts/block/block.py check gcd && $(PY) scripts/block/block.py report
 
 check: deps ## run every test: cargo tests, sign-off (DRC, LVS, pins), damaged copies; ends "N passed, N failed"
 	@bash scripts/ci/check.sh

@@ -1,0 +1,66 @@
+# FURL platform for ORFS.  scripts/block/block.py copies the kit's ORFS
+# ihp-sg13g2 platform ($FLOW_HOME/platforms/ihp-sg13g2) into
+# build/block/platform at run time and lays the files of flow/platform over it;
+# this config.mk replaces the kit's.  Nothing of the kit is committed here.
+#
+# Needs FURL_ROOT (the repository) and FURL_BUILD (its build/ folder).
+export PROCESS = ihp-sg13g2
+
+# Technology LEF: the kit's sg13g2_tech.lef with FURL's SITE FurlSite
+# (views/lef/furl_tech.lef) added, written by block.py into the platform copy.
+export TECH_LEF = $(PLATFORM_DIR)/lef/furl_sg13g2_tech.lef
+export SC_LEF = $(FURL_ROOT)/views/lef/furl.lef
+
+# FURL's Liberty alone (typ for the flow; slow and fast for the corners).
+export TYP_LIB_FILES = $(FURL_ROOT)/views/lib/furl_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(FURL_ROOT)/views/lib/furl_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(FURL_ROOT)/views/lib/furl_fast_1p32V_m40C.lib
+export LIB_FILES = $(TYP_LIB_FILES)
+export GDS_FILES = $(FURL_BUILD)/gds/furl.gds
+
+# Physical-only and switch cells are dont_use in the Liberty already; listed
+# again so that no ORFS step picks them.
+export DONT_USE_CELLS = furl_tap furl_endcap furl_fill_1 furl_fill_2 furl_fill_4 furl_fill_8 \
+  furl_decap_4 furl_decap_8 furl_hdr_1 furl_hdr_2 furl_hdr_4 furl_hdr_8 furl_hdr_16 \
+  furl_ftr_2 furl_ftr_4 furl_ftr_8 furl_hdrchain_small furl_hdrchain_large
+
+# Fillers: FURL's fill and decap cells.
+export FILL_CELLS ?= furl_decap_8 furl_decap_4 furl_fill_8 furl_fill_4 furl_fill_2 furl_fill_1
+
+export TIEHI_CELL_AND_PORT = furl_tiehi L_HI
+export TIELO_CELL_AND_PORT = furl_tielo L_LO
+export MIN_BUF_CELL_AND_PORTS = furl_buf_1 A Y
+export LATCH_MAP_FILE = $(PLATFORM_DIR)/furl_cells_latch.v
+export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/furl_cells_clkgate.v
+export ABC_DRIVER_CELL = furl_buf_4
+export ABC_LOAD_IN_FF = 6.0
+ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
+  ifneq ($(wildcard $(SDC_FILE)),)
+    export ABC_CLOCK_PERIOD_IN_PS ?= $(shell sed -nE "s/^set clk_period (.+)|.* -period (.+) .*/\1\2/p" $(SDC_FILE) | head -1 | awk '{print $$1*1000}')
+  endif
+endif
+export MATCH_CELL_FOOTPRINT = 1
+
+# Floorplan: FURL's site; no core ring, so a small margin for the IO pins.
+export PLACE_SITE = FurlSite
+export IO_PLACER_V ?= Metal2
+export IO_PLACER_H ?= Metal3
+export CORE_MARGIN ?= 4.8
+export PDN_TCL = $(PLATFORM_DIR)/furl_pdn.tcl
+export TAPCELL_TCL = $(PLATFORM_DIR)/furl_tapcell.tcl
+export MAKE_TRACKS = $(PLATFORM_DIR)/furl_make_tracks.tcl
+export MACRO_PLACE_HALO ?= 40 40
+
+export PLACE_DENSITY ?= 0.65
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export PWR_NETS_VOLTAGES ?= VDD 1.2
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= Metal1
+export POST_PDN_TCL = $(PLATFORM_DIR)/furl_pdn_post.tcl
+# LEF/DEF -> GDS layer map for the KLayout merge (the kit's, from the copy);
+# ORFS looks for *.map under $FLOW_HOME/platforms/$(PLATFORM) only.
+export GDS_LAYER_MAP = $(PLATFORM_DIR)/sg13g2.map

@@ -1,0 +1,34 @@
+// counter16: 16-bit loadable up/down counter behind a FURL header column
+// (issue 10).  Written to touch every FURL row cell class: flip-flops with
+// reset (furl_dfrbp_1), the logic set (inv, nand2, nor2, a21oi, o21ai, mux2,
+// xor2, xnor2 as Yosys/ABC choose), buffers (the duplicated outputs `q_mirror`
+// and the clock tree), tie-offs (the constant `version` outputs: tiehi, tielo).
+module counter16 (
+  input         clk,
+  input         rst_n,
+  input         en,
+  input         up,       // 1: count up, 0: count down
+  input         load,
+  input  [15:0] d,
+  output [15:0] q,
+  output [3:0]  q_mirror, // q[3:0] again: a buffer per bit
+  output        wrap,     // all ones (up) or all zeros (down) while enabled
+  output        parity,
+  output [3:0]  version   // constant 4'b1010
+);
+  reg [15:0] cnt;
+  wire [15:0] next = up ? cnt + 16'd1 : cnt - 16'd1;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      cnt <= 16'd0;
+    else if (load)
+      cnt <= d;
+    else if (en)
+      cnt <= next;
+  end
+  assign q        = cnt;
+  assign q_mirror = cnt[3:0];
+  assign wrap     = en & (up ? &cnt : ~|cnt);
+  assign parity   = ^cnt;
+  assign version  = 4'b1010;
+endmodule
