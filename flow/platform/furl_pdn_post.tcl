@@ -106,11 +106,12 @@ puts "FURL pdn_post: [llength $stripes] Metal3 VDD stripe(s) extended over [llen
 
 # --- block supply ports VDD and VSS ------------------------------------------
 # One Metal2 pin each, on the VSS joiner and on the first tap column's VDD
-# stripe, in the middle of the top row: the DEF then names them, and the merged
+# stripe, in the middle of the bottom row (its bottom rail is VSS, so the VSS
+# joiner reaches it whatever the row count): the DEF then names them, and the merged
 # GDS carries their labels (the kit's LVS matches top ports by label).  VDDV is
 # internal to the block (made by the headers), so it has no port.
 set rowh [expr {round(3.36 * $dbu)}]
-set ypin [expr {[$core yMax] - $rowh / 2}]
+set ypin [expr {[$core yMin] + $rowh / 2}]
 set hpin [expr {round(0.50 * $dbu)}]
 set vdd_m2 [lsort -integer -index 0 [lmap b [furl_boxes $vdd Metal2] {list [$b xMin] [$b xMax]}]]
 if { [llength $vdd_m2] == 0 } { furl_post_fail "no VDD Metal2 stripe for the VDD port" }

@@ -441,6 +441,62 @@ def verdicts(res: dict) -> list:
     return out
 
 
+def damaged(build: Path, res: dict) -> list:
+    """Damaged copies the block checks must catch: (name, caught, detail)."""
+    import klayout.db as kdb
+    name = res["design"]
+    out = build / "block" / name / "damaged"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    gds = Path(res["gds"])
+    cdl = build / "block" / name / f"{name}.cdl"
+    rows = []
+    text = cdl.read_text()
+    # 1. two inputs of an asymmetric gate swapped (series stack order)
+    m = re.search(r"^(X\S+) (\S+) (\S+) (.*(?:furl_nand2_1|furl_nor2_1|furl_a21oi_1|furl_o21ai_1))$", text, re.M)
+    if not m:
+        rows.append((f"{name}: damaged LVS (swapped gate inputs)", False, "no nand2/nor2/a21oi/o21ai instance"))
+    else:
+        bad = text[:m.start()] + f"{m.group(1)} {m.group(3)} {m.group(2)} {m.group(4)}" + text[m.end():]
+        p = out / "swapped_inputs.cdl"
+        p.write_text(bad)
+        r = signoff_lvs.run_one(gds, name, p, out / "lvs_swapped")
+        rows.append((f"{name}: damaged LVS caught (inputs of {m.group(1)} swapped)", r["result"] == "mismatch",
+                     r["result"]))
+    # 2. a logic cell on the true VDD instead of VDDV (VDD/VDDV short in the schematic)
+    m = re.search(r"^(X\S+ .*?) VDD VDDV (VSS VSS furl_inv_\d|VSS VSS furl_buf_\d)$", text, re.M)
+    if not m:
+        rows.append((f"{name}: damaged LVS (cell on VDD)", False, "no inv/buf instance with VDD VDDV VSS VSS"))
+    else:
+        bad = text[:m.start()] + f"{m.group(1)} VDD VDD {m.group(2)}" + text[m.end():]
+        p = out / "vddv_on_vdd.cdl"
+        p.write_text(bad)
+        r = signoff_lvs.run_one(gds, name, p, out / "lvs_vddv")
+        rows.append((f"{name}: damaged LVS caught (a cell's VDDV tied to VDD)", r["result"] == "mismatch",
+                     r["result"]))
+    # 3. one tap column removed from the merged GDS: the kit's LU rules must fire
+    lay = kdb.Layout()
+    lay.read(str(gds))
+    top = lay.cell(name)
+    taps = [i for i in top.each_inst() if i.cell.name == "furl_tap"]
+    xs = sorted({i.trans.disp.x for i in taps})
+    if not xs:
+        rows.append((f"{name}: damaged DRC (tap column removed)", False, "no furl_tap instance in the GDS"))
+        return rows
+    mid = xs[len(xs) // 2]
+    gone = [i for i in taps if i.trans.disp.x == mid]
+    for i in gone:
+        i.delete()
+    p = out / f"{name}_no_tap_column.gds"
+    lay.write(str(p))
+    r = drc(p, name, out / "drc_no_tap", mp=2)
+    lu = {k: v for k, v in (r.get("by_rule") or {}).items() if k.startswith("LU")}
+    rows.append((f"{name}: damaged DRC caught (tap column at x {mid * lay.dbu:.2f} um removed, {len(gone)} taps)",
+                 bool(lu), f"LU items {lu}, all items {r.get('items')}"))
+    return rows
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cmd", choices=["run", "check", "report"])
@@ -448,6 +504,7 @@ def main(argv=None) -> int:
     ap.add_argument("--build", default=str(REPO / "build"))
     ap.add_argument("--cores", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--no-kit", action="store_true", help="skip the kit-platform comparison run")
+    ap.add_argument("--no-damaged", action="store_true", help="skip the damaged copies")
     ap.add_argument("--report", default=str(REPO / "reports" / "block.md"))
     a = ap.parse_args(argv)
     build = build_dir(a)
@@ -465,7 +522,10 @@ def main(argv=None) -> int:
             print(f"FAIL {name}: flow: {e}")
             fails += 1
             continue
-        for label, ok, detail in verdicts(res):
+        rows = verdicts(res)
+        if not a.no_damaged and res["lvs"]["pass"] and res["drc"]["pass"]:
+            rows += damaged(build, res)
+        for label, ok, detail in rows:
             print(f"{'PASS' if ok else 'FAIL'} {label}: {detail}")
             fails += 0 if ok else 1
         s = res["steps_s"]

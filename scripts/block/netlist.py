@@ -38,7 +38,7 @@ def parse_verilog(path: Path):
     stmts = []  # (line, text)
     line, buf, start = 1, [], 1
     for ch in src:
-        if not buf and not ch.isspace():
+        if not "".join(buf).strip() and not ch.isspace():
             start = line
         if ch == "\n":
             line += 1
@@ -149,8 +149,10 @@ def to_cdl(verilog: Path, repo: Path, body_ports: dict, read_subckt, supplies=("
             elif p in body_ports:
                 nets.append(body_ports[p])
             else:
-                raise NetlistError(f"{verilog}:{ln}: {name} ({cell}): CDL port {p} of cells/{cell}.cdl is "
-                                   f"not connected in the Verilog and is no body port {sorted(body_ports)}")
+                # a pin OpenROAD left unconnected (write_verilog omits it, e.g.
+                # the output of a CTS dummy load): a net of its own, as in the layout
+                nc += 1
+                nets.append(f"furl_nc_{nc}")
         extra = set(conns) - set(cports)
         if extra:
             raise NetlistError(f"{verilog}:{ln}: {name} ({cell}): pins {sorted(extra)} not in cells/{cell}.cdl")
@@ -161,4 +163,5 @@ def to_cdl(verilog: Path, repo: Path, body_ports: dict, read_subckt, supplies=("
     parts.append(f".SUBCKT {module} " + " ".join(top_ports) + "\n")
     parts.extend(lines)
     parts.append(".ENDS\n")
-    return "".join(parts), {"instances": len(insts), "cells": counts, "ports": len(top_ports)}
+    return "".join(parts), {"instances": len(insts), "cells": counts, "ports": len(top_ports),
+                            "unconnected_pins": nc}
