@@ -453,27 +453,26 @@ def damaged(build: Path, res: dict) -> list:
     cdl = build / "block" / name / f"{name}.cdl"
     rows = []
     text = cdl.read_text()
-    # 1. two inputs of an asymmetric gate swapped (series stack order)
-    m = re.search(r"^(X\S+) (\S+) (\S+) (.*(?:furl_nand2_1|furl_nor2_1|furl_a21oi_1|furl_o21ai_1))$", text, re.M)
-    if not m:
-        rows.append((f"{name}: damaged LVS (swapped gate inputs)", False, "no nand2/nor2/a21oi/o21ai instance"))
-    else:
-        bad = text[:m.start()] + f"{m.group(1)} {m.group(3)} {m.group(2)} {m.group(4)}" + text[m.end():]
-        p = out / "swapped_inputs.cdl"
-        p.write_text(bad)
-        r = signoff_lvs.run_one(gds, name, p, out / "lvs_swapped")
-        rows.append((f"{name}: damaged LVS caught (inputs of {m.group(1)} swapped)", r["result"] == "mismatch",
-                     r["result"]))
-    # 2. a logic cell on the true VDD instead of VDDV (VDD/VDDV short in the schematic)
-    m = re.search(r"^(X\S+ .*?) VDD VDDV (VSS VSS furl_inv_\d|VSS VSS furl_buf_\d)$", text, re.M)
-    if not m:
-        rows.append((f"{name}: damaged LVS (cell on VDD)", False, "no inv/buf instance with VDD VDDV VSS VSS"))
-    else:
-        bad = text[:m.start()] + f"{m.group(1)} VDD VDD {m.group(2)}" + text[m.end():]
-        p = out / "vddv_on_vdd.cdl"
-        p.write_text(bad)
-        r = signoff_lvs.run_one(gds, name, p, out / "lvs_vddv")
-        rows.append((f"{name}: damaged LVS caught (a cell's VDDV tied to VDD)", r["result"] == "mismatch",
+    # LVS: (what, pattern over the block CDL, replacement)
+    lvs_cases = [
+        # two inputs of an asymmetric gate swapped (series stack order)
+        ("swapped_inputs", "inputs of an asymmetric gate swapped",
+         r"^(X\S+) (\S+) (\S+) (.*(?:furl_nand2_1|furl_nor2_1|furl_a21oi_1|furl_o21ai_1))$",
+         lambda m: f"{m.group(1)} {m.group(3)} {m.group(2)} {m.group(4)}"),
+        # a logic cell on the true VDD instead of VDDV (VDD/VDDV short)
+        ("vddv_on_vdd", "a cell's VDDV tied to VDD",
+         r"^(X\S+ .*?) VDD VDDV (VSS VSS furl_(?:inv|buf)_\d)$",
+         lambda m: f"{m.group(1)} VDD VDD {m.group(2)}"),
+    ]
+    for tag, what, pat, repl in lvs_cases:
+        m = re.search(pat, text, re.M)
+        if not m:
+            rows.append((f"{name}: damaged LVS ({what})", False, f"no instance matches {pat}"))
+            continue
+        p = out / f"{tag}.cdl"
+        p.write_text(text[:m.start()] + repl(m) + text[m.end():])
+        r = signoff_lvs.run_one(gds, name, p, out / f"lvs_{tag}")
+        rows.append((f"{name}: damaged LVS caught ({what}: {m.group(1).split()[0]})", r["result"] == "mismatch",
                      r["result"]))
     # 3. one tap column removed from the merged GDS: the kit's LU rules must fire
     lay = kdb.Layout()
