@@ -32,6 +32,8 @@ import lvs as signoff_lvs  # noqa: E402  (CDL reader, kit LVS runner and verdict
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+# cells a design needs beyond the logic set (checked in views/lib before the run)
+NEEDS = {"counter16": ["furl_dfrbp_1"], "gcd": ["furl_dfrbp_1"]}
 DESIGNS = {
     # name: (FURL design config, kit-platform verilog, kit-platform sdc)
     "alu8": ("flow/designs/alu8/config.mk", "tests/cases/block/alu8.v", "flow/designs/alu8/constraint.sdc"),
@@ -316,6 +318,13 @@ def run_design(build: Path, name: str, cores: int, kit: bool) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     res = {"design": name, "date": time.strftime("%Y-%m-%d"), "steps_s": {}, "errors": []}
     # the FURL Liberty must hold every cell the design needs
+    for lib in ("furl_typ_1p20V_25C.lib", "furl_slow_1p08V_125C.lib"):
+        lp = REPO / "views" / "lib" / lib
+        if not lp.exists():
+            raise FlowError(f"{lp}: missing; run `make views`")
+        missing = [c for c in NEEDS.get(name, []) if c not in liberty_cells(lp)]
+        if missing:
+            raise FlowError(f"{lp} has no {', '.join(missing)}, which {name} needs (a flip-flop)")
     lib_cells = liberty_cells(REPO / "views" / "lib" / "furl_typ_1p20V_25C.lib")
     platform = prepare_platform(build)
     pitch = tap_pitch_sites(build)
