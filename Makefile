@@ -58,7 +58,8 @@ pins: cells ## LEF/GDS pin consistency
 damaged: cells ## damaged copies that the checks must catch
 	$(PY) -m pytest -q tests/signoff tests/xor tests/sim
 
-BLOCK_DESIGNS ?= alu8
+# counter16 needs furl_dfrbp_1 in views/lib (until then: make block BLOCK_DESIGNS=alu8)
+BLOCK_DESIGNS ?= counter16
 block: cells ## OpenROAD block flow on FURL cells (build/block/<design>.gds, kit DRC/LVS, OpenSTA, kit-platform comparison), reports/block.md
 	$(PY) scripts/block/block.py check $(BLOCK_DESIGNS) && $(PY) scripts/block/block.py report
 

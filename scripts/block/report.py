@@ -48,6 +48,36 @@ POWER = """
 """
 
 
+PRIVATE = """
+## counter16 and gcd before `furl_dfrbp_1` reaches views/lib (one-off, 2026-12-16)
+
+Not produced by `make block`: measured by hand to develop the flow while the
+flip-flop was drawn (`cells/furl_dfrbp_1.*`, GDS and LEF from `make cells`) but
+not yet characterized.  The flip-flop's Liberty was a private file in
+`build/block/private/` holding the kit's `sg13g2_dfrbp_1` timing under FURL's
+name and pins (same pin names), passed to ORFS as `LIB_FILES=...`; everything
+else as `make block`.  Timing of these runs is therefore the kit flop's, not
+FURL's.
+
+| | counter16 FURL | counter16 kit platform | gcd FURL | gcd kit platform |
+|---|---|---|---|---|
+| logic cells / area | 280 / 3001 µm² | 228 / 2898 µm² | 613 / 6559 µm² | 399 / 5588 µm² |
+| header column | 46 cells, 1002 µm² | - | 68 cells, 1481 µm² | - |
+| core area | 6343 µm² | 6516 µm² | 13544 µm² | 22219 µm² (kit config: 20 % utilisation) |
+| setup / hold slack, typ | +1.281 / +0.477 ns (4.0 ns) | +1.627 / +0.406 ns | +0.046 / +0.360 ns (2.8 ns) | +0.541 / +0.299 ns |
+| kit DRC items | **0** | - | **0** | - |
+| kit LVS | **match** | - | **match** | - |
+| ORFS wall time | 44 s (4 cores) | 79 s (2 cores) | 39 s (4 cores) | 109 s (2 cores) |
+
+Commands: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/designs/<d>/config.mk
+WORK_HOME=... PLATFORM_DIR=build/block/platform FURL_ROOT=... FURL_BUILD=...
+FURL_TAP_PITCH_SITES=81 "LIB_FILES=views/lib/furl_typ_1p20V_25C.lib
+build/block/private/furl_dfrbp_private_typ.lib" finish`, then `block.drc`,
+`block.write_pg_verilog` and `block.lvs` on the result; the kit side is
+`block.run_kit`.
+"""
+
+
 def fmt(v, nd=3, unit=""):
     if v is None:
         return "-"
@@ -99,6 +129,8 @@ def write(build: Path, out: Path) -> None:
     if not results:
         raise SystemExit(f"ERROR no build/block/*/result.json under {build}; run block.py run first")
     text = HEAD + "".join(design_section(r) for r in results) + POWER
+    if not any(r["design"] in ("counter16", "gcd") for r in results):
+        text += PRIVATE
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)
     tmp.replace(out)

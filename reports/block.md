@@ -23,16 +23,16 @@ platform (kit cells, kit rows and power grid, no header column).
 | core area | 3890.1 µm² | 4256.6 µm² |
 | utilisation (logic / core) | 47.9% | 45.8% |
 | utilisation with header column, taps, endcaps | 72.5% | - |
-| worst setup slack, typ | 0.825 ns | 1.167 ns (ORFS final report) |
-| worst hold slack, typ | 2.348 ns | 2.276 ns |
-| worst setup slack, slow | -0.452 ns | - |
-| worst hold slack, slow | 2.550 ns | - |
+| worst setup slack, typ | 0.822 ns | 1.167 ns (ORFS final report) |
+| worst hold slack, typ | 2.346 ns | 2.276 ns |
+| worst setup slack, slow | -0.457 ns | - |
+| worst hold slack, slow | 2.547 ns | - |
 | kit DRC (`--no_density`) items | **0** | not run |
 | kit LVS | **match** | not run |
 | kit cells in the netlist | none | - |
-| wall time, whole flow | 70 s | 66 s |
+| wall time, whole flow | 70 s | 63 s |
 
-Wall time per step (s): synth 3.7, floorplan 5.7, place 7.1, cts 2.7, route 17.2, finish+merge 7.6, drc 22.1, lvs 3.9, sta 0.1
+Wall time per step (s): synth 3.4, floorplan 4.5, place 6.3, cts 2.2, route 15.3, finish+merge 5.2, drc 29.8, lvs 2.7, sta 0.1
 
 Cells placed: furl_a21oi_1 22, furl_buf_1 30, furl_decap_4 44, furl_decap_8 32, furl_endcap 36, furl_fill_1 82, furl_fill_2 74, furl_hdrchain_large 18, furl_hdrchain_small 18, furl_inv_1 21, furl_mux2_1 3, furl_nand2_1 42, furl_nor2_1 47, furl_o21ai_1 28, furl_tap 36, furl_tiehi 1, furl_tielo 1, furl_xnor2_1 18, furl_xor2_1 4
 
@@ -63,3 +63,30 @@ The kit's own slack comes from ORFS's final report (its typ Liberty); FURL's fro
   odd rows at 48.48/86.88 µm), so the VDD straps would not stack.  The FURL
   script places endcaps with `place_endcaps` and the tap columns itself, and
   stops with an error if a gap breaks the LU spacing.
+
+## counter16 and gcd before `furl_dfrbp_1` reaches views/lib (one-off, 2026-12-16)
+
+Not produced by `make block`: measured by hand to develop the flow while the
+flip-flop was drawn (`cells/furl_dfrbp_1.*`, GDS and LEF from `make cells`) but
+not yet characterized.  The flip-flop's Liberty was a private file in
+`build/block/private/` holding the kit's `sg13g2_dfrbp_1` timing under FURL's
+name and pins (same pin names), passed to ORFS as `LIB_FILES=...`; everything
+else as `make block`.  Timing of these runs is therefore the kit flop's, not
+FURL's.
+
+| | counter16 FURL | counter16 kit platform | gcd FURL | gcd kit platform |
+|---|---|---|---|---|
+| logic cells / area | 280 / 3001 µm² | 228 / 2898 µm² | 613 / 6559 µm² | 399 / 5588 µm² |
+| header column | 46 cells, 1002 µm² | - | 68 cells, 1481 µm² | - |
+| core area | 6343 µm² | 6516 µm² | 13544 µm² | 22219 µm² (kit config: 20 % utilisation) |
+| setup / hold slack, typ | +1.281 / +0.477 ns (4.0 ns) | +1.627 / +0.406 ns | +0.046 / +0.360 ns (2.8 ns) | +0.541 / +0.299 ns |
+| kit DRC items | **0** | - | **0** | - |
+| kit LVS | **match** | - | **match** | - |
+| ORFS wall time | 44 s (4 cores) | 79 s (2 cores) | 39 s (4 cores) | 109 s (2 cores) |
+
+Commands: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/designs/<d>/config.mk
+WORK_HOME=... PLATFORM_DIR=build/block/platform FURL_ROOT=... FURL_BUILD=...
+FURL_TAP_PITCH_SITES=81 "LIB_FILES=views/lib/furl_typ_1p20V_25C.lib
+build/block/private/furl_dfrbp_private_typ.lib" finish`, then `block.drc`,
+`block.write_pg_verilog` and `block.lvs` on the result; the kit side is
+`block.run_kit`.
