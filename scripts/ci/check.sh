@@ -67,6 +67,13 @@ p=$(grep -Ec ' (typ|slow) +[a-z]+ +PASS ' "$L/sim.log"); f=$(grep -Ec ' (typ|slo
 pass=$((pass+p)); fail=$((fail+f))
 [ $rc -ne 0 ] && [ "$f" = 0 ] && fail=$((fail+1))
 [ $rc -ne 0 ] && grep -E ' FAIL |Error|Traceback' "$L/sim.log" | head -20
+# Block flow (issue 10): counter16 through Yosys + OpenROAD on FURL's platform,
+# merged GDS in the kit's DRC and LVS, OpenSTA; one result per check line
+step block $PY scripts/block/block.py check counter16 --no-kit; rc=$?
+p=$(grep -Ec '^ *PASS ' "$L/block.log"); f=$(grep -Ec '^ *FAIL ' "$L/block.log")
+pass=$((pass+p)); fail=$((fail+f))
+[ $rc -ne 0 ] && [ "$f" = 0 ] && fail=$((fail+1))
+[ $rc -ne 0 ] && tail -30 "$L/block.log"
 step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor tests/sim; rc=$?
 count_cargo damaged
 [ $rc -ne 0 ] && tail -30 "$L/damaged.log"

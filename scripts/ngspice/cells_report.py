@@ -28,6 +28,56 @@ def kit_areas():
     return out
 
 
+SEQ_KIT = {"furl_dfrbp_1": "sg13g2_dfrbp_1", "furl_dlhq_1": "sg13g2_dlhq_1"}
+
+
+def seq_rows(cells, draw, ka):
+    """Latch and flip-flop against the kit's: both from their Liberty at typ
+    (FURL's from its extracted layout, the kit's from the kit): clock -> Q at
+    the second slew and load index point, setup / hold at the fastest slews,
+    cell leakage, clock pin capacitance."""
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts/views"))
+    import common as C
+    furl = C.parse_liberty((ROOT / "views/lib/furl_typ_1p20V_25C.lib").read_text())
+    kit = C.parse_liberty((C.KIT_LIB_DIR / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
+
+    def figs(lib, cell):
+        g = lib.one("cell", cell)
+        st = (g.find("ff") or g.find("latch"))[0]
+        clk = str(st.attrs.get("clocked_on") or st.attrs.get("enable")).strip('"')
+        out = {"leak": float(str(g.attrs["cell_leakage_power"]))}
+        q = g.one("pin", "Q")
+        for t in q.find("timing"):
+            if t.attrs["related_pin"].strip('"') == clk:
+                r = C.table_of(t.one("cell_rise"))[2][1][1]
+                f = C.table_of(t.one("cell_fall"))[2][1][1]
+                out["cq"] = 0.5 * (r + f) * 1000
+        d = g.one("pin", "D")
+        for t in d.find("timing"):
+            ty = str(t.attrs["timing_type"])
+            if ty.startswith(("setup", "hold")):
+                v = max(C.table_of(t.one(k))[2][0][0] for k in ("rise_constraint", "fall_constraint"))
+                out[ty.split("_")[0]] = v * 1000
+        out["ccap"] = float(str(g.one("pin", clk).attrs["capacitance"])) * 1000
+        return out
+
+    rows = []
+    for f, k in SEQ_KIT.items():
+        if f not in cells:
+            continue
+        c, d = cells[f], draw.get(f, {})
+        area = c["width_nm"] * c["height_nm"] / 1e6
+        kw, kh = ka[k]
+        a, b = figs(furl, f), figs(kit, k)
+        rows.append(f"| {f} | {c['sites']} | {area:.4f} | {k} | {kw * kh:.4f} | **{area / (kw * kh):.2f}** | "
+                    f"{d.get('transistors', '–')} | {d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | "
+                    f"{a['cq']:.1f} / {b['cq']:.1f} (**{a['cq'] / b['cq']:.2f}**) | "
+                    f"{a['setup']:.0f} / {b['setup']:.0f} | {a['hold']:.0f} / {b['hold']:.0f} | "
+                    f"{a['ccap']:.2f} / {b['ccap']:.2f} | {a['leak']:.0f} / {b['leak']:.0f} (**{a['leak'] / b['leak']:.2f}**) |")
+    return rows
+
+
 def main():
     cells = {c["name"]: c for c in json.loads((ROOT / "build/cells.json").read_text())["cells"]}
     draw = {d["cell"]: d for d in json.loads((ROOT / "build/draw.json").read_text())}
@@ -48,6 +98,7 @@ def main():
         rows.append(f"| {f} | {c['sites']} | {area:.4f} | {k} | {round(kw / 0.48)} | {karea:.4f} | "
                     f"**{area / karea:.2f}** | {d.get('transistors', '–')} | "
                     f"{d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | {cin} | {delay} | {ratio_d} |")
+    seq = seq_rows(cells, draw, ka)
     md = f"""# FURL row cells beside the kit's
 
 Made by `python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py` after `make`.
@@ -75,6 +126,26 @@ contacted columns to 0.34 µm from a neighbouring gate so an output can cross th
 beside a gate contact, and mux2 is built from 2-input NANDs (14 transistors against 12).
 The FO4 bench drives A1 (a21oi, o21ai), A0 (mux2) or A, the other inputs held
 non-controlling.
+
+## Flip-flop and latch
+
+Both sides from their Liberty at typ (1.20 V, 25 °C): FURL's characterized by
+`scripts/views/seq.py` on its Magic-extracted layout, the kit's as shipped.
+Clock -> Q: mean of rise and fall at input slew 0.0966 ns and load 23.4 fF
+(index point [1][1] of both libraries); setup / hold: the larger of the rise
+and fall constraints at the fastest data and clock slews (18.6 ps); clock pin
+capacitance; cell leakage (the mean of the `when` states).  FURL's setup / hold
+pass criterion is a clock -> Q push-out of at most 10 % (seq.py); the kit does
+not state its own.
+
+| cell | sites | area µm² | kit cell | kit area µm² | area ratio | transistors | breaks P/N | clk->Q ps FURL / kit | setup ps FURL / kit | hold ps FURL / kit | Cclk fF FURL / kit | leakage pW FURL / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+""" + "\n".join(seq) + """
+
+Both are built from clocked inverters (no transmission gates): the flip-flop is
+a master-slave pair with NAND-style reset in both feedback loops (32
+transistors, Q and Q_N buffered), the latch a clocked input inverter, a
+clocked feedback inverter and an output inverter (14 transistors).
 """
     p = ROOT / "reports/cells.md"
     tmp = p.with_suffix(".tmp")

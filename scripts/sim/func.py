@@ -24,7 +24,13 @@ scripts/views/extract.py first), at typ (mos_tt 1.20 V 25 C) and slow (mos_ss
   physical (fill, tap, endcap: no devices) no ngspice: the extracted netlist holds
            no device, and every supply pin of cells.json is a distinct port
            (two supplies joined by metal merge into one net, losing a port).
-  sequential  not implemented (no such cell yet): reported as FAIL, never faked.
+  sequential  (a `state` in cells.json: latch, flip-flop) a fixed pseudo-random
+           sequence of SEQ_STEPS steps of SEQ_T: data and clear/preset change at
+           the start of a step, the clock (enable) at its middle; a transient on
+           the extracted netlist with FO4 loads, sampled just before each step
+           ends, against Icarus running furl.v through the same sequence.  PASS
+           when every sample Icarus knows (not x) is within 10 % of its rail and
+           at least SEQ_MIN_CHECKED samples were known.
 
 Prints one line per cell and corner: PASS/FAIL and the reason; writes
 build/sim/func.json; exits 1 on any FAIL.
@@ -57,6 +63,8 @@ LOAD_CELL = "furl_inv_1"
 FANOUT = 4
 TOL = 0.10            # outputs within 10 % of the rails
 TIE_LOAD = 10e-6      # A drawn from a tie output
+SEQ_STEPS, SEQ_T, SEQ_RAMP = 40, 4e-9, 50e-12
+SEQ_MIN_CHECKED = 30
 COX_FF_UM2 = 10.0     # conservative thin-oxide Cox (fF/um^2); SG13G2 lv tox ~ 2.2 nm gives ~15
 DECAP_MIN_FRACTION = 0.5
 DECAP_MAX_LEAK = 1e-6
@@ -114,20 +122,138 @@ def verilog_expected(cells: list[C.CellInfo], verilog: Path, work: Path) -> dict
             outs = " ".join(f'$write(" {p}=%b", o{k}_{p});' for p in c.outputs)
             body.append(f'    {sets} #1000; $write("V {c.name} {n}"); {outs} $write("\\n");')
     tb += ["  initial begin"] + body + ["    $finish;", "  end", "endmodule"]
-    (work / "tb.v").write_text("\n".join(tb) + "\n")
-    r = subprocess.run(["iverilog", "-g2012", "-Ttyp", "-o", "tb.vvp", "tb.v", str(verilog)], cwd=work,
+    return run_icarus(work, "tb", tb, verilog, "V")
+
+
+def run_icarus(work: Path, name: str, tb: list[str], verilog: Path, tag: str) -> dict:
+    """Icarus on a testbench printing `<tag> <cell> <n> out=v ...` lines:
+    {cell: [{out: v} for n in order]}."""
+    (work / f"{name}.v").write_text("\n".join(tb) + "\n")
+    r = subprocess.run(["iverilog", "-g2012", "-Ttyp", "-o", f"{name}.vvp", f"{name}.v", str(verilog)], cwd=work,
                        capture_output=True, text=True, timeout=120)
     if r.returncode:
         raise RuntimeError(f"iverilog failed: {r.stderr.strip()[:500]}")
-    r = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=work, capture_output=True, text=True, timeout=120)
     if r.returncode:
         raise RuntimeError(f"vvp failed: {r.stderr.strip()[:500]}")
     exp: dict = {}
     for line in r.stdout.splitlines():
-        if line.startswith("V "):
+        if line.startswith(tag + " "):
             f = line.split()
             exp.setdefault(f[1], {})[int(f[2])] = dict(x.split("=") for x in f[3:])
     return {c: [v[n] for n in sorted(v)] for c, v in exp.items()}
+
+
+def sequence(cell: C.CellInfo) -> list[dict[str, int]]:
+    """SEQ_STEPS input vectors of a sequential cell from a fixed LCG: the
+    clock toggles with probability 1/2, clear / preset are active one step in
+    six, the data input is random."""
+    st = cell.raw["state"]["attrs"]
+    asyn = {st[k].lstrip("!"): int(st[k].startswith("!")) for k in ("clear", "preset") if k in st}
+    x = 12345
+    out = []
+    for _ in range(SEQ_STEPS):
+        v = {}
+        for p in cell.inputs:
+            x = (1103515245 * x + 12345) % 2**31
+            r = (x >> 16) % 6
+            v[p] = (1 - asyn[p] if r == 0 else asyn[p]) if p in asyn else r % 2
+        out.append(v)
+    return out
+
+
+def clock_pin(cell: C.CellInfo) -> str:
+    a = cell.raw["state"]["attrs"]
+    return (a.get("clocked_on") or a.get("enable")).lstrip("!")
+
+
+def sequential_expected(cells: list[C.CellInfo], verilog: Path, work: Path) -> dict:
+    """{cell: [{out: '0'|'1'|'x'} per step]} from Icarus on furl.v."""
+    work.mkdir(parents=True, exist_ok=True)
+    tb = ["`timescale 1ps/1ps", "module tb;"]
+    body = []
+    half = int(SEQ_T * 1e12 / 2)
+    for k, c in enumerate(cells):
+        for p in c.inputs:
+            tb.append(f"  reg i{k}_{p} = 1'b0;")
+        for p in c.outputs:
+            tb.append(f"  wire o{k}_{p};")
+        conns = ", ".join([f".{p}(i{k}_{p})" for p in c.inputs] + [f".{p}(o{k}_{p})" for p in c.outputs])
+        tb.append(f"  {c.name} u{k} ({conns});")
+        ck = clock_pin(c)
+        lines = []
+        for n, v in enumerate(sequence(c)):
+            sets = " ".join(f"i{k}_{p} = 1'b{b};" for p, b in v.items() if p != ck)
+            outs = " ".join(f'$write(" {p}=%b", o{k}_{p});' for p in c.outputs)
+            lines.append(f"    {sets} #{half}; i{k}_{ck} = 1'b{v[ck]}; #{half - 100}; "
+                         f'$write("S {c.name} {n}"); {outs} $write("\\n"); #100;')
+        body.append(["  initial begin"] + lines + ["  end"])
+    total = SEQ_STEPS * int(SEQ_T * 1e12) + 1000
+    for b in body:
+        tb += b
+    tb += [f"  initial #{total} $finish;", "endmodule"]
+    return run_icarus(work, "tb_seq", tb, verilog, "S")
+
+
+def check_sequential(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d: Path, expected) -> str:
+    text = netlist.read_text()
+    sub = C.parse_subckt(text, cell.name)
+    lsub = C.parse_subckt(load.read_text(), LOAD_CELL)
+    L = header(corner, [netlist, load], text)
+    conn = dict(SUPPLY_NODE)
+    ck = clock_pin(cell)
+    seq = sequence(cell)
+    V = corner.vdd
+    for p in cell.inputs:
+        conn[p] = f"in_{p}"
+        prev, pts = 0, [(0.0, 0)]
+        for n, v in enumerate(seq):
+            t = n * SEQ_T + (SEQ_T / 2 if p == ck else 0.0) + 0.1e-9
+            if v[p] != prev:
+                pts += [(t, prev), (t + SEQ_RAMP, v[p])]
+                prev = v[p]
+        L.append(f"Vin_{p} in_{p} 0 PWL(" + " ".join(f"{t:.5e} {b * V:g}" for t, b in pts) + ")")
+    for p in cell.outputs:
+        conn[p] = f"out_{p}"
+        for k in range(FANOUT):
+            L.append(instance(lsub, f"Xload_{p}_{k}", dict(SUPPLY_NODE, A=f"out_{p}", Y=f"fo_{p}_{k}")))
+    L.append(instance(sub, "Xdut", conn))
+    L += [".control", f"tran 5p {SEQ_STEPS * SEQ_T:.5e}"]
+    for n in range(SEQ_STEPS):
+        t = (n + 1) * SEQ_T - 0.1e-9
+        for p in cell.outputs:
+            L.append(f"meas tran s_{p}_{n} find v(out_{p}) at={t:.5e}")
+            L.append(f'echo "R {n} {p} $&s_{p}_{n}" >> results.txt')
+    L += ["quit", ".endc", ".end"]
+    (d / "results.txt").unlink(missing_ok=True)
+    (d / "func.cir").write_text("\n".join(L) + "\n")
+    run_ngspice(d / "func.cir")
+    got = {}
+    for line in (d / "results.txt").read_text().splitlines():
+        f = line.split()
+        got[(int(f[1]), f[2])] = float(f[3])
+    errs, checked, worst = [], 0, 0.0
+    for n in range(SEQ_STEPS):
+        for p in cell.outputs:
+            want = expected[n].get(p)
+            if want not in ("0", "1"):
+                continue  # Icarus does not know the state yet
+            val = got.get((n, p))
+            if val is None:
+                errs.append(f"step {n} {p}: no result")
+                continue
+            checked += 1
+            dev = abs(val - V * int(want)) / V
+            worst = max(worst, dev)
+            if dev > TOL:
+                vs = ",".join(f"{k}={b}" for k, b in seq[n].items())
+                errs.append(f"step {n} ({vs}) {p}: {val:.3f} V, Verilog {want}")
+    if errs:
+        return "FAIL " + "; ".join(errs[:6]) + (f" (+{len(errs) - 6} more)" if len(errs) > 6 else "")
+    if checked < SEQ_MIN_CHECKED:
+        return f"FAIL only {checked} samples known to Icarus (need {SEQ_MIN_CHECKED})"
+    return (f"PASS {SEQ_STEPS}-step sequence, {checked} samples match Verilog, FO{FANOUT} load, "
+            f"worst {worst * 100:.2f} % of VDD from the rail")
 
 
 # ------------------------------------------------------------------ per-kind checks
@@ -343,6 +469,10 @@ def job(args) -> dict:
             msg = "FAIL no Verilog model in views/verilog/furl.v (run python3 scripts/views/views.py build)"
         elif k == "logic":
             msg = check_logic(cell, corner, Path(netlist), Path(load), d, expected)
+        elif k == "sequential" and expected is None:
+            msg = "FAIL no Verilog model in views/verilog/furl.v (run python3 scripts/views/views.py build)"
+        elif k == "sequential":
+            msg = check_sequential(cell, corner, Path(netlist), Path(load), d, expected)
         elif k == "decap":
             msg, fig = check_decap(cell, corner, Path(netlist), d)
         elif k == "switch":
@@ -374,6 +504,9 @@ def run(build: Path, names=None, corners=CORNERS, jobs=0, netlists: dict | None 
     logic = [c for c in cells if kind_of(c) == "logic" and c.name in modules]
     # a logic cell without a module gets expected=None and fails with that reason
     expected = verilog_expected(logic, verilog, out / "verilog") if logic else {}
+    seq = [c for c in cells if kind_of(c) == "sequential" and c.name in modules]
+    if seq:
+        expected.update(sequential_expected(seq, verilog, out / "verilog"))
     load = build / "extract" / f"{LOAD_CELL}.spice"
     jobs_ = [(c, k, str(netlists.get(c.name, build / "extract" / f"{c.name}.spice")), str(load), str(out),
               expected.get(c.name)) for c in cells for k in corners]

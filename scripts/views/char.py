@@ -33,8 +33,7 @@ Cache: raw.json holds the SHA-256 of everything that determines it (this
 file, the netlist, the corner, the indices, ngspice's version, the kit's model
 files, .spiceinit); a matching raw.json is reused unless `force`.
 
-Sequential cells (ff / latch groups in cells.json) are the extension point
-`characterize_sequential` below: not implemented, they raise.
+Sequential cells (a `state` in cells.json) are characterized by seq.py.
 """
 from __future__ import annotations
 
@@ -269,14 +268,6 @@ def parse_results(text: str):
     return pts, leak, end
 
 
-def characterize_sequential(cell: C.CellInfo, corner: C.Corner):
-    """Extension point for flip-flops and latches (ff / latch groups in
-    cells.json): setup/hold/recovery/removal constraint tables, clock-to-Q
-    arcs, minimum pulse widths.  Not implemented yet -- and not faked."""
-    raise NotImplementedError(f"{cell.name}: sequential cells are not characterized yet "
-                              "(scripts/views/char.py: characterize_sequential)")
-
-
 def cache_key(cell: C.CellInfo, netlist_text: str, corner: C.Corner, i1, i2) -> str:
     return C.sha256_text(environment_hash(), netlist_text, cell.name, json.dumps(cell.functions, sort_keys=True),
                          json.dumps([p.__dict__ for p in cell.pins]), repr(corner), json.dumps([i1, i2]))
@@ -287,8 +278,9 @@ def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = 
     """Characterize one cell at one corner; returns the raw result (also in
     OUT_DIR/<cell>/<corner>/raw.json; OUT_DIR defaults to build/char).  The
     netlist defaults to the extracted build/extract/<cell>.spice."""
-    if cell.kind == "sequential":
-        characterize_sequential(cell, corner)
+    if cell.kind == "sequential":  # latches and flip-flops: seq.py
+        import seq
+        return seq.characterize(cell, corner, build, force, out_dir, netlist)
     netlist = netlist or build / "extract" / f"{cell.name}.spice"
     if not netlist.exists():
         raise RuntimeError(f"{netlist} missing: run the extraction first")

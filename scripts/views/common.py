@@ -122,10 +122,10 @@ class CellInfo:
     @property
     def kind(self) -> str:
         """`logic`: combinational, characterized with timing.  `sequential`:
-        flip-flop / latch groups (extension point, not implemented yet).
+        a latch or flip-flop (`state` in cells.json; seq.py).
         `physical`: no logic function (tap, fill, endcap, and for now decap and
         switch cells): `dont_use`, no timing."""
-        if any(k in self.raw for k in ("ff", "latch", "statetable", "sequential")):
+        if self.raw.get("state") or self.raw.get("sequential"):
             return "sequential"
         if self.functions:
             return "logic"

@@ -149,6 +149,32 @@ def compare(cell: C.CellInfo, cdl: C.Subckt | None, ext: C.Subckt, work: Path) -
     return errs
 
 
+def canonical(text: str) -> str:
+    """Magic writes the devices and coupling capacitors of a cell in an
+    order that changes from run to run (measured: furl_inv_1's C lines came
+    out permuted between two extractions of the same GDS).  The netlist is
+    the cache key of the characterization and the input of every simulation,
+    so it is made canonical: device lines sorted by their connections and
+    parameters, capacitors by their node pair (each pair sorted) and value,
+    both renumbered."""
+    out, devs, caps = [], [], []
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Xx" and len(t) > 1:
+            devs.append(t[1:])
+        elif t and t[0][0] in "Cc" and len(t) == 4:
+            a, b = sorted(t[1:3])
+            caps.append((a, b, t[3]))
+        elif t and t[0].lower() == ".ends":
+            out += [f"X{k} " + " ".join(d) for k, d in enumerate(sorted(devs))]
+            out += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps))]
+            devs, caps = [], []
+            out.append(ln)
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def extract_cell(cell: C.CellInfo, build: Path) -> dict:
     gds = build / "gds" / f"{cell.name}.gds"
     top = build / "extract"
@@ -191,7 +217,7 @@ def extract_cell(cell: C.CellInfo, build: Path) -> dict:
     dst = top / f"{cell.name}.spice"
     if not res["errors"]:
         tmp = dst.with_suffix(".spice.tmp")
-        shutil.copyfile(sim, tmp)
+        tmp.write_text(canonical(sim.read_text()))
         os.replace(tmp, dst)
         res["netlist_sha256"] = C.sha256_text(dst.read_text())
     else:

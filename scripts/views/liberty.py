@@ -41,8 +41,14 @@ related_bias_pin (the body pins).
 
 Cells without a logic function (tap, fill, endcap; later decap and switch
 cells) get dont_use / dont_touch, their pg pins, their signal pins' direction
-and no timing.  Sequential cells: `sequential_groups` is the extension point
-(ff / latch / statetable groups), not implemented.
+and no timing.  Sequential cells (a `state` line in the stick file; seq.py
+measures them): an ff (IQ, IQN) or latch (IQ, IQN) group, outputs with
+function IQ / IQN, clock / enable -> output `rising_edge` arcs, latch data ->
+output `combinational` arcs, clear / preset arcs, and setup / hold constraint
+tables on the data pin (`setup_rising` / `hold_rising` against a flip-flop's
+clock, `setup_falling` / `hold_falling` against a latch's enable) on the
+template CONSTRAINT_T.  No internal power, recovery / removal or minimum pulse
+width for them yet.
 """
 from __future__ import annotations
 
@@ -65,6 +71,7 @@ GROUND_NAMES = {C.GROUND, C.SUBSTRATE}
 PHYSICAL_FLAGS = {"spacer": ["is_filler_cell : true;"], "welltap": ["is_tap_cell : true;"],
                   "decap": ["is_decap_cell : true;"]}
 DELAY_T, POWER_T = "furl_delay_7x7", "furl_power_7x7"
+CONSTRAINT_T = "furl_constraint_3x3"
 
 
 def f(x, kind):
@@ -159,8 +166,41 @@ def switch_attrs(cell: C.CellInfo, cdl: C.Subckt | None, pgs: dict):
 
 
 def sequential_groups(cell: C.CellInfo) -> list[str]:
-    """Extension point: ff / latch / statetable groups of sequential cells."""
-    raise NotImplementedError(f"{cell.name}: sequential cells have no Liberty writer yet")
+    """The ff / latch group of a sequential cell, from its `state` line."""
+    st = cell.raw["state"]
+    a = st["attrs"]
+    keys = ("clocked_on", "next_state") if st["kind"] == "ff" else ("enable", "data_in")
+    L = [f"    {st['kind']} (IQ, IQN) {{"]
+    L += [f'      {k} : "{a[k]}";' for k in keys + ("clear", "preset") if k in a]
+    L.append("    }")
+    return L
+
+
+def output_function(cell: C.CellInfo, pin: str) -> str:
+    if pin in cell.functions:
+        return cell.functions[pin]
+    a = (cell.raw.get("state") or {}).get("attrs", {})
+    if a.get("q") == pin:
+        return "IQ"
+    if a.get("qn") == pin:
+        return "IQN"
+    raise ValueError(f"{cell.name}: output {pin} has no function")
+
+
+def constraint_lines(raw: dict, pin: str) -> list[str]:
+    """setup / hold groups of a sequential cell's data pin."""
+    sq = raw.get("sequential")
+    if not sq or sq["data"] != pin:
+        return []
+    edge = "rising" if sq["kind"] == "ff" else "falling"
+    ci = raw["constraints"]["index"]
+    L = []
+    for chk in ("setup", "hold"):
+        L += ["      timing () {", f'        related_pin : "{sq["clock"]}";', f"        timing_type : {chk}_{edge};"]
+        for k in ("rise_constraint", "fall_constraint"):
+            L += table(k, CONSTRAINT_T, ci, ci, raw["constraints"]["tables"][chk][k], "        ")
+        L.append("      }")
+    return L
 
 
 def table(kind, template, i1, i2, rows, ind):
@@ -208,6 +248,8 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
         L += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
         if p.use == "clock":
             L.append("      clock : true;")
+        if raw is not None and raw.get("sequential") and raw["sequential"]["data"] == p.name:
+            L.append(f'      nextstate_type : {"data"};')
         L += sw_pin.get(p.name, [])
         L += [f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};"]
         if bias:
@@ -221,8 +263,9 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
                   f"      fall_capacitance : {f(c['fall_capacitance'], 'cap')};",
                   f"      fall_capacitance_range ({f(c['fall_range'][0], 'cap')}, {f(c['fall_range'][1], 'cap')});",
                   f"      max_transition : {f(i1[-1], 'index_t')};"]
+            L += constraint_lines(raw, p.name)
         if raw is not None and p.direction == "output":
-            L += [f'      function : "{cell.functions[p.name]}";',
+            L += [f'      function : "{output_function(cell, p.name)}";',
                   f"      max_capacitance : {f(i2[-1], 'index_c')};",
                   f"      min_capacitance : {f(i2[0], 'index_c')};"]
             for arc in raw["arcs"]:
@@ -230,12 +273,14 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
                     continue
                 t = arc["tables"]
                 L += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc['sense']};",
+                      f"        timing_type : {arc.get('type', 'combinational')};"]
                 for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    L += table(k, DELAY_T, i1, i2, t[k], "        ")
+                    if k in t:
+                        L += table(k, DELAY_T, i1, i2, t[k], "        ")
                 L.append("      }")
             for arc in raw["arcs"]:
-                if arc["out"] != p.name:
+                if arc["out"] != p.name or "rise_power" not in arc["tables"]:
                     continue
                 t = arc["tables"]
                 L += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
@@ -249,6 +294,8 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
 
 def library_text(corner: C.Corner, cells: list[C.CellInfo], raws: dict[str, dict]) -> str:
     i1, i2 = C.kit_indices(corner)
+    import seq
+    ci = seq.constraint_index(corner)
     name = corner.lib_name
     v = f"{corner.vdd:.2f}"
     L = [
@@ -302,6 +349,12 @@ def library_text(corner: C.Corner, cells: list[C.CellInfo], raws: dict[str, dict
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{csv(i1, "index_t")}");',
         f'    index_2 ("{csv(i2, "index_c")}");',
+        "  }",
+        f"  lu_table_template ({CONSTRAINT_T}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{csv(ci, "index_t")}");',
+        f'    index_2 ("{csv(ci, "index_t")}");',
         "  }",
         f"  power_lut_template ({POWER_T}) {{",
         "    variable_1 : input_transition_time;",

@@ -60,7 +60,8 @@ def timing_arcs(lib: C.LGroup, cell: str):
 
 
 def choose(lib: C.LGroup, cell: str, seed: int | None) -> tuple[Choice, dict]:
-    arcs = timing_arcs(lib, cell)
+    # delay arcs only (a sequential cell's setup / hold groups hold constraints)
+    arcs = [a for a in timing_arcs(lib, cell) if a[2].find("cell_rise") and a[2].find("cell_fall")]
     if not arcs:
         raise ValueError(f"{cell}: no timing arcs")
     rnd = random.Random(zlib.crc32(cell.encode()) if seed is None else seed)
@@ -69,6 +70,16 @@ def choose(lib: C.LGroup, cell: str, seed: int | None) -> tuple[Choice, dict]:
     i, j = rnd.randrange(len(i1)), rnd.randrange(len(i2))
     table = {k: C.table_of(t.one(k))[2][i][j] for k in KEYS}
     return Choice(cell, pin, out, t.attrs["timing_sense"], i, j, i1[i], i2[j]), table
+
+
+def choose_clock(lib: C.LGroup, cell: C.CellInfo, ch: Choice) -> tuple[Choice, dict]:
+    """The clock -> output arc of a sequential cell at the point of `ch`."""
+    for pin, out, t in timing_arcs(lib, cell.name):
+        if t.attrs.get("timing_type") == "rising_edge" and out == ch.out:
+            i1, i2, _ = C.table_of(t.one("cell_rise"))
+            table = {k: C.table_of(t.one(k))[2][ch.i][ch.j] for k in KEYS}
+            return Choice(cell.name, pin, out, t.attrs["timing_sense"], ch.i, ch.j, i1[ch.i], i2[ch.j]), table
+    raise ValueError(f"{cell.name}: no clock arc to {ch.out}")
 
 
 def sensitize(cell: C.CellInfo, pin: str, out: str) -> tuple[dict, int, int]:
@@ -152,6 +163,67 @@ def simulate_side(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path,
     return res
 
 
+def simulate_clock(cell: C.CellInfo, ch: Choice, corner: C.Corner, netlist: Path, work: Path) -> dict:
+    """A latch's or flip-flop's clock (enable) -> output arc, with a bench of
+    its own: one transient, clear / preset held inactive, a stored 0 first
+    (clock pulse with the data low), then the data high and the clock edge
+    under test (the output takes 1), then the data low and a second edge
+    (the output takes 0); load on the timed output only."""
+    st = cell.raw["state"]["attrs"]
+    clk = (st.get("clocked_on") or st.get("enable"))
+    data = (st.get("next_state") or st.get("data_in"))
+    V = corner.vdd
+    full = ch.slew * 1e-9 / 0.6
+    w = 1.0e-9 + 2 * full + 40e3 * ch.load * 1e-12
+    tc1 = 3.0e-9
+    tc2 = tc1 + full + w + full + 2.0e-9
+    tstop = tc2 + full + w
+    step = min(full / 200, 1e-12 + tstop / 4000)
+    ramp = 50e-12
+    waves = {}
+    for p in cell.inputs:
+        if p == clk:
+            pts = [(0, 0), (0.5e-9, 0), (0.5e-9 + ramp, 1), (1.5e-9, 1), (1.5e-9 + ramp, 0),
+                   (tc1, 0), (tc1 + full, 1), (tc1 + full + w, 1), (tc1 + 2 * full + w, 0),
+                   (tc2, 0), (tc2 + full, 1)]
+        elif p == data:
+            td = tc1 + 2 * full + w + 0.5e-9
+            pts = [(0, 0), (2.0e-9, 0), (2.0e-9 + ramp, 1), (td, 1), (td + ramp, 0)]
+        else:  # clear / preset: inactive
+            inactive = any(st.get(k) == "!" + p for k in ("clear", "preset"))
+            pts = [(0, int(inactive))]
+        waves[p] = " ".join(f"{t:.6e} {v * V:g}" for t, v in pts)
+    q_rises = ch.out == st["q"]
+    sub = C.parse_subckt(netlist.read_text(), cell.name)
+    C.write_spiceinit(work)
+    shutil.copyfile(netlist, work / "cell.spice")
+    L = CH.deck_header(f"FURL verify {cell.name} {ch.pin}->{ch.out}", corner, netlist.read_text())
+    L += [f"V_{p.lower()} in_{p.lower()} 0 PWL({w_})" for p, w_ in waves.items()]
+    L += [f"C_{o.lower()} out_{o.lower()} 0 {(ch.load * 1e-12 if o == ch.out else 0):.6e}" for o in cell.outputs]
+    L.append(CH.instance_line(sub, cell.name, cell.inputs, cell.outputs))
+    L += [".control", "set noaskquit", f"tran {step:.4e} {tstop:.6e} 0 {step:.4e}"]
+    o = f"v(out_{ch.out.lower()})"
+    res_keys = []
+    for n, (tc, up) in enumerate(((tc1, q_rises), (tc2, not q_rises))):
+        e = "rise" if up else "fall"
+        a, b = (0.2 * V, 0.8 * V) if up else (0.8 * V, 0.2 * V)
+        L += [f"meas tran d{n} trig v(in_{clk.lower()}) val={V / 2:g} rise=1 td={tc - 1e-12:.6e} "
+              f"targ {o} val={V / 2:g} {e}=1 td={tc - 1e-12:.6e}",
+              f"meas tran s{n} trig {o} val={a:g} {e}=1 td={tc - 1e-12:.6e} targ {o} val={b:g} {e}=1 td={tc - 1e-12:.6e}"]
+        res_keys.append(e)
+    L += ['echo "V $&d0 $&s0 $&d1 $&s1" > results.txt', "quit", ".endc", ".end", ""]
+    deck = work / "verify_clock.sp"
+    deck.write_text("\n".join(L))
+    (work / "results.txt").unlink(missing_ok=True)
+    CH.run_ngspice(deck)
+    v = [float(x) * 1e9 for x in (work / "results.txt").read_text().split()[1:]]
+    res = {}
+    for n, e in enumerate(res_keys):
+        res[f"cell_{e}"] = v[2 * n]
+        res[f"{e}_transition"] = v[2 * n + 1]
+    return res
+
+
 def verify(lib_path: Path, build: Path, cell_name: str | None = None, seed: int | None = None,
            tol: float = 0.10, work: Path | None = None) -> list[str]:
     """Re-simulate one arc of every timed cell (or of `cell_name`) of the
@@ -165,7 +237,15 @@ def verify(lib_path: Path, build: Path, cell_name: str | None = None, seed: int 
         ch, table = choose(lib, name, seed)
         netlist = build / "extract" / f"{name}.spice"
         with tempfile.TemporaryDirectory(dir=work) as td:
-            sim = simulate(cells[name], ch, corner, netlist, Path(td))
+            if cells[name].kind == "sequential":
+                ty = lib.one("cell", name).one("pin", ch.out)
+                if not any(t.attrs.get("timing_type") == "rising_edge" and t.attrs["related_pin"] == ch.pin
+                           for t in ty.find("timing")):
+                    # the seeded arc is a latch's transparent D -> Q or a clear: time the clock arc instead
+                    ch, table = choose_clock(lib, cells[name], ch)
+                sim = simulate_clock(cells[name], ch, corner, netlist, Path(td))
+            else:
+                sim = simulate(cells[name], ch, corner, netlist, Path(td))
         for k in KEYS:
             dev = sim[k] / table[k] - 1
             msg = (f"{name} {ch.pin}->{ch.out} {k} ({corner.name}) at slew {ch.slew:g} ns, load {ch.load:g} pF "

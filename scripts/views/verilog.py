@@ -38,8 +38,11 @@ def arc_delays(lib: C.LGroup, cell: str) -> dict[tuple[str, str], tuple[float, f
         return out
     for pin in cg[0].find("pin"):
         for t in pin.find("timing"):
-            _, _, r = C.table_of(t.one("cell_rise"))
-            _, _, fa = C.table_of(t.one("cell_fall"))
+            if not t.find("cell_rise") and not t.find("cell_fall"):
+                continue  # a constraint, not a path
+            # a clear / preset arc has one edge: it serves for both
+            r = C.table_of(t.one("cell_rise" if t.find("cell_rise") else "cell_fall"))[2]
+            fa = C.table_of(t.one("cell_fall" if t.find("cell_fall") else "cell_rise"))[2]
             out[(t.attrs["related_pin"], pin.args[0])] = (r[REF_SLEW_INDEX][REF_LOAD_INDEX],
                                                           fa[REF_SLEW_INDEX][REF_LOAD_INDEX])
     return out
@@ -51,8 +54,53 @@ def ps(ns: float) -> str:
     return str(int(round(ns * 1000)))
 
 
+def _cond(e: str) -> tuple[str, str]:
+    """`!X` -> (negedge, X == 0 test); `X` -> (posedge, X == 1 test)."""
+    n = e.lstrip("!")
+    return ("negedge " + n, f"!{n}") if e.startswith("!") else ("posedge " + n, n)
+
+
 def sequential_body(cell: C.CellInfo) -> list[str]:
-    raise NotImplementedError(f"{cell.name}: sequential cells have no Verilog model yet")
+    """The state as a `reg IQ` from the cells.json `state` (ff: edge-triggered
+    with asynchronous clear / preset; latch: level-sensitive)."""
+    st = cell.raw["state"]
+    a = st["attrs"]
+    asyn = [(k, _cond(a[k])) for k in ("clear", "preset") if k in a]
+    L = ["  reg IQ;"]
+    if st["kind"] == "ff":
+        ev = ["posedge " + a["clocked_on"]] + [c[0] for _, c in asyn]
+        L.append(f"  always @({' or '.join(ev)})")
+        first = True
+        for k, (_, test) in asyn:
+            L.append(f"    {'if' if first else 'else if'} ({test}) IQ <= 1'b{0 if k == 'clear' else 1};")
+            first = False
+        L.append(f"    {'' if first else 'else '}IQ <= {a['next_state']};")
+    else:
+        L.append("  /* verilator lint_off LATCH */  // a latch, as intended")
+        L.append("  always @*")
+        first = True
+        for k, (_, test) in asyn:
+            L.append(f"    {'if' if first else 'else if'} ({test}) IQ = 1'b{0 if k == 'clear' else 1};")
+            first = False
+        L.append(f"    {'if' if first else 'else if'} ({a['enable']}) IQ = {a['data_in']};")
+        L.append("  /* verilator lint_on LATCH */")
+    L.append(f"  assign {a['q']} = IQ;")
+    if "qn" in a:
+        L.append(f"  assign {a['qn']} = ~IQ;")
+    return L
+
+
+def specify_lines(cell: C.CellInfo, libs: dict[str, C.LGroup], senses: dict) -> list[str]:
+    """One path per Liberty delay arc, delays at the reference point."""
+    d = {k: arc_delays(libs[k], cell.name) for k in ("fast", "typ", "slow")}
+    if not d["typ"]:
+        return []
+    L = ["  specify"]
+    for (pin, out), _ in sorted(d["typ"].items()):
+        r = ":".join(ps(d[k][(pin, out)][0]) for k in ("fast", "typ", "slow"))
+        fa = ":".join(ps(d[k][(pin, out)][1]) for k in ("fast", "typ", "slow"))
+        L.append(f"    ({pin} => {out}) = ({r}, {fa});  // {senses[(cell.name, pin, out)]}")
+    return L + ["  endspecify"]
 
 
 def module_lines(cell: C.CellInfo, libs: dict[str, C.LGroup], senses: dict) -> list[str]:
@@ -78,16 +126,10 @@ def module_lines(cell: C.CellInfo, libs: dict[str, C.LGroup], senses: dict) -> l
     if cell.kind == "logic":
         for out, fn in cell.functions.items():
             L.append(f"  assign {out} = {C.parse_function(fn).verilog()};")
-        d = {k: arc_delays(libs[k], cell.name) for k in ("fast", "typ", "slow")}
-        if d["typ"]:
-            L += ["  specify"]
-            for (pin, out), _ in sorted(d["typ"].items()):
-                r = ":".join(ps(d[k][(pin, out)][0]) for k in ("fast", "typ", "slow"))
-                fa = ":".join(ps(d[k][(pin, out)][1]) for k in ("fast", "typ", "slow"))
-                L.append(f"    ({pin} => {out}) = ({r}, {fa});  // {senses[(cell.name, pin, out)]}")
-            L += ["  endspecify"]
+        L += specify_lines(cell, libs, senses)
     elif cell.kind == "sequential":
         L += sequential_body(cell)
+        L += specify_lines(cell, libs, senses)
     else:  # a physical cell's output with a Liberty function (a staged header's buffered enable)
         for pg in libs["typ"].find("cell"):
             if pg.args[0] != cell.name:
@@ -108,7 +150,8 @@ def verilog_text(build: Path, lib_dir: Path) -> str:
     for cg in libs["typ"].find("cell"):
         for pin in cg.find("pin"):
             for t in pin.find("timing"):
-                senses[(cg.args[0], t.attrs["related_pin"], pin.args[0])] = t.attrs["timing_sense"]
+                if "timing_sense" in t.attrs:
+                    senses[(cg.args[0], t.attrs["related_pin"], pin.args[0])] = t.attrs["timing_sense"]
     i1 = C.lib_floats(libs["typ"].one("lu_table_template", LB.DELAY_T).attrs["index_1"][0][0])
     i2 = C.lib_floats(libs["typ"].one("lu_table_template", LB.DELAY_T).attrs["index_2"][0][0])
     L = ["// FURL standard cells for IHP SG13G2: functional models.",

@@ -178,6 +178,24 @@ def test_swapped_inputs_of_asymmetric_cell(work):
     print("(i) caught by: LVS, function check")
 
 
+def test_swapped_inputs_of_flip_flop(work):
+    """(i) D and RESET_B of furl_dfrbp_1 swapped: LVS and the sequence check."""
+    build, repo = work
+    cell = "furl_dfrbp_1"
+    if not in_verilog(cell):
+        pytest.skip(f"{cell} has no module in views/verilog/furl.v yet (run views.py build)")
+    edit_cell(build, lambda ly, c: swap_labels(ly, c, "D", "RESET_B"), cell)
+    res = lvs_row(build, repo, cell)
+    shutil.copy(BUILD / "extract" / "furl_inv_1.spice", build / "extract")
+    f = function_check(build, cell)
+    print(f"(i) D/RESET_B labels swapped in {cell}: LVS -> {res}; function check -> "
+          + "; ".join(f"{r['corner']}: {r['message']}" for r in f["results"]))
+    assert res == "mismatch", "caught by LVS"
+    assert f["rc"] == 1 and not any(r["pass"] for r in f["results"]), "caught by the function check"
+    assert all("Verilog" in r["message"] for r in f["results"])
+    print("(i) caught by: LVS, function check")
+
+
 def test_swapped_input_output_labels(work):
     build, repo = work
     edit_cell(build, swap_labels)

@@ -51,6 +51,9 @@ def test_cell_group(cell):
             assert pgs.get("VDD") == "nwell" and pgs.get("VNB") == "pwell"
             for p in pins.values():
                 assert p.attrs["related_power_pin"] == "VDDV" and p.attrs["related_ground_pin"] == "VSS"
+            if ci.kind == "sequential":
+                check_sequential(ci, g, pins)
+                continue
             arcs = C.arcs_of(ci)
             got = {(t.attrs["related_pin"], p.args[0], t.attrs["timing_sense"]) for p in pins.values()
                    for t in p.find("timing")}
@@ -69,3 +72,47 @@ def test_cell_group(cell):
                 if p.attrs["direction"] == "input":
                     assert 0 < float(p.attrs["capacitance"]) < 0.1
 
+
+
+def check_sequential(ci, g, pins):
+    """A latch / flip-flop: its ff or latch group from the `state` line, outputs
+    IQ / IQN, a clock arc to every output, clear / preset arcs, setup and hold
+    on the data pin (3 x 3, setup + hold > 0 at every point: a capture window
+    of positive width), leakage per (data, stored value) state."""
+    st = ci.raw["state"]
+    a = st["attrs"]
+    grp = g.one(st["kind"])
+    assert grp.args == ["IQ", "IQN"]
+    for k in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):
+        if k in a:
+            assert str(grp.attrs[k]).strip('"') == a[k], k
+    clk = a.get("clocked_on") or a.get("enable")
+    data = a.get("next_state") or a.get("data_in")
+    outs = {a["q"]: "IQ", a.get("qn"): "IQN"}
+    for o, fn in outs.items():
+        if o is None:
+            continue
+        assert str(pins[o].attrs["function"]).strip('"') == fn
+        types = {(str(t.attrs["related_pin"]).strip('"'), t.attrs["timing_type"]) for t in pins[o].find("timing")}
+        assert (clk, "rising_edge") in types, types
+        for k in ("clear", "preset"):
+            if k in a:
+                assert any(r == a[k].lstrip("!") and ty in ("clear", "preset") for r, ty in types), types
+        for t in pins[o].find("timing"):
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if t.find(k):
+                    _, _, rows = C.table_of(t.one(k))
+                    assert len(rows) == 7 and all(len(r) == 7 and min(r) > 0 for r in rows)
+    edge = "rising" if st["kind"] == "ff" else "falling"
+    cons = {t.attrs["timing_type"]: t for t in pins[data].find("timing")}
+    assert set(cons) == {f"setup_{edge}", f"hold_{edge}"}, set(cons)
+    for k in ("rise_constraint", "fall_constraint"):
+        _, _, su = C.table_of(cons[f"setup_{edge}"].one(k))
+        _, _, ho = C.table_of(cons[f"hold_{edge}"].one(k))
+        assert len(su) == 3 and all(len(r) == 3 for r in su)
+        assert all(su[i][j] + ho[i][j] > 0 for i in range(3) for j in range(3)), (su, ho)
+    leaks = [lp.attrs.get("when") for lp in g.find("leakage_power")]
+    assert len(leaks) == 4 and all(a["q"] in w for w in leaks), leaks
+    for p in pins.values():
+        if p.attrs["direction"] == "input":
+            assert 0 < float(p.attrs["capacitance"]) < 0.1

@@ -136,6 +136,54 @@ def test_yosys_abc_maps_onto_furl_cells(tmp_path):
     assert cells and all(c.startswith("furl_") for c in cells), cells
 
 
+def test_yosys_maps_a_counter_with_furl_alone(tmp_path):
+    """Issue 9's goal: a counter (asynchronous reset, a flip-flop without
+    reset, a latch) mapped with `dfflibmap -liberty` and `abc -liberty` on
+    FURL's Liberty alone: only FURL cells remain, the 32 flip-flops are
+    furl_dfrbp_1, the 4 latch bits furl_dlhq_1; then Icarus runs the mapped
+    netlist on furl.v beside the RTL for 300 cycles and they agree."""
+    lib = LIBS["typ"]
+    src = C.REPO / "tests/cases/views/counter.v"
+    rc, out = run(["yosys", "-p", f"read_verilog {src}; synth -top counter; dfflibmap -liberty {lib}; "
+                   f"abc -liberty {lib}; opt_clean; stat; write_verilog -noattr -noexpr mapped.v"], tmp_path)
+    assert rc == 0, out[-3000:]
+    mapped = (tmp_path / "mapped.v").read_text()
+    cells = re.findall(r"^\s*(\w+)\s+\S+\s*\($", mapped, re.M)
+    assert cells and all(c.startswith("furl_") for c in cells), sorted(set(cells))
+    assert cells.count("furl_dfrbp_1") == 32, cells.count("furl_dfrbp_1")
+    assert cells.count("furl_dlhq_1") == 4, cells.count("furl_dlhq_1")
+    (tmp_path / "mapped.v").write_text(mapped.replace("module counter(", "module counter_gl("))
+    tb = """`timescale 1ps/1ps
+module tb;
+  reg clk = 0, rst_n = 1, en = 0, load = 0, gate = 0; reg [15:0] d = 0;
+  wire [15:0] q1, q2, s1, s2; wire [3:0] h1, h2;
+  counter rtl (.clk(clk), .rst_n(rst_n), .en(en), .load(load), .d(d), .gate(gate), .q(q1), .snap(s1), .held(h1));
+  counter_gl gl (.clk(clk), .rst_n(rst_n), .en(en), .load(load), .d(d), .gate(gate), .q(q2), .snap(s2), .held(h2));
+  integer k, bad = 0, x = 1;
+  initial begin
+    #1000 rst_n = 0;
+    #4000 rst_n = 1;
+    for (k = 0; k < 300; k = k + 1) begin
+      x = (x * 1103515245 + 12345) & 32'h7fffffff;
+      en = x[16] | x[17]; load = (k > 2) & x[18]; gate = x[19]; d = x[30:15];
+      #5000 clk = 1;
+      #5000 clk = 0;
+      if (k > 2 && (q1 !== q2 || s1 !== s2 || h1 !== h2)) bad = bad + 1;
+    end
+    $display("RESULT bad=%0d q=%0d", bad, q2);
+    $finish;
+  end
+endmodule
+"""
+    (tmp_path / "tb.v").write_text(tb)
+    rc, out = run(["iverilog", "-g2012", "-Ttyp", "-o", "tb.vvp", "tb.v", str(src), "mapped.v", str(VLOG)], tmp_path)
+    assert rc == 0, out[-3000:]
+    rc, out = run(["vvp", "-n", "tb.vvp"], tmp_path)
+    m = re.search(r"RESULT bad=(\d+) q=(\d+)", out)
+    assert rc == 0 and m, out[-2000:]
+    assert m.group(1) == "0" and int(m.group(2)) > 100, out[-2000:]
+
+
 @pytest.mark.parametrize("power", [False, True])
 def test_verilog_readers(tmp_path, power):
     d = ["-DUSE_POWER_PINS"] if power else []

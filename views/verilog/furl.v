@@ -374,6 +374,68 @@ endmodule
 `endcelldefine
 
 `celldefine
+module furl_dfrbp_1 (
+  CLK, D, Q, Q_N, RESET_B
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input CLK;
+  input D;
+  output Q;
+  output Q_N;
+  input RESET_B;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  reg IQ;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+  specify
+    (CLK => Q) = (281:415:640, 190:270:418);  // non_unate
+    (CLK => Q_N) = (159:224:342, 214:315:482);  // non_unate
+    (RESET_B => Q) = (126:176:259, 126:176:259);  // negative_unate
+    (RESET_B => Q_N) = (238:348:542, 238:348:542);  // negative_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_dlhq_1 (
+  D, GATE, Q
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input D;
+  input GATE;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  reg IQ;
+  /* verilator lint_off LATCH */  // a latch, as intended
+  always @*
+    if (GATE) IQ = D;
+  /* verilator lint_on LATCH */
+  assign Q = IQ;
+  specify
+    (D => Q) = (161:228:348, 173:257:390);  // positive_unate
+    (GATE => Q) = (149:208:313, 191:283:429);  // non_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module furl_inv_1 (
   A, Y
 `ifdef USE_POWER_PINS

@@ -48,6 +48,8 @@ pub struct LibCell {
     pub has_devices: bool,
     /// Output pin -> Liberty function of the inputs (e.g. `Y` -> `!A`).
     pub functions: std::collections::BTreeMap<String, String>,
+    /// What a latch or flip-flop stores (from its stick file's `state` line).
+    pub state: Option<crate::stick::State>,
 }
 
 /// Width in nm of `sites` sites.
@@ -192,20 +194,20 @@ pub fn tap(t: &Tech) -> LibCell {
     let strap = Rect::new(cx - hw, 0, cx + hw, h);
     c.add(Layer::Metal2, strap, Some("VDD"));
     add_pin(&mut c, "VDD", Direction::Inout, PinUse::Power, Layer::Metal2, strap);
-    LibCell { cell: c, class: CellClass::Welltap, sites, tapless: false, has_devices: false, functions: Default::default() }
+    LibCell { cell: c, class: CellClass::Welltap, sites, tapless: false, has_devices: false, functions: Default::default(), state: None }
 }
 
 /// `furl_fill_<n>`: the row frame only (rails, NWell, pSD band), `n` sites.
 pub fn fill(t: &Tech, sites: i64) -> LibCell {
     let c = frame(t, &format!("furl_fill_{sites}"), sites, None);
-    LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false, functions: Default::default() }
+    LibCell { cell: c, class: CellClass::Spacer, sites, tapless: true, has_devices: false, functions: Default::default(), state: None }
 }
 
 /// `furl_endcap`: one site closing a row; its NWell and pSD band carry the
 /// well past the last cell's PMOS (NW.c, pSD.c).
 pub fn endcap(t: &Tech) -> LibCell {
     let c = frame(t, "furl_endcap", 1, None);
-    LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false, functions: Default::default() }
+    LibCell { cell: c, class: CellClass::Endcap, sites: 1, tapless: true, has_devices: false, functions: Default::default(), state: None }
 }
 
 /// All cells drawn directly by code.

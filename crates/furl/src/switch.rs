@@ -332,6 +332,7 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
         tapless: true,
         has_devices: true,
         functions: Default::default(),
+        state: None,
     };
     (lc, spec)
 }

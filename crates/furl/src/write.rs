@@ -271,6 +271,10 @@ struct JsonCell<'a> {
     /// when true, so the views flow does not time it as logic.
     #[serde(skip_serializing_if = "std::ops::Not::not")]
     sequential: bool,
+    /// The `state` line of a latch or flip-flop (`ff` / `latch` and its
+    /// Liberty attributes).
+    #[serde(skip_serializing_if = "Option::is_none")]
+    state: Option<&'a crate::stick::State>,
     pins: Vec<JsonPin<'a>>,
 }
 
@@ -310,6 +314,7 @@ pub fn cells_json(tech: &Tech, cells: &[LibCell], max_tap_pitch_sites: i64) -> S
                     && lc.has_devices
                     && lc.functions.is_empty()
                     && lc.cell.pins.values().any(|p| p.direction == Direction::Output),
+                state: lc.state.as_ref(),
                 pins: lc
                     .cell
                     .pins

@@ -226,6 +226,17 @@ pub fn draw_dir(dir: &Path, t: &Tech) -> Result<Vec<Drawn>, DrawError> {
 /// first layout tried at the least width is returned.
 pub fn draw(p: &Placement, t: &Tech) -> Result<Drawn, DrawError> {
     let cell = p.header.name.clone();
+    match (&p.header.state, logic::is_sequential(p)) {
+        (None, true) => {
+            let m = "holds state (a feedback loop) but its stick file has no `state ff|latch ...` line";
+            return Err(DrawError::cell_err(&cell, m));
+        }
+        (Some(_), false) => {
+            let m = "has a `state` line but its transistors compute a Boolean function (no stored state)";
+            return Err(DrawError::cell_err(&cell, m));
+        }
+        _ => {}
+    }
     let ex = rules::extra(t)?;
     let packed = columns(p, t, &ex)?;
     let site = t.template.site_width.0;
@@ -1009,7 +1020,7 @@ fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2
             .collect(),
         access,
     };
-    let lib = LibCell { cell, class, sites, tapless: true, has_devices: true, functions };
+    let lib = LibCell { cell, class, sites, tapless: true, has_devices: true, functions, state: p.header.state.clone() };
     Ok((Drawn { lib, report, routes, grid: prob.spec, expected }, dt))
 }
 

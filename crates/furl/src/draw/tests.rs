@@ -333,3 +333,23 @@ fn draw_one() {
         Err(e) => println!("ERR {e}"),
     }
 }
+
+#[test]
+fn a_state_holding_cell_needs_its_state_line() {
+    let t = tech();
+    let f = root().join("cells/furl_dlhq_1.stick");
+    let d = draw(&placement(&f, &t), &t).unwrap();
+    assert_eq!(d.lib.state.as_ref().map(|s| s.kind.as_str()), Some("latch"));
+    assert!(d.lib.functions.is_empty());
+    // Without the line: an error naming the cell.
+    let text = std::fs::read_to_string(&f).unwrap().replace("state latch enable=GATE data_in=D q=Q\n", "");
+    let sc = stick::parse_str(&text, &f, &t).unwrap();
+    let e = draw(&crate::place::place(&sc, &t).unwrap(), &t).err().expect("must fail").to_string();
+    assert!(e.contains("furl_dlhq_1") && e.contains("no `state ff|latch ...` line"), "{e}");
+    // A `state` line on a combinational cell is refused too.
+    let f = root().join("cells/furl_inv_1.stick");
+    let text = std::fs::read_to_string(&f).unwrap().replace("order auto", "order auto\nstate latch enable=A data_in=A q=Y");
+    let sc = stick::parse_str(&text, &f, &t).unwrap();
+    let e = draw(&crate::place::place(&sc, &t).unwrap(), &t).err().expect("must fail").to_string();
+    assert!(e.contains("furl_inv_1") && e.contains("Boolean function"), "{e}");
+}

@@ -183,6 +183,31 @@ pub struct Header {
     /// Width in placement sites, if the file fixes it.
     pub width_sites: Option<u32>,
     pub order: Order,
+    /// The stored state of a latch or flip-flop (`state` line), if any.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub state: Option<State>,
+}
+
+/// `state ff|latch key=value ...`: what a state-holding cell stores, in
+/// Liberty's terms (ff: `clocked_on`, `next_state`, optional `clear`,
+/// `preset`; latch: `enable`, `data_in`, optional `clear`, `preset`), and which
+/// outputs carry it (`q=` the state, `qn=` its complement).  Values are an
+/// input port name, optionally negated with `!`; `q`/`qn` name output ports.
+/// The transistors cannot tell this (a state is not a Boolean function of
+/// the inputs); the views flow characterizes it and the function check
+/// simulates it, so a wrong line is caught there.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct State {
+    /// `ff` or `latch`.
+    pub kind: String,
+    pub attrs: BTreeMap<String, String>,
+}
+
+impl State {
+    pub const KINDS: [(&'static str, &'static [&'static str], &'static [&'static str]); 2] = [
+        ("ff", &["clocked_on", "next_state", "q"], &["clear", "preset", "qn"]),
+        ("latch", &["enable", "data_in", "q"], &["clear", "preset", "qn"]),
+    ];
 }
 
 /// A port (its name is its net).
@@ -400,6 +425,7 @@ struct Parser<'t> {
     class: Option<(CellClass, Tok)>,
     width: Option<(u32, Tok)>,
     order: Option<(Order, Tok)>,
+    state: Option<(Vec<Tok>, Tok)>,
     ports: Vec<RawPort>,
     nets: Vec<Tok>,
     devices: Vec<RawDevice>,
@@ -422,6 +448,7 @@ impl<'t> Parser<'t> {
             class: None,
             width: None,
             order: None,
+            state: None,
             ports: Vec::new(),
             nets: Vec::new(),
             devices: Vec::new(),
@@ -550,6 +577,13 @@ impl<'t> Parser<'t> {
                 };
                 self.order = Some((o, kw.clone()));
             }
+            "state" => {
+                self.once(&self.state, &kw)?;
+                if rest.is_empty() {
+                    return Err(self.end_of(&kw, "`ff` or `latch`, then key=value pairs"));
+                }
+                self.state = Some((rest.to_vec(), kw.clone()));
+            }
             "port" => self.port(&toks)?,
             "net" => {
                 if rest.is_empty() {
@@ -580,11 +614,51 @@ impl<'t> Parser<'t> {
             _ => {
                 return Err(self.syntax(
                     &kw,
-                    "a statement: cell, class, width, order, port, net, device or stick",
+                    "a statement: cell, class, width, order, state, port, net, device or stick",
                 ))
             }
         }
         Ok(())
+    }
+
+    /// Checks a `state` line against the ports.
+    fn state_of(&self, toks: &[Tok], ports: &[Port]) -> Result<State, StickError> {
+        let kinds: Vec<&str> = State::KINDS.iter().map(|k| k.0).collect();
+        let exp_kind = format!("a state kind: {}", kinds.join(" or "));
+        let kind = &toks[0];
+        let (_, need, opt) = State::KINDS
+            .iter()
+            .find(|k| k.0 == kind.text)
+            .ok_or_else(|| self.syntax(kind, exp_kind.clone()))?;
+        let keys: Vec<&str> = need.iter().chain(opt.iter()).copied().collect();
+        let exp_kv = format!("key=value with a key of {}", keys.join(", "));
+        let mut attrs = BTreeMap::new();
+        for t in &toks[1..] {
+            let (k, v) = t.text.split_once('=').ok_or_else(|| self.syntax(t, exp_kv.clone()))?;
+            if !keys.contains(&k) {
+                return Err(self.syntax(t, exp_kv.clone()));
+            }
+            if attrs.contains_key(k) {
+                return Err(StickError::Duplicate { at: self.at(t), what: "state key".into(), name: k.into(), first_line: t.line });
+            }
+            let output = k == "q" || k == "qn";
+            let name = if output { v } else { v.strip_prefix('!').unwrap_or(v) };
+            let dir = if output { Direction::Output } else { Direction::Input };
+            let ok = ports.iter().any(|p| p.name == name && p.direction == dir && p.rail.is_none());
+            if !ok {
+                let want = if output { "an output port" } else { "an input port, optionally negated with `!`" };
+                return Err(StickError::Syntax {
+                    at: self.loc(t.line, t.col + k.len() + 1),
+                    found: show(v),
+                    expected: format!("{want} for `{k}=`"),
+                });
+            }
+            attrs.insert(k.to_string(), v.to_string());
+        }
+        if let Some(k) = need.iter().find(|k| !attrs.contains_key(**k)) {
+            return Err(StickError::Missing { at: self.at(kind), what: format!("`{k}=` on the `state {}` line", kind.text) });
+        }
+        Ok(State { kind: kind.text.clone(), attrs })
     }
 
     fn port(&mut self, toks: &[Tok]) -> Result<(), StickError> {
@@ -730,7 +804,9 @@ impl<'t> Parser<'t> {
             class,
             width_sites: self.width.as_ref().map(|(w, _)| *w),
             order: self.order.as_ref().map_or(Order::Auto, |(o, _)| *o),
+            state: None,
         };
+        let mut header = header;
 
         // Ports and their rails.
         let mut ports = Vec::new();
@@ -776,6 +852,9 @@ impl<'t> Parser<'t> {
                 }
             };
             ports.push(Port { name: p.name.text.clone(), direction: p.direction, use_: p.use_, rail, at: self.at(&p.name) });
+        }
+        if let Some((toks, _)) = &self.state {
+            header.state = Some(self.state_of(toks, &ports)?);
         }
         let rail_net = |r: Rail| ports.iter().find(|p| p.rail == Some(r)).map(|p| p.name.clone());
         let known_net = |n: &str| ports.iter().any(|p| p.name == n) || self.nets.iter().any(|t| t.text == n);

@@ -45,7 +45,7 @@ fn valid_files_parse() {
 fn inverter_parses_as_written() {
     let t = tech();
     let c = parse_file(&cases().join("furl_inv_1.stick"), &t).unwrap();
-    assert_eq!(c.header, Header { name: "furl_inv_1".into(), class: CellClass::Core, width_sites: None, order: Order::Auto });
+    assert_eq!(c.header, Header { name: "furl_inv_1".into(), class: CellClass::Core, width_sites: None, order: Order::Auto, state: None });
     assert_eq!(c.ports.len(), 5);
     assert_eq!(c.rail_port(Rail::Vdd).map(|p| p.name.as_str()), Some("VDD"));
     let mp = c.device("MP").unwrap();
@@ -165,6 +165,31 @@ fn width_and_order_header() {
     assert_eq!((c.header.width_sites, c.header.order), (Some(3), Order::Fixed));
     assert!(err(&inv.replace("width 3", "width 0")).contains("whole number >= 1"));
     assert!(err(&inv.replace("width 3", "width 3\nwidth 4")).contains("duplicate header line `width`"));
+}
+
+#[test]
+fn state_line() {
+    // The inverter stands in for a cell with a clock: only the line's checks are exercised here.
+    let inv = inv_text();
+    let with = |line: &str| inv.replace("order auto", &format!("order auto\n{line}"));
+    let c = parse_str(&with("state latch enable=A data_in=A q=Y"), Path::new("t.stick"), &tech()).unwrap();
+    let st = c.header.state.expect("state");
+    assert_eq!(st.kind, "latch");
+    assert_eq!(st.attrs["enable"], "A");
+    assert_eq!(st.attrs["q"], "Y");
+    let c = parse_str(&with("state ff clocked_on=A next_state=A clear=!A q=Y"), Path::new("t.stick"), &tech()).unwrap();
+    assert_eq!(c.header.state.expect("state").attrs["clear"], "!A");
+    assert!(err(&with("state")).contains("expected `ff` or `latch`"));
+    assert!(err(&with("state flop q=Y")).contains("expected a state kind: ff or latch"));
+    assert!(err(&with("state ff clocked_on=A next_state=A q=Y reset=A")).contains("t.stick:5:"));
+    assert!(err(&with("state ff clocked_on=A next_state=A q=Y reset=A")).contains("key=value with a key of"));
+    let e = err(&with("state ff clocked_on=Y next_state=A q=Y"));
+    assert!(e.contains("t.stick:5:21:") && e.contains("an input port") && e.contains("`clocked_on=`"), "{e}");
+    assert!(err(&with("state ff clocked_on=A next_state=A q=A")).contains("an output port for `q=`"));
+    assert!(err(&with("state ff clocked_on=A q=Y")).contains("missing `next_state=` on the `state ff` line"));
+    assert!(err(&with("state ff clocked_on=A next_state=A q=Y q=Y")).contains("duplicate state key `q`"));
+    assert!(err(&with("state latch enable=A data_in=A q=Y\nstate latch enable=A data_in=A q=Y"))
+        .contains("duplicate header line `state`"));
 }
 
 /// A small deterministic PRNG (xorshift64*), so the tests need no crate.

@@ -1,0 +1,570 @@
+"""Sequential characterization (views flow, step 2 for latches and flip-flops).
+
+A cell whose stick file has a `state ff|latch ...` line (cells.json `state`)
+is characterized here instead of by the combinational sweep of char.py.
+Everything is measured on the Magic-extracted netlist in ngspice, at the
+kit's indices, with the same thresholds as char.py (delay 50 % -> 50 %,
+transition 20 % -> 80 %, slew = 20-80 % of a linear ramp):
+
+  * clock -> output (`rising_edge`, non_unate): a flip-flop's clock, or a
+    latch's enable, rises with the table's slew after the data input has been
+    set; both output edges in one transient (capture 1, then capture 0);
+    7 x 7 table (clock slew x output load), load on the timed output only;
+  * data -> output of a latch (`combinational`, positive_unate) while it is
+    transparent: 7 x 7 (data slew x load);
+  * clear / preset -> output: a flip-flop that holds 1 (clear) or 0 (preset)
+    is cleared / preset by the pin's active edge; `clear` on the output that
+    falls, `preset` on the one that rises (the kit's convention); 7 x 7;
+  * setup and hold of the data input against the active clock edge (rising
+    for a flip-flop, the closing falling edge for a latch), for a rising and a
+    falling data edge: 4 x 4 tables on the kit's constraint index
+    (constrained pin slew x related pin slew).  Each entry is the smallest
+    offset that passes, found by bisection to BISECT_TOL between bounds that
+    are checked to fail and to pass.  Pass criterion: the captured value is
+    right at the end and stays on its side of 50 %, and the flip-flop's clock
+    -> output delay (for a latch setup, the data -> output delay) is at most
+    PUSHOUT x the delay at a generous offset; a latch hold passes when the
+    output never moves more than GLITCH x VDD from the held value;
+  * input capacitance: charge of each input's source while it alone toggles
+    (the others quiet: clock low, data low, clear/preset inactive);
+  * leakage: static power after settling in each (data, stored value)
+    state with the clock low and clear/preset inactive.
+Internal power, recovery/removal of clear/preset and minimum pulse widths are
+not measured (not written to the Liberty either: nothing is faked).
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common as C  # noqa: E402
+import char as CH  # noqa: E402
+
+PUSHOUT = 1.10
+GLITCH = 0.10
+BISECT_TOL = 4e-12
+OFF_LO, OFF_HI = -1.0e-9, 2.5e-9  # constraint search range (s), widened by the longer ramp
+CONSTRAINT_STEP = 5e-12  # largest time step of the constraint runs
+CONSTRAINT_POINTS = (0, 1, 3)  # of the kit's 4-point constraint index: 3 x 3 tables
+DEF_SLEW_INDEX = 1   # slew of inputs that are not swept (kit index_1[1])
+CONSTRAINT_LOAD_INDEX = 1
+SENTINEL = -1e30
+LEAK_SETTLE, LEAK_STEP = 2e-6, 2e-9
+
+
+@dataclass
+class Seq:
+    kind: str              # ff / latch
+    clock: str             # clocked_on / enable
+    data: str              # next_state / data_in
+    q: str
+    qn: str | None
+    clear: str | None = None
+    clear_low: bool = False
+    preset: str | None = None
+    preset_low: bool = False
+
+    @property
+    def outputs(self) -> list[str]:
+        return [self.q] + ([self.qn] if self.qn else [])
+
+
+def seq_of(cell: C.CellInfo) -> Seq:
+    st = cell.raw.get("state")
+    if not st:
+        raise ValueError(f"{cell.name}: cells.json has no `state` (add a `state ff|latch ...` line to its stick file)")
+    a = st["attrs"]
+    ck = a.get("clocked_on") or a.get("enable")
+    dt = a.get("next_state") or a.get("data_in")
+    for k, v in (("clock", ck), ("data", dt)):
+        if v.startswith("!"):
+            raise NotImplementedError(f"{cell.name}: a negated {k} ({v}) is not characterized yet (seq.py)")
+    s = Seq(st["kind"], ck, dt, a["q"], a.get("qn"))
+    for k in ("clear", "preset"):
+        v = a.get(k)
+        if v:
+            setattr(s, k, v.lstrip("!"))
+            setattr(s, k + "_low", v.startswith("!"))
+    return s
+
+
+def state_function(s: Seq) -> dict[str, str]:
+    f = {s.q: "IQ"}
+    if s.qn:
+        f[s.qn] = "IQN"
+    return f
+
+
+def constraint_index(corner: C.Corner) -> list[float]:
+    """Points CONSTRAINT_POINTS of the kit's CONSTRAINT_4x4 index (ns)."""
+    lib = C.parse_liberty((C.KIT_LIB_DIR / corner.kit_lib).read_text())
+    ci = C.lib_floats(lib.one("lu_table_template", "CONSTRAINT_4x4").attrs["index_1"][0][0])
+    return [ci[k] for k in CONSTRAINT_POINTS]
+
+
+# --------------------------------------------------------------------------- waveforms
+@dataclass
+class Job:
+    """One transient: input waveforms (value at t=0 and edges with 50 % time,
+    target value and 20-80 % slew), output loads, end time, measurements
+    (name -> ngspice `meas` body)."""
+    key: str
+    init: dict[str, int]
+    edges: dict[str, list[tuple[float, int, float]]] = field(default_factory=dict)
+    loads: dict[str, float] = field(default_factory=dict)
+    tend: float = 0.0
+    meas: dict[str, str] = field(default_factory=dict)
+    info: dict = field(default_factory=dict)  # values known on the Python side (edge times)
+    tmax: float = 2e-12  # largest time step
+
+    def step(self, slew: float, settle: float) -> None:
+        """The time step of char.py: 0.5 % of the ramp and of the settling window."""
+        self.tmax = min(slew / 0.6 / 50, settle / 400)
+
+    def edge(self, pin: str, t50: float, v: int, slew: float) -> None:
+        self.edges.setdefault(pin, []).append((t50, v, slew))
+
+
+def pwl(j: Job, pin: str, vdd: float) -> str:
+    v = j.init[pin]
+    pts = [(0.0, v)]
+    for t50, nv, slew in sorted(j.edges.get(pin, [])):
+        r = slew / 0.6
+        a = t50 - r / 2
+        if a <= pts[-1][0]:
+            raise ValueError(f"{j.key}: edges of {pin} overlap at {t50:.3e}")
+        pts += [(a, v), (a + r, nv)]
+        v = nv
+    return " ".join(f"{t:.6e} {x * vdd:g}" for t, x in pts)
+
+
+def job_lines(cell: C.CellInfo, j: Job, k: int, vdd: float) -> list[str]:
+    L = [f"alter @V_{p.lower()}[pwl] = [ {pwl(j, p, vdd)} ]" for p in cell.inputs]
+    L += [f"alter C_{o.lower()} = {j.loads.get(o, 0.0):.6e}" for o in cell.outputs]
+    L.append(f"tran {j.tmax:.4e} {j.tend:.6e} 0 {j.tmax:.4e}")
+    names = list(j.meas)
+    # a failed `meas` leaves no vector: a sentinel first (read back as None)
+    L += [f"let {n} = {SENTINEL:g}" for n in names]
+    for n in names:
+        L.append(f"meas tran {n} {j.meas[n]}")
+    L.append(f'echo "R {k} ' + " ".join(f"{n}=$&{n}" for n in names) + '" >> results.txt')
+    L.append("destroy all")
+    return L
+
+
+def deck(cell: C.CellInfo, sub: C.Subckt, netlist_text: str, corner: C.Corner, jobs: list[Job]) -> str:
+    L = CH.deck_header(f"FURL sequential characterization {cell.name} {corner.name}", corner, netlist_text)
+    for p in cell.inputs:
+        L.append(f"V_{p.lower()} in_{p.lower()} 0 PWL(0 0 1 0)")
+    for o in cell.outputs:
+        L.append(f"C_{o.lower()} out_{o.lower()} 0 1e-15")
+    L.append(CH.instance_line(sub, cell.name, cell.inputs, cell.outputs))
+    L += [".control", "set noaskquit"]
+    for k, j in enumerate(jobs):
+        L += job_lines(cell, j, k, corner.vdd)
+    L += ['echo "END" >> results.txt', "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def run_jobs(cell, sub, netlist_text, corner, jobs: list[Job], d: Path, tag: str) -> list[dict]:
+    dk = d / f"{tag}.sp"
+    dk.write_text(deck(cell, sub, netlist_text, corner, jobs))
+    (d / "results.txt").unlink(missing_ok=True)
+    CH.run_ngspice(dk)
+    out: list[dict] = [{} for _ in jobs]
+    end = False
+    for ln in (d / "results.txt").read_text().splitlines():
+        t = ln.split()
+        if t and t[0] == "R":
+            k = int(t[1])
+            vals = {n: CH._num(v) for n, v in (x.split("=", 1) for x in t[2:])}
+            vals = {n: (None if v is None or v == SENTINEL else v) for n, v in vals.items()}
+            out[k] = {**jobs[k].info, **vals}
+        elif t and t[0] == "END":
+            end = True
+    if not end:
+        raise RuntimeError(f"{dk}: ngspice stopped before the end")
+    return out
+
+
+# --------------------------------------------------------------------------- benches
+class Bench:
+    """Builds the transients of one cell at one corner."""
+
+    def __init__(self, cell: C.CellInfo, s: Seq, corner: C.Corner):
+        self.cell, self.s, self.corner = cell, s, corner
+        self.V = corner.vdd
+        i1, i2 = C.kit_indices(corner)
+        self.i1, self.i2 = i1, i2
+        self.ds = i1[DEF_SLEW_INDEX] * 1e-9  # default slew
+
+    def quiet(self) -> dict[str, int]:
+        """Clock low, data low, clear / preset inactive."""
+        init = {p: 0 for p in self.cell.inputs}
+        if self.s.clear:
+            init[self.s.clear] = int(self.s.clear_low)
+        if self.s.preset:
+            init[self.s.preset] = int(self.s.preset_low)
+        return init
+
+    def store(self, j: Job, value: int, t0: float = 0.2e-9, settle: float = 0.6e-9) -> float:
+        """A clock pulse at t0 with the data at `value`: the cell then holds
+        it; returns the time by which everything is settled."""
+        ds = self.ds
+        if value:
+            j.edge(self.s.data, t0, 1, ds)
+        t = t0 + 0.4e-9
+        j.edge(self.s.clock, t, 1, ds)
+        j.edge(self.s.clock, t + settle, 0, ds)
+        return t + 2 * settle
+
+    def cross(self, out: str, rising: bool, td: float, n: str) -> dict[str, str]:
+        V, o = self.V, f"v(out_{out.lower()})"
+        e = "rise" if rising else "fall"
+        lo, hi = (0.2 * V, 0.8 * V) if rising else (0.8 * V, 0.2 * V)
+        return {f"t{n}": f"when {o}={0.5 * V:g} {e}=1 td={td:.6e}",
+                f"a{n}": f"when {o}={lo:g} {e}=1 td={td:.6e}",
+                f"b{n}": f"when {o}={hi:g} {e}=1 td={td:.6e}"}
+
+    def final(self, out: str, t: float, n: str, tmax: float = 0.0) -> dict[str, str]:
+        """The mean over the 20 ps (at least 4 time steps) before `t` (a
+        `find at=` the end time can fail)."""
+        w = max(20e-12, 4 * tmax)
+        return {f"y{n}": f"avg v(out_{out.lower()}) from={t - w:.6e} to={t:.6e}"}
+
+    def measure(self, j: Job, edges: list[tuple[float, float, float, bool]]) -> None:
+        """Per output edge (input ramp start, 50 % time, end of the window,
+        Q rises): the output crossings and final values of every output."""
+        s = self.s
+        for e, (start, t50, end, up) in enumerate(edges):
+            for k, out in enumerate(s.outputs):
+                rising = up if out == s.q else not up
+                j.meas.update(self.cross(out, rising, start, f"{k}{e}") | self.final(out, end - 1e-13, f"{k}{e}", j.tmax))
+                j.info[f"r{k}{e}"] = int(rising)
+            j.info[f"ref{e}"] = t50
+
+    # clock (enable) -> outputs, both edges; every output carries the load (the
+    # outputs have drivers of their own, see cells/*.cdl)
+    def clock_job(self, slew: float, load: float, settle: float) -> Job:
+        s = self.s
+        j = Job(f"clk {slew:g} {load:g}", self.quiet(), loads={o: load for o in s.outputs})
+        j.step(slew, settle)
+        t = self.store(j, 0, settle=CH.default_settle(self.ds, load))
+        j.edge(s.data, t, 1, self.ds)
+        r = slew / 0.6
+        tc1 = t + self.ds / 0.6 + 0.5e-9 + r / 2
+        j.edge(s.clock, tc1, 1, slew)
+        e1 = tc1 + r / 2 + settle
+        j.edge(s.clock, e1 + r / 2, 0, slew)
+        td = e1 + r + 0.1e-9 + self.ds / 0.6
+        j.edge(s.data, td, 0, self.ds)
+        tc2 = td + self.ds / 0.6 + 0.5e-9 + r / 2
+        j.edge(s.clock, tc2, 1, slew)
+        j.tend = tc2 + r / 2 + settle
+        self.measure(j, [(tc1 - r / 2, tc1, e1, True), (tc2 - r / 2, tc2, j.tend, False)])
+        return j
+
+    # latch data -> outputs while transparent
+    def data_job(self, slew: float, load: float, settle: float) -> Job:
+        s = self.s
+        j = Job(f"data {slew:g} {load:g}", self.quiet(), loads={o: load for o in s.outputs})
+        j.step(slew, settle)
+        j.edge(s.clock, 0.2e-9, 1, self.ds)
+        r = slew / 0.6
+        t1 = 0.2e-9 + self.ds / 0.6 + settle + r / 2
+        j.edge(s.data, t1, 1, slew)
+        e1 = t1 + r / 2 + settle
+        t2 = e1 + r / 2
+        j.edge(s.data, t2, 0, slew)
+        j.tend = t2 + r / 2 + settle
+        self.measure(j, [(t1 - r / 2, t1, e1, True), (t2 - r / 2, t2, j.tend, False)])
+        return j
+
+    # clear / preset -> outputs, one edge
+    def async_job(self, pin: str, slew: float, load: float, settle: float) -> Job:
+        s = self.s
+        clear = pin == s.clear
+        low = s.clear_low if clear else s.preset_low
+        j = Job(f"{pin} {slew:g} {load:g}", self.quiet(), loads={o: load for o in s.outputs})
+        j.step(slew, settle)
+        t = self.store(j, 1 if clear else 0, settle=CH.default_settle(self.ds, load))
+        r = slew / 0.6
+        ta = t + r / 2
+        j.edge(pin, ta, 0 if low else 1, slew)
+        j.tend = ta + r / 2 + settle
+        self.measure(j, [(ta - r / 2, ta, j.tend, not clear)])
+        return j
+
+    # setup / hold: data edge at offset from the active clock edge
+    def constraint_job(self, check: str, rise: bool, cslew: float, dslew: float, off: float) -> Job:
+        """check `setup`: the data edge comes `off` before the clock edge and
+        must be captured; `hold`: it comes `off` after and must not be."""
+        s = self.s
+        load = self.i2[CONSTRAINT_LOAD_INDEX] * 1e-12
+        j = Job(f"{check} {'rise' if rise else 'fall'} {cslew:g} {dslew:g} {off:g}", self.quiet(),
+                loads={s.q: load})
+        new = int(rise)          # the value the data edge goes to
+        rc, rd = cslew / 0.6, dslew / 0.6
+        if s.kind == "ff":
+            # setup: hold the old value (1 - new), data moves to `new` before the edge;
+            # hold: hold (1 - old) with old = 1 - new at the data input, which moves after the edge
+            old_q = 1 - new if check == "setup" else new
+            t = self.store(j, old_q)
+            if check == "hold":  # store() leaves the data at old_q = new
+                j.edge(s.data, t, 1 - new, self.ds)
+            base = t + self.ds / 0.6 + 0.5e-9
+            delta = -off if check == "setup" else off  # data edge - clock edge
+            tc = base + max(rc / 2, rd / 2 - delta)
+            j.edge(s.clock, tc, 1, cslew)
+            td = tc + delta
+            j.edge(s.data, td, new, dslew)
+            expect = new if check == "setup" else 1 - new
+            tmove = tc - rc / 2
+        else:
+            # latch: transparent from the start (enable high, data at its first value),
+            # closes at tc (enable falls)
+            first = 1 - new
+            if first:
+                j.init[s.data] = 1
+            j.edge(s.clock, 0.2e-9, 1, self.ds)
+            base = 0.2e-9 + self.ds / 0.6 + 0.8e-9
+            delta = -off if check == "setup" else off
+            tc = base + max(rc / 2, rd / 2 - delta)
+            j.edge(s.clock, tc, 0, cslew)
+            td = tc + delta
+            j.edge(s.data, td, new, dslew)
+            expect = new if check == "setup" else first
+            tmove = td - rd / 2
+        j.tend = max(tc + rc / 2, td + rd / 2) + 1.5e-9
+        j.tmax = CONSTRAINT_STEP
+        o = f"v(out_{s.q.lower()})"
+        j.meas.update(self.final(s.q, j.tend - 1e-13, "0", j.tmax))
+        j.meas["mx"] = f"max {o} from={tmove:.6e} to={j.tend - 1e-13:.6e}"
+        j.meas["mn"] = f"min {o} from={tmove:.6e} to={j.tend - 1e-13:.6e}"
+        if not (s.kind == "latch" and check == "hold"):
+            j.meas.update(self.cross(s.q, expect == 1, tmove, "0"))
+        j.info["ref0"] = tc if s.kind == 'ff' else td
+        j.info["exp"] = expect
+        return j
+
+    def cap_job(self, pin: str) -> Job:
+        j = Job(f"cap {pin}", self.quiet())
+        v0 = j.init[pin]
+        t = self.store(j, 0) if pin != self.s.clock else 1.4e-9
+        r = self.ds / 0.6
+        j.edge(pin, t + r / 2, 1 - v0, self.ds)
+        t2 = t + r + 1.0e-9
+        j.edge(pin, t2 + r / 2, v0, self.ds)
+        j.tend = t2 + r + 1.0e-9
+        src = f"i(v_{pin.lower()})"
+        j.meas["q0"] = f"integ {src} from={t:.6e} to={t2:.6e}"
+        j.meas["q1"] = f"integ {src} from={t2:.6e} to={j.tend:.6e}"
+        j.info["rise0"] = 1 - v0
+        return j
+
+    def leak_job(self, data: int, q: int) -> Job:
+        j = Job(f"leak d={data} q={q}", self.quiet())
+        t = self.store(j, q)
+        if data != q:
+            j.edge(self.s.data, t, data, self.ds)
+        # nodes between stacked off transistors settle through leakage alone:
+        # microseconds (2 us here, in steps of up to LEAK_STEP once quiet)
+        j.tend = t + LEAK_SETTLE
+        j.tmax = LEAK_STEP
+        hi = dict(j.init)
+        hi[self.s.data] = data
+        srcs = ["vvdd", "vvddv"] + [f"v_{p.lower()}" for p in self.cell.inputs if hi[p]]
+        # currents at the end of the run: a settled DC state (the latch is closed);
+        # static power = -V * (sum of the currents of the sources at V)
+        t1 = j.tend - 1e-12
+        j.meas.update({f"c{k}": f"avg i({x}) from={t1 - 20e-9:.6e} to={t1:.6e}" for k, x in enumerate(srcs)})
+        j.meas.update(self.final(self.s.q, t1, "0", j.tmax))
+        return j
+
+
+# --------------------------------------------------------------------------- measurement
+def delay_tables(b: Bench, kind: str, pin: str, run) -> dict[str, dict]:
+    """7 x 7 tables of the arcs from `pin` (kind clock / data / async) to
+    every output: {output: {cell_rise: rows, ...}}."""
+    i1, i2 = b.i1, b.i2
+    outs = b.s.outputs
+    edges = 1 if kind == "async" else 2
+    names = [f"{k}{e}" for k in range(len(outs)) for e in range(edges)]
+    pts = {(i, jx): CH.default_settle(i1[i] * 1e-9, i2[jx] * 1e-12) for i in range(len(i1)) for jx in range(len(i2))}
+    res = {}
+    for attempt in range(CH.SETTLE_RETRIES + 1):
+        todo = [k for k in pts if k not in res]
+        if not todo:
+            break
+        jobs = []
+        for (i, jx) in todo:
+            sl, cl, st = i1[i] * 1e-9, i2[jx] * 1e-12, pts[(i, jx)]
+            jobs.append(b.clock_job(sl, cl, st) if kind == "clock" else
+                        b.data_job(sl, cl, st) if kind == "data" else b.async_job(pin, sl, cl, st))
+        for (i, jx), v in zip(todo, run(jobs, f"{kind}_{pin}_{attempt}")):
+            ok = all(v.get(f"{x}{n}") is not None for n in names for x in "taby") and \
+                all(abs(v[f"y{n}"] - b.V * v[f"r{n}"]) < 0.01 * b.V for n in names)
+            if ok:
+                res[(i, jx)] = v
+            else:
+                pts[(i, jx)] *= 4
+    if len(res) != len(pts):
+        bad = sorted(set(pts) - set(res))
+        raise RuntimeError(f"{b.cell.name} {b.corner.name}: {kind} {pin}: points {bad[:4]} did not settle "
+                           f"(build/char/{b.cell.name}/{b.corner.name})")
+    out = {}
+    for k, o in enumerate(outs):
+        tab = {t: [[None] * len(i2) for _ in i1] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for (i, jx), v in res.items():
+            for e in range(edges):
+                n = f"{k}{e}"
+                ed = "rise" if v[f"r{n}"] else "fall"
+                tab[f"cell_{ed}"][i][jx] = (v[f"t{n}"] - v[f"ref{e}"]) * 1e9
+                tab[f"{ed}_transition"][i][jx] = abs(v[f"b{n}"] - v[f"a{n}"]) * 1e9
+        out[o] = {t: rows for t, rows in tab.items() if rows[0][0] is not None}
+    return out
+
+
+def passes(b: Bench, check: str, v: dict, ref: float | None) -> bool:
+    V = b.V
+    exp = v.get("exp")
+    if exp is None or v.get("y0") is None or v.get("mx") is None:
+        return False
+    exp = int(exp)
+    if abs(v["y0"] - V * exp) > 0.05 * V:
+        return False
+    if b.s.kind == "latch" and check == "hold":
+        return (v["mn"] > V * (1 - GLITCH)) if exp else (v["mx"] < V * GLITCH)
+    if v.get("t0") is None:
+        return False
+    if ref is not None and v["t0"] - v["ref0"] > PUSHOUT * ref:
+        return False
+    return True
+
+
+def constraint_tables(b: Bench, run) -> dict:
+    """setup / hold x data rise / fall: 4 x 4 over (data slew, clock slew)."""
+    ci = constraint_index(b.corner)
+    keys = [(chk, rise, a, c) for chk in ("setup", "hold") for rise in (True, False)
+            for a in range(len(ci)) for c in range(len(ci))]
+    # the range grows by the longer ramp (0-100 %) of the two edges
+    ramp = {k: max(ci[k[2]], ci[k[3]]) * 1e-9 / 0.6 for k in keys}
+    lo = {k: OFF_LO - ramp[k] for k in keys}
+    hi = {k: OFF_HI + ramp[k] for k in keys}
+    jobs = []
+    for k in keys:
+        chk, rise, a, c = k
+        jobs += [b.constraint_job(chk, rise, ci[c] * 1e-9, ci[a] * 1e-9, hi[k]),
+                 b.constraint_job(chk, rise, ci[c] * 1e-9, ci[a] * 1e-9, lo[k])]
+    vals = run(jobs, "constraint_bounds")
+    ref = {}
+    for n, k in enumerate(keys):
+        vh, vl = vals[2 * n], vals[2 * n + 1]
+        if not passes(b, k[0], vh, None):
+            raise RuntimeError(f"{b.cell.name} {b.corner.name}: {k} fails even at offset {hi[k]:g} s: {vh}")
+        ref[k] = None if vh.get("t0") is None else vh["t0"] - vh["ref0"]
+        if passes(b, k[0], vl, ref[k]):
+            raise RuntimeError(f"{b.cell.name} {b.corner.name}: {k} passes at offset {lo[k]:g} s: "
+                               "widen the search range")
+    it = 0
+    while any(hi[k] - lo[k] > BISECT_TOL for k in keys):
+        todo = [k for k in keys if hi[k] - lo[k] > BISECT_TOL]
+        jobs = [b.constraint_job(k[0], k[1], ci[k[3]] * 1e-9, ci[k[2]] * 1e-9, 0.5 * (lo[k] + hi[k])) for k in todo]
+        vals = run(jobs, f"constraint_{it}")
+        for k, v in zip(todo, vals):
+            mid = 0.5 * (lo[k] + hi[k])
+            if passes(b, k[0], v, ref[k]):
+                hi[k] = mid
+            else:
+                lo[k] = mid
+        it += 1
+    out = {}
+    for chk in ("setup", "hold"):
+        out[chk] = {}
+        for rise in (True, False):
+            out[chk]["rise_constraint" if rise else "fall_constraint"] = \
+                [[hi[(chk, rise, a, c)] * 1e9 for c in range(len(ci))] for a in range(len(ci))]
+    return {"index": ci, "tables": out, "iterations": it}
+
+
+# --------------------------------------------------------------------------- one cell, one corner
+def cache_key(cell: C.CellInfo, netlist_text: str, corner: C.Corner) -> str:
+    return C.sha256_text(CH.environment_hash(), Path(__file__).read_text(), netlist_text, cell.name,
+                         json.dumps(cell.raw.get("state"), sort_keys=True),
+                         json.dumps([p.__dict__ for p in cell.pins]), repr(corner))
+
+
+def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = False,
+                 out_dir: Path | None = None, netlist: Path | None = None) -> dict:
+    s = seq_of(cell)
+    netlist = netlist or build / "extract" / f"{cell.name}.spice"
+    if not netlist.exists():
+        raise RuntimeError(f"{netlist} missing: run the extraction first")
+    netlist_text = netlist.read_text()
+    key = cache_key(cell, netlist_text, corner)
+    d = (out_dir or build / "char") / cell.name / corner.name
+    raw_path = d / "raw.json"
+    if not force and raw_path.exists():
+        old = json.loads(raw_path.read_text())
+        if old.get("key") == key:
+            old["cached"] = True
+            return old
+    t0 = time.time()
+    CH.prepare_run_dir(d, netlist)
+    sub = C.parse_subckt(netlist_text, cell.name)
+    b = Bench(cell, s, corner)
+
+    def run(jobs, tag):
+        return run_jobs(cell, sub, netlist_text, corner, jobs, d, tag)
+
+    arcs = []
+    clock = delay_tables(b, "clock", s.clock, run)
+    data = delay_tables(b, "data", s.data, run) if s.kind == "latch" else {}
+    asyn = {pin: delay_tables(b, "async", pin, run) for pin in (s.clear, s.preset) if pin}
+    for out in s.outputs:
+        arcs.append({"pin": s.clock, "out": out, "type": "rising_edge", "sense": "non_unate", "tables": clock[out]})
+        if data:
+            sense = "positive_unate" if out == s.q else "negative_unate"
+            arcs.append({"pin": s.data, "out": out, "type": "combinational", "sense": sense, "tables": data[out]})
+        for pin, low in ((s.clear, s.clear_low), (s.preset, s.preset_low)):
+            if pin:
+                rises = (out == s.q) != (pin == s.clear)
+                arcs.append({"pin": pin, "out": out, "type": "preset" if rises else "clear",
+                             "sense": "negative_unate" if low else "positive_unate", "tables": asyn[pin][out]})
+    cons = constraint_tables(b, run)
+    # input capacitance
+    jobs = [b.cap_job(p) for p in cell.inputs]
+    pins = {}
+    for p, v in zip(cell.inputs, run(jobs, "caps")):
+        q0, q1 = abs(v["q0"]) / b.V * 1e12, abs(v["q1"]) / b.V * 1e12
+        rise, fall = (q0, q1) if v["rise0"] == 1 else (q1, q0)
+        pins[p] = {"rise_capacitance": rise, "fall_capacitance": fall, "rise_range": [rise, rise],
+                   "fall_range": [fall, fall]}
+    # leakage
+    states = [(dv, qv) for qv in (0, 1) for dv in (0, 1)]
+    leak = []
+    for (dv, qv), v in zip(states, run([b.leak_job(dv, qv) for dv, qv in states], "leakage")):
+        terms = [v[k] for k in sorted(v) if k.startswith("c")]
+        if None in terms or v.get("y0") is None or abs(v["y0"] - b.V * qv) > 0.01 * b.V:
+            raise RuntimeError(f"{cell.name} {corner.name}: leakage state D={dv} Q={qv} not reached: {v}")
+        st = {p: b.quiet()[p] for p in cell.inputs}
+        st[s.data] = dv
+        when = C.when_string(st) + ("&" if st else "") + ("" if qv else "!") + s.q
+        leak.append({"state": {**st, s.q: qv}, "when": when, "value_pW": -b.V * sum(terms) * 1e12})
+    raw = {"cell": cell.name, "corner": corner.name, "vdd": b.V, "temp": corner.temp, "index_1": b.i1,
+           "index_2": b.i2, "sequential": {"kind": s.kind, "clock": s.clock, "data": s.data, "q": s.q, "qn": s.qn,
+                                           "clear": s.clear, "clear_low": s.clear_low, "preset": s.preset,
+                                           "preset_low": s.preset_low},
+           "arcs": arcs, "constraints": cons, "pins": pins, "leakage": leak,
+           "key": key, "seconds": round(time.time() - t0, 1)}
+    tmp = raw_path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(raw, indent=1, sort_keys=True) + "\n")
+    os.replace(tmp, raw_path)
+    raw["cached"] = False
+    return raw

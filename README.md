@@ -23,7 +23,10 @@ make check    # run every test; ends with a line "N passed, N failed"
 what is missing (cargo/make from Debian, `pytest` and `klayout` into
 `$PYTHON_EXE`); the kit (`$PDK_ROOT/ihp-sg13g2`) and the EDA tools come with
 the machine. `.ci/run` calls `make check`. `make help` lists the other targets
-(`drc`, `lvs`, `pins`, `views`, `switches`, `damaged`, `rust-test`).
+(`drc`, `lvs`, `pins`, `views`, `switches`, `damaged`, `rust-test`, `sim`,
+`datasheets`, `block` — the OpenROAD block flow on `counter16` with the kit
+platform beside it, `reports/block.md` — and `block-gcd`, the same on ORFS's
+`gcd`).
 
 `make check` runs, each step logged in `build/check/`: the build; a second build
 into another folder compared byte for byte (GDS and LEF) and against the
@@ -34,8 +37,14 @@ column; kit LVS of every row against the hand-written CDL; metal connectivity
 of the arrays; LEF/GDS pin consistency); OpenROAD reading the LEF; the views
 checks (committed Liberty/Verilog equal a fresh extraction + characterization,
 arcs re-simulated within 10 %, OpenSTA/Yosys/Icarus/Verilator read them); and
-the damaged copies each check must catch. Measured: 428 s on 8 cores
-(2026-12-16); the slowest steps are the views check and the damaged copies.
+the function check after extraction (`make sim`: every logic cell's truth table,
+a 40-step sequence for the latch and the flip-flop, at typ and slow, against
+Icarus on furl.v); the block flow on `counter16` (Yosys with FURL's Liberty
+alone, OpenROAD with FURL's platform, merged GDS in the kit's DRC and LVS,
+OpenSTA); and the damaged copies each check must catch.  The views check
+characterizes every cell from scratch in a fresh clone: the latch and the
+flip-flop alone take about 35 CPU-minutes of ngspice (setup / hold searches),
+so on 2 cores it is the longest step.
 
 ## Layout of the repository
 
@@ -53,8 +62,9 @@ the damaged copies each check must catch. Measured: 428 s on 8 cores
 | `scripts/switches/`, `scripts/ngspice/` | switch DC bench, FO4/Cin bench, `reports/cells.md` |
 | `scripts/klayout/xor_kit.py` | XOR of every cell against the kit's (no copied cell) |
 | `scripts/openroad/` | OpenROAD scripts |
+| `flow/`, `scripts/block/` | the block flow: FURL's ORFS platform (overlaid at run time on the kit's ORFS ihp-sg13g2 platform in `build/`), design configs, the driver (`block.py run|check|report`) |
 | `scripts/ci/check.sh` | `make check` |
-| `reports/` | `signoff.md`, `cells.md`, `switches.md`, `timing.md` |
+| `reports/` | `signoff.md`, `cells.md`, `switches.md`, `timing.md`, `block.md` |
 | `tests/cases/`, `tests/fixtures/` | test inputs written here / taken from elsewhere |
 | `build/` | everything generated (git-ignored) |
 

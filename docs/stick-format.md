@@ -63,13 +63,16 @@ column: one poly line crossing both actives.
 ```ebnf
 file      = { line } ;
 line      = [ statement ] [ comment ] "\n" ;
-statement = cell | class | width | order | port | net | device | stick ;
+statement = cell | class | width | order | state | port | net | device | stick ;
 
 cell      = "cell" NAME ;                                 (* once, required *)
 class     = "class" ( "core" | "welltap" | "tie" | "spacer"
                     | "endcap" | "switch" | "retention" ) ;  (* once, required *)
 width     = "width" SITES ;                 (* once, optional: fixed width, whole sites >= 1 *)
 order     = "order" ( "auto" | "fixed" ) ;  (* once, optional, default auto *)
+state     = "state" ( "ff" | "latch" ) { skey "=" svalue } ;  (* once; required on a latch / flip-flop *)
+skey      = "clocked_on" | "next_state" | "enable" | "data_in" | "clear" | "preset" | "q" | "qn" ;
+svalue    = [ "!" ] NAME ;                  (* an input port; q, qn: an output port, no "!" *)
 
 port      = "port" NAME direction use [ "rail=" RAIL ] ;
 direction = "input" | "output" | "inout" ;
@@ -103,6 +106,17 @@ Statements outside `stick` may come in any order.
 * `order` — `auto`: the drawing is a sketch, FURL chooses the device order.
   `fixed`: the drawn left-to-right order is kept (FURL still reports the
   breaks it costs, and what `auto` would achieve).
+* `state` — what a latch or flip-flop stores, in Liberty's words:
+  `state ff clocked_on=CLK next_state=D clear=!RESET_B q=Q qn=Q_N` or
+  `state latch enable=GATE data_in=D q=Q` (`ff` needs clocked_on,
+  next_state, q; `latch` needs enable, data_in, q; clear, preset, qn are
+  optional; `!` marks an active-low input).  A cell whose transistors hold
+  state (a feedback loop, so no Boolean function of its inputs) must have
+  one, and a combinational cell must not: `furl build` fails naming the
+  cell.  The line becomes `state` in `build/cells.json`, the Liberty ff /
+  latch group and the Verilog model; the characterizer (scripts/views/seq.py)
+  and the function check (scripts/sim/func.py) simulate the transistors
+  against it, so a wrong line fails there.
 
 ### Ports
 

@@ -38,6 +38,58 @@ Cells placed: furl_a21oi_1 22, furl_buf_1 30, furl_decap_4 44, furl_decap_8 32, 
 
 The kit's own slack comes from ORFS's final report (its typ Liberty); FURL's from OpenSTA on `6_final.v` + `6_final.spef` with `views/lib`. Merged GDS: `/work/main/build/block/alu8.gds`.
 
+## counter16 (2026-12-16)
+
+| | FURL platform | kit ihp-sg13g2 platform |
+|---|---|---|
+| logic cells (no fill/decap/tap/endcap/header) | 301 | 228 |
+| logic cell area | 3195.0 µm² | 2897.6 µm² |
+| header column | 48 cells, 1045.1 µm² | none |
+| taps + endcaps | 232.2 µm² | endcaps/taps: none in the kit |
+| core area | 6889.9 µm² | 6515.5 µm² |
+| utilisation (logic / core) | 46.4% | 44.5% |
+| utilisation with header column, taps, endcaps | 64.9% | - |
+| worst setup slack, typ | 1.212 ns | 1.627 ns (ORFS final report) |
+| worst hold slack, typ | 0.534 ns | 0.406 ns |
+| worst setup slack, slow | -0.004 ns | - |
+| worst hold slack, slow | 0.348 ns | - |
+| kit DRC (`--no_density`) items | **0** | not run |
+| kit LVS | **match** | not run |
+| kit cells in the netlist | none | - |
+| wall time, whole flow | 100 s | 157 s |
+
+Wall time per step (s): synth 4.3, floorplan 4.8, place 12.4, cts 2.5, route 26.6, finish+merge 10.4, drc 32.2, lvs 6.2, sta 0.2
+
+Cells placed: furl_a21oi_1 11, furl_buf_1 46, furl_decap_4 78, furl_decap_8 108, furl_dfrbp_1 16, furl_endcap 48, furl_fill_1 111, furl_fill_2 106, furl_hdrchain_large 24, furl_hdrchain_small 24, furl_inv_1 27, furl_inv_4 1, furl_mux2_1 9, furl_nand2_1 79, furl_nor2_1 53, furl_o21ai_1 25, furl_tap 48, furl_tiehi 2, furl_tielo 2, furl_xnor2_1 27, furl_xor2_1 3
+
+The kit's own slack comes from ORFS's final report (its typ Liberty); FURL's from OpenSTA on `6_final.v` + `6_final.spef` with `views/lib`. Merged GDS: `/work/main/build/block/counter16.gds`.
+
+## gcd (2026-12-16)
+
+| | FURL platform | kit ihp-sg13g2 platform |
+|---|---|---|
+| logic cells (no fill/decap/tap/endcap/header) | 735 | 399 |
+| logic cell area | 7665.6 µm² | 5588.4 µm² |
+| header column | 68 cells, 1480.5 µm² | none |
+| taps + endcaps | 438.7 µm² | endcaps/taps: none in the kit |
+| core area | 13544.3 µm² | 22219.1 µm² |
+| utilisation (logic / core) | 56.6% | 25.1% |
+| utilisation with header column, taps, endcaps | 70.8% | - |
+| worst setup slack, typ | -0.356 ns | 0.541 ns (ORFS final report) |
+| worst hold slack, typ | 0.201 ns | 0.299 ns |
+| worst setup slack, slow | -2.154 ns | - |
+| worst hold slack, slow | 0.004 ns | - |
+| kit DRC (`--no_density`) items | **0** | not run |
+| kit LVS | **match** | not run |
+| kit cells in the netlist | none | - |
+| wall time, whole flow | 98 s | 95 s |
+
+Wall time per step (s): synth 5.0, floorplan 6.0, place 8.0, cts 4.5, route 37.7, finish+merge 9.8, drc 20.9, lvs 5.5, sta 0.2
+
+Cells placed: furl_a21oi_1 56, furl_buf_1 202, furl_buf_4 26, furl_decap_4 132, furl_decap_8 169, furl_dfrbp_1 35, furl_endcap 68, furl_fill_1 203, furl_fill_2 186, furl_hdrchain_large 34, furl_hdrchain_small 34, furl_inv_1 35, furl_inv_2 5, furl_inv_4 1, furl_mux2_1 19, furl_nand2_1 119, furl_nor2_1 92, furl_o21ai_1 90, furl_tap 102, furl_tiehi 35, furl_xnor2_1 16, furl_xor2_1 4
+
+The kit's own slack comes from ORFS's final report (its typ Liberty); FURL's from OpenSTA on `6_final.v` + `6_final.spef` with `views/lib`. Merged GDS: `/work/main/build/block/gcd.gds`.
+
 ## How the true VDD reaches the headers and taps
 
 - VSS and VDDV are the Metal1 rails of the rows (pdngen followpins, 0.30 µm as
@@ -63,30 +115,3 @@ The kit's own slack comes from ORFS's final report (its typ Liberty); FURL's fro
   odd rows at 48.48/86.88 µm), so the VDD straps would not stack.  The FURL
   script places endcaps with `place_endcaps` and the tap columns itself, and
   stops with an error if a gap breaks the LU spacing.
-
-## counter16 and gcd before `furl_dfrbp_1` reaches views/lib (one-off, 2026-12-16)
-
-Not produced by `make block`: measured by hand to develop the flow while the
-flip-flop was drawn (`cells/furl_dfrbp_1.*`, GDS and LEF from `make cells`) but
-not yet characterized.  The flip-flop's Liberty was a private file in
-`build/block/private/` holding the kit's `sg13g2_dfrbp_1` timing under FURL's
-name and pins (same pin names), passed to ORFS as `LIB_FILES=...`; everything
-else as `make block`.  Timing of these runs is therefore the kit flop's, not
-FURL's.
-
-| | counter16 FURL | counter16 kit platform | gcd FURL | gcd kit platform |
-|---|---|---|---|---|
-| logic cells / area | 280 / 3001 µm² | 228 / 2898 µm² | 613 / 6559 µm² | 399 / 5588 µm² |
-| header column | 46 cells, 1002 µm² | - | 68 cells, 1481 µm² | - |
-| core area | 6343 µm² | 6516 µm² | 13544 µm² | 22219 µm² (kit config: 20 % utilisation) |
-| setup / hold slack, typ | +1.281 / +0.477 ns (4.0 ns) | +1.627 / +0.406 ns | +0.046 / +0.360 ns (2.8 ns) | +0.541 / +0.299 ns |
-| kit DRC items | **0** | - | **0** | - |
-| kit LVS | **match** | - | **match** | - |
-| ORFS wall time | 44 s (4 cores) | 79 s (2 cores) | 39 s (4 cores) | 109 s (2 cores) |
-
-Commands: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/designs/<d>/config.mk
-WORK_HOME=... PLATFORM_DIR=build/block/platform FURL_ROOT=... FURL_BUILD=...
-FURL_TAP_PITCH_SITES=81 "LIB_FILES=views/lib/furl_typ_1p20V_25C.lib
-build/block/private/furl_dfrbp_private_typ.lib" finish`, then `block.drc`,
-`block.write_pg_verilog` and `block.lvs` on the result; the kit side is
-`block.run_kit`.

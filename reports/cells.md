@@ -40,3 +40,24 @@ contacted columns to 0.34 µm from a neighbouring gate so an output can cross th
 beside a gate contact, and mux2 is built from 2-input NANDs (14 transistors against 12).
 The FO4 bench drives A1 (a21oi, o21ai), A0 (mux2) or A, the other inputs held
 non-controlling.
+
+## Flip-flop and latch
+
+Both sides from their Liberty at typ (1.20 V, 25 °C): FURL's characterized by
+`scripts/views/seq.py` on its Magic-extracted layout, the kit's as shipped.
+Clock -> Q: mean of rise and fall at input slew 0.0966 ns and load 23.4 fF
+(index point [1][1] of both libraries); setup / hold: the larger of the rise
+and fall constraints at the fastest data and clock slews (18.6 ps); clock pin
+capacitance; cell leakage (the mean of the `when` states).  FURL's setup / hold
+pass criterion is a clock -> Q push-out of at most 10 % (seq.py); the kit does
+not state its own.
+
+| cell | sites | area µm² | kit cell | kit area µm² | area ratio | transistors | breaks P/N | clk->Q ps FURL / kit | setup ps FURL / kit | hold ps FURL / kit | Cclk fF FURL / kit | leakage pW FURL / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| furl_dfrbp_1 | 30 | 48.3840 | sg13g2_dfrbp_1 | 52.6176 | **0.92** | 32 | 2/4 | 342.8 / 274.1 (**1.25**) | 162 / 115 | -85 / -32 | 9.49 / 2.80 | 501 / 567 (**0.88**) |
+| furl_dlhq_1 | 12 | 19.3536 | sg13g2_dlhq_1 | 30.8448 | **0.63** | 14 | 1/1 | 245.3 / 251.3 (**0.98**) | 145 / 103 | -95 / -37 | 5.10 / 2.28 | 198 / 369 (**0.54**) |
+
+Both are built from clocked inverters (no transmission gates): the flip-flop is
+a master-slave pair with NAND-style reset in both feedback loops (32
+transistors, Q and Q_N buffered), the latch a clocked input inverter, a
+clocked feedback inverter and an output inverter (14 transistors).

@@ -1,6 +1,6 @@
 # FURL sign-off
 
-Generated 2026-12-16T03:56:46 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
+Generated 2026-12-16T05:48:02 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
 
 DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), counted from the `<item>`s of the kit's `*_full.lyrdb`; "in cell" = items the deep-mode DRC stored inside the cell itself (any placement); "arrays" = items of abut_array/tap_column touching a placement of the cell (an item at an abutment touches both cells). LVS: kit `run_lvs.py --run_mode=deep` of `row_<cell>` against the hand-composed row netlist (`build/signoff/lvs/row_<cell>.cdl`), verdict read from the log.
 
@@ -27,6 +27,8 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | furl_buf_4 | core | 9 | 14.5152 | 0 | 0 | 0 | match | ok |
 | furl_decap_4 | spacer | 4 | 6.4512 | 0 | 0 | 0 | match | ok |
 | furl_decap_8 | spacer | 8 | 12.9024 | 0 | 0 | 0 | match | ok |
+| furl_dfrbp_1 | core | 30 | 48.3840 | 0 | 0 | 0 | match | ok |
+| furl_dlhq_1 | core | 12 | 19.3536 | 0 | 0 | 0 | match | ok |
 | furl_inv_1 | core | 3 | 4.8384 | 0 | 0 | 0 | match | ok |
 | furl_inv_2 | core | 4 | 6.4512 | 0 | 0 | 0 | match | ok |
 | furl_inv_4 | core | 6 | 9.6768 | 0 | 0 | 0 | match | ok |
@@ -46,17 +48,16 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | abut_array | 0 | ok |
 | tap_column | 0 | ok (Metal2 supply VDD is one net over all rows of the tap column) |
 
-abut_array: 3844 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 467 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
+abut_array: 4356 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 607 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
 
 ## Wall time per stage (measured, this machine)
 
 | stage | seconds |
 |---|---:|
-| rows | 0.2 |
-| drc | 108.35 |
-| lvs | 18.81 |
-| conn | 5.65 |
-| pins | 0.15 |
-| report | 0.02 |
+| rows | 0.22 |
+| drc | 145.51 |
+| lvs | 33.25 |
+| conn | 8.31 |
+| pins | 0.3 |
 
 Commands: `$PYTHON_EXE scripts/signoff/signoff.py all --build build --repo .` (or one stage: rows, drc, lvs, conn, pins, report).

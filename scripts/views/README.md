@@ -12,14 +12,19 @@ the checks need pytest, which `$PYTHON_EXE` has).
 Everything is driven by `build/cells.json` (pins, directions, use, class,
 `functions`) and `cells/<cell>.cdl`: a new cell gets its views with no code
 change.  A cell with `functions` is timed; one without (tap, fill, endcap,
-switch, later decap) is `dont_use` with no timing.  Sequential cells are the
-extension point `characterize_sequential` (char.py), `sequential_groups`
-(liberty.py) and `sequential_body` (verilog.py): they raise, nothing is faked.
+switch, later decap) is `dont_use` with no timing.  A latch or flip-flop (a
+`state ff|latch ...` line in its stick file, `state` in cells.json) is
+characterized by `seq.py` (clock -> Q, latch D -> Q, clear / preset arcs, 3 x 3
+setup / hold tables by bisection, input capacitance, leakage per state) and
+written as an ff / latch group (liberty.py `sequential_groups`) and an
+always-block model (verilog.py `sequential_body`).  Not measured for them yet:
+internal power, recovery / removal, minimum pulse width.
 
 | file | what |
 |---|---|
 | `common.py` | paths, corners, cells.json, CDL/SPICE reader, Liberty function parser and arcs, Liberty reader, minimal GDS reader/writer |
 | `extract.py` + `../magic/extract.tcl` | Magic extraction (`ext2spice cthresh 0`) to `build/extract/<cell>.spice`; ports and devices checked against the CDL (netgen with the kit setup, and a merged device compare) |
+| `seq.py` | the latch / flip-flop characterizer (called by char.py for cells with a `state`) |
 | `char.py` | ngspice characterizer: one process per cell and corner in a process pool (nproc); cache `build/char/<cell>/<corner>/raw.json` keyed by the netlist, this file, corner, indices, ngspice version, kit models |
 | `liberty.py` | `views/lib/furl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
 | `verilog.py` | `views/verilog/furl.v` |
