@@ -44,7 +44,9 @@ alone, OpenROAD with FURL's platform, merged GDS in the kit's DRC and LVS,
 OpenSTA); and the damaged copies each check must catch.  The views check
 characterizes every cell from scratch in a fresh clone: the latch and the
 flip-flop alone take about 35 CPU-minutes of ngspice (setup / hold searches),
-so on 2 cores it is the longest step.
+so on 2 cores it is the longest step.  Measured in a fresh clone pinned to 2
+cores (`taskset -c 0,1 .ci/run`, 2026-12-16): 2802 s in all, 450 passed, 0
+failed; views 2019 s, sign-off 142 s, damaged copies 286 s, block 213 s.
 
 ## Layout of the repository
 
