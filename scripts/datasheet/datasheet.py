@@ -150,6 +150,11 @@ def page(cell: C.CellInfo, furl: dict, kit: dict, kit_size: dict, sim: dict, png
         for o, f in cell.functions.items():
             text(56, y, f"{o} = {f}", 13)
             y += 16
+    elif cell.raw.get("state"):  # a latch / flip-flop: its `state` line, in Liberty's words
+        st = cell.raw["state"]
+        attrs = ", ".join(f"{k} = {v}" for k, v in sorted(st["attrs"].items()))
+        text(56, y, f"{st['kind']}: {attrs}", 13)
+        y += 16
     else:
         text(56, y, {"switch": "power switch (no logic function; dont_use)",
                      "spacer": "decap / fill (no logic function)"}.get(cell.cls, "no logic function (physical cell)"), 13)
