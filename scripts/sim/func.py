@@ -99,6 +99,14 @@ def header(corner: C.Corner, files: list[Path], text: str) -> list[str]:
     return L
 
 
+def run_results(d: Path, lines: list[str]) -> list[list[str]]:
+    """Write `lines` as d/func.cir, run it, and return results.txt split into fields."""
+    (d / "results.txt").unlink(missing_ok=True)
+    (d / "func.cir").write_text("\n".join(lines) + "\n")
+    run_ngspice(d / "func.cir")
+    return [ln.split() for ln in (d / "results.txt").read_text().splitlines()]
+
+
 # ------------------------------------------------------------------ expected values (Icarus)
 def vectors(cell: C.CellInfo) -> list[dict[str, int]]:
     ins = cell.inputs
@@ -225,12 +233,8 @@ def check_sequential(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Pa
             L.append(f"meas tran s_{p}_{n} find v(out_{p}) at={t:.5e}")
             L.append(f'echo "R {n} {p} $&s_{p}_{n}" >> results.txt')
     L += ["quit", ".endc", ".end"]
-    (d / "results.txt").unlink(missing_ok=True)
-    (d / "func.cir").write_text("\n".join(L) + "\n")
-    run_ngspice(d / "func.cir")
     got = {}
-    for line in (d / "results.txt").read_text().splitlines():
-        f = line.split()
+    for f in run_results(d, L):
         got[(int(f[1]), f[2])] = float(f[3])
     errs, checked, worst = [], 0, 0.0
     for n in range(SEQ_STEPS):
@@ -304,12 +308,8 @@ def check_logic(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d
             for p in cell.outputs:
                 L.append(f'echo "R {il:g} {n} {p} $&v(out_{p})" >> results.txt')
     L += ["quit", ".endc", ".end"]
-    (d / "results.txt").unlink(missing_ok=True)
-    (d / "func.cir").write_text("\n".join(L) + "\n")
-    run_ngspice(d / "func.cir")
     got = {}
-    for line in (d / "results.txt").read_text().splitlines():
-        f = line.split()
+    for f in run_results(d, L):
         got[(float(f[1]), int(f[2]), f[3])] = float(f[4])
     errs = []
     worst = 0.0

@@ -273,6 +273,17 @@ def cache_key(cell: C.CellInfo, netlist_text: str, corner: C.Corner, i1, i2) -> 
                          json.dumps([p.__dict__ for p in cell.pins]), repr(corner), json.dumps([i1, i2]))
 
 
+def cached(raw_path: Path, key: str, force: bool) -> dict | None:
+    """The raw result at `raw_path` if its key matches (and not `force`)."""
+    if force or not raw_path.exists():
+        return None
+    old = json.loads(raw_path.read_text())
+    if old.get("key") != key:
+        return None
+    old["cached"] = True
+    return old
+
+
 def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = False,
                  out_dir: Path | None = None, netlist: Path | None = None) -> dict:
     """Characterize one cell at one corner; returns the raw result (also in
@@ -289,11 +300,9 @@ def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = 
     key = cache_key(cell, netlist_text, corner, i1, i2)
     d = (out_dir or build / "char") / cell.name / corner.name
     raw_path = d / "raw.json"
-    if not force and raw_path.exists():
-        old = json.loads(raw_path.read_text())
-        if old.get("key") == key:
-            old["cached"] = True
-            return old
+    old = cached(raw_path, key, force)
+    if old:
+        return old
     t0 = time.time()
     prepare_run_dir(d, netlist)
     sub = C.parse_subckt(netlist_text, cell.name)

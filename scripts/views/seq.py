@@ -94,13 +94,6 @@ def seq_of(cell: C.CellInfo) -> Seq:
     return s
 
 
-def state_function(s: Seq) -> dict[str, str]:
-    f = {s.q: "IQ"}
-    if s.qn:
-        f[s.qn] = "IQN"
-    return f
-
-
 def constraint_index(corner: C.Corner) -> list[float]:
     """Points CONSTRAINT_POINTS of the kit's CONSTRAINT_4x4 index (ns)."""
     lib = C.parse_liberty((C.KIT_LIB_DIR / corner.kit_lib).read_text())
@@ -510,11 +503,9 @@ def characterize(cell: C.CellInfo, corner: C.Corner, build: Path, force: bool = 
     key = cache_key(cell, netlist_text, corner)
     d = (out_dir or build / "char") / cell.name / corner.name
     raw_path = d / "raw.json"
-    if not force and raw_path.exists():
-        old = json.loads(raw_path.read_text())
-        if old.get("key") == key:
-            old["cached"] = True
-            return old
+    old = CH.cached(raw_path, key, force)
+    if old:
+        return old
     t0 = time.time()
     CH.prepare_run_dir(d, netlist)
     sub = C.parse_subckt(netlist_text, cell.name)
