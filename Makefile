@@ -4,6 +4,8 @@ SHELL := /bin/bash
 PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
 BUILD ?= build
+# ROOT holds cells/ and tech/ (a test points it at a copy with a planted fault)
+ROOT ?= .
 FURL := target/release/furl
 SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
 RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
@@ -25,8 +27,8 @@ $(FURL): $(RUST_SRC)
 	cargo build --release -q -p furl-cli
 
 cells: $(BUILD)/cells.json ## generate build/gds/<cell>.gds, build/gds/furl.gds, views/lef/*.lef
-$(BUILD)/cells.json: $(FURL) tech/sg13g2.toml $(wildcard cells/*)
-	$(FURL) build --root . --out $(BUILD)
+$(BUILD)/cells.json: $(FURL) $(ROOT)/tech/sg13g2.toml $(wildcard $(ROOT)/cells/*)
+	$(FURL) build --root $(ROOT) --out $(BUILD)
 
 views: cells ## extract (Magic), characterize (ngspice) and write views/lib/*.lib and views/verilog/furl.v
 	python3 scripts/views/views.py build
@@ -56,7 +58,7 @@ pins: cells ## LEF/GDS pin consistency
 	$(SIGNOFF) pins
 
 damaged: cells ## damaged copies that the checks must catch
-	$(PY) -m pytest -q tests/signoff tests/xor tests/sim
+	$(PY) -m pytest -q tests/signoff tests/xor tests/sim tests/draw
 
 # counter16 needs furl_dfrbp_1 in views/lib (until then: make block BLOCK_DESIGNS=alu8)
 BLOCK_DESIGNS ?= counter16

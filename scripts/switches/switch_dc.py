@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
 DROP = 0.05
-VIAS_PER_STRAP = 2  # Via1s under each Metal2 strap on the 0.85 um source bus (crates/furl/src/switch.rs)
+VIA1 = (19, 0)  # Via1 in the GDS: vias per strap are counted in build/gds/<cell>.gds
 
 
 def cdl_to_spice(cdl: str) -> str:
@@ -184,6 +184,18 @@ def main():
         write_report(Path(a.report), table, " ".join(sys.argv[1:]), Path(a.build), Path(a.lef))
 
 
+def strap_vias(gds: Path, rects) -> list:
+    """Via1 cuts inside each strap rectangle (µm), read from the cell's GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*VIA1)
+    boxes = [] if li is None else [s.bbox() for s in ly.top_cell().shapes(li).each()]
+    u = ly.dbu
+    return [sum(1 for b in boxes if b.left * u >= x0 - 1e-6 and b.right * u <= x1 + 1e-6 and b.bottom * u >= y0 - 1e-6
+                and b.top * u <= y1 + 1e-6) for (x0, y0, x1, y1) in rects]
+
+
 def write_report(path: Path, table, args, build: Path, lef_path: Path):
     cells = {c["name"]: c for c in json.loads((build / "cells.json").read_text())["cells"]}
     lef = lef_path.read_text()
@@ -198,8 +210,11 @@ def write_report(path: Path, table, args, build: Path, lef_path: Path):
         mac = re.search(rf"^MACRO {name}\s.*?^END {name}\b", lef, re.S | re.M).group(0)
         sup = "VSS" if kind == "footer" else "VDD"
         pin = re.search(rf"^\s*PIN {sup}\s.*?^\s*END {sup}\b", mac, re.S | re.M).group(0)
-        straps = pin.count("RECT") - (1 if chain else 0)  # a staged header's VDD pin has the buffer's Metal2 jumper too
-        vias = straps * VIAS_PER_STRAP
+        rects = [tuple(map(float, m.groups())) for m in re.finditer(r"RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;", pin)]
+        rects = [r for r in rects if r[3] - r[1] > 2.5]  # the straps (a staged header's VDD pin has the buffer's jumper too)
+        straps = len(rects)
+        per = strap_vias(build / "gds" / f"{name}.gds", rects)
+        vias = sum(per)
         area = c["width_nm"] * c["height_nm"] / 1e6
         t, s = r["typ"], r["slow"]
         if chain:
@@ -211,7 +226,7 @@ def write_report(path: Path, table, args, build: Path, lef_path: Path):
             continue
         rows.append((kind, w, f"| {name} | {kind} | {w:g} | {ng} | {c['sites']} | {area:.3f} | {t['ron']:.1f} | {s['ron']:.1f} "
                         f"| {t['ioff']*1e9:.3f} | {s['ioff']*1e9:.3f} | {t['ron']*area:.0f} | {t['isat']*1e3:.3f} "
-                        f"| {t['isat']/t['ioff']:.2e} | {straps} × {VIAS_PER_STRAP} = {vias} ({vias * 0.4:.1f} mA) |"))
+                        f"| {t['isat']/t['ioff']:.2e} | {straps}: {'+'.join(map(str, per))} = {vias} ({vias * 0.4:.1f} mA) |"))
     rows.sort()
     md = f"""# Power switches
 
@@ -230,7 +245,7 @@ L = 0.13 µm in fingers of 1.00 µm; x1 = 2.0 µm, doubled per drive.
 Why `sg13_lv_*` at L = 0.13 µm: the lowest Ron per area for a first library; the leakage
 study (a later issue) compares longer L and `sg13_hv_pmos`, which trade Ron·area for Ioff.
 
-| cell | kind | W µm | fingers | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff typ nA | Ioff slow nA | Ron·area typ Ω·µm² | Isat typ mA | Ion/Ioff typ | straps × Via1 (capacity) |
+| cell | kind | W µm | fingers | sites | area µm² | Ron typ Ω | Ron slow Ω | Ioff typ nA | Ioff slow nA | Ron·area typ Ω·µm² | Isat typ mA | Ion/Ioff typ | straps: Via1 per strap (capacity) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 """ + "\n".join(r for _, _, r in rows) + """
 
@@ -268,9 +283,11 @@ For comparison, the sky130 open library's header `sleep_pargate_plv_7` is a 7 µ
 in 9.12 × 3.33 µm = 30.4 µm².
 
 Current per via assumed: Via1 0.4 mA, Cont 0.3 mA (process spec 2.15, JMAXVIA1 and
-JMAXCNT). Each Metal2 strap lands on the source bus with two Via1s; the capacity column
-is straps × vias × 0.4 mA and exceeds Isat typ for every cell, so even the inrush of a
-switch alone stays within the via rating. A 0.26 µm Metal2 strap carries 0.6 mA
+JMAXCNT). The last column counts the Via1 cuts inside each Metal2 strap in
+`build/gds/<cell>.gds` (headers: two per strap on the code-drawn 0.85 µm source bus;
+footers: as many as FURL's router and polish step put on each strap, see
+`strap_vias` in `build/draw.json`) and gives their capacity at 0.4 mA each; compare it
+with Isat typ, the inrush of the switch alone. A 0.26 µm Metal2 strap carries 0.6 mA
 (IMAXM2, w 0.2–0.3 µm): a column of switches needs the block's grid to feed each strap
 within a few cells.
 """

@@ -180,60 +180,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module furl_ftr_2 (
-  NSLEEP
-`ifdef USE_POWER_PINS
-  , VDDV, VSS, VSSV
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input NSLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDDV;
-  inout VSS;
-  inout VSSV;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_ftr_4 (
-  NSLEEP
-`ifdef USE_POWER_PINS
-  , VDDV, VSS, VSSV
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input NSLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDDV;
-  inout VSS;
-  inout VSSV;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_ftr_8 (
-  NSLEEP
-`ifdef USE_POWER_PINS
-  , VDDV, VSS, VSSV
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input NSLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDDV;
-  inout VSS;
-  inout VSSV;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
 module furl_hdrchain_small (
   SLEEP_IN, SLEEP_OUT
 `ifdef USE_POWER_PINS
@@ -432,6 +378,60 @@ module furl_dlhq_1 (
     (D => Q) = (161:228:348, 173:257:390);  // positive_unate
     (GATE => Q) = (149:208:313, 191:283:429);  // non_unate
   endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_ftr_2 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_ftr_4 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_ftr_8 (
+  NSLEEP
+`ifdef USE_POWER_PINS
+  , VDDV, VSS, VSSV
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input NSLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDDV;
+  inout VSS;
+  inout VSSV;
+`endif
 endmodule
 `endcelldefine
 

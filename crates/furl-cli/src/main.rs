@@ -42,9 +42,6 @@ fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     for d in [1, 2, 4, 8, 16] {
         cells.push(furl::switch::header(&tech, d).0);
     }
-    for d in [2, 4, 8] {
-        cells.push(furl::switch::footer(&tech, d).0);
-    }
     for large in [false, true] {
         cells.push(furl::switch::header_chain(&tech, large).0);
     }

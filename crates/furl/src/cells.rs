@@ -98,6 +98,21 @@ pub fn frame(t: &Tech, name: &str, sites: i64, ntie: Option<Rect>) -> Cell {
     c
 }
 
+/// Rename net `from` to `to` in a cell: its shapes, pin and labels (a
+/// footer-gated cell's bottom rail is the virtual ground VSSV).
+pub fn rename_net(c: &mut Cell, from: &str, to: &str) {
+    for sh in c.shapes.iter_mut().filter(|s| s.net.as_deref() == Some(from)) {
+        sh.net = Some(to.to_string());
+    }
+    if let Some(mut p) = c.pins.remove(from) {
+        p.name = to.to_string();
+        c.pins.insert(to.to_string(), p);
+    }
+    for l in c.labels.iter_mut().filter(|l| l.text == from) {
+        l.text = to.to_string();
+    }
+}
+
 /// Add a pin shape (and its LVS label at the shape's centre).
 pub fn add_pin(c: &mut Cell, name: &str, dir: Direction, use_: PinUse, layer: Layer, r: Rect) {
     let pin = c.pins.entry(name.to_string()).or_insert_with(|| Pin {

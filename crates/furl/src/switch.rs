@@ -49,33 +49,10 @@ pub const VDD_STRAP_X: i64 = 480;
 /// Distance between VDD straps.
 pub const VDD_STRAP_PITCH: i64 = 1920;
 
-/// Which switch: a PMOS header (true VDD -> VDDV) or an NMOS footer
-/// (virtual ground VSSV -> true VSS).
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum SwitchKind {
-    Header,
-    Footer,
-}
-
-impl SwitchKind {
-    fn prefix(self) -> &'static str {
-        match self {
-            SwitchKind::Header => "furl_hdr",
-            SwitchKind::Footer => "furl_ftr",
-        }
-    }
-    /// (true supply on Metal2, switched rail, gate pin)
-    fn nets(self) -> (&'static str, &'static str, &'static str) {
-        match self {
-            SwitchKind::Header => ("VDD", "VDDV", "SLEEP"),
-            SwitchKind::Footer => ("VSS", "VSSV", "NSLEEP"),
-        }
-    }
-}
-
-/// The header of drive `drive` (1, 2, 4, 8, 16...).
+/// The header of drive `drive` (1, 2, 4, 8, 16...).  (The NMOS footers
+/// `furl_ftr_<n>` are drawn from their stick files, `cells/furl_ftr_*.stick`.)
 pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
-    switch(t, SwitchKind::Header, drive)
+    build(t, &format!("furl_hdr_{drive}"), 2 * drive, tp_gate_l(t), false)
 }
 
 /// Gate length of the trickle header `furl_hdrchain_small` (nm).  Four times
@@ -104,35 +81,17 @@ pub const CHAIN_BUF_WP: i64 = 800;
 pub fn header_chain(t: &Tech, large: bool) -> (LibCell, HeaderSpec) {
     let name = if large { "furl_hdrchain_large" } else { "furl_hdrchain_small" };
     let (nf, gl) = if large { (8, tp_gate_l(t)) } else { (2, CHAIN_SMALL_L) };
-    build(t, SwitchKind::Header, name, nf, gl, true)
+    build(t, name, nf, gl, true)
 }
 
-/// The footer of drive `drive` (2, 4, 8): `2*drive` NMOS fingers of 1.00 µm.
-///
-/// A footer-gated row uses the same template upside down in its supplies:
-/// the bottom Metal1 rail is the virtual ground **VSSV** (the logic cells'
-/// `VSS` pins join it), the top rail is the row's supply (its cells' `VDDV`
-/// pins, tied to the true VDD by the grid), and the true **VSS** enters on
-/// Metal2 straps at x = 0.48 + k·1.92 µm, as the true VDD does in a header
-/// column.  The footer ties the substrate under it to its own source (true
-/// VSS) with a P+ tie at its left end.
-pub fn footer(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
-    switch(t, SwitchKind::Footer, drive)
-}
-
-fn switch(t: &Tech, kind: SwitchKind, drive: i64) -> (LibCell, HeaderSpec) {
-    let name = format!("{}_{drive}", kind.prefix());
-    build(t, kind, &name, 2 * drive, tp_gate_l(t), false)
-}
-
-fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, HeaderSpec) {
+fn build(t: &Tech, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, HeaderSpec) {
     let r = &t.rules;
     let tp = &t.template;
     let h = tp.height.0;
     let (cs, enc, cg) = (r.cnt_size.0, r.cnt_act_enc.0, r.cnt_act_to_gat.0);
     let drive = nf / 2;
     let pitch = cs + 2 * cg + gl; // contact column to contact column
-    let (supply, rail, gate) = kind.nets();
+    let (supply, rail, gate) = ("VDD", "VDDV", "SLEEP");
     let gate = if chain { "SLEEP_IN" } else { gate };
     let wf = HEADER_FINGER_W;
     let site = tp.site_width.0;
@@ -141,18 +100,10 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
     let pd = r.psd_space_nact_nw.0;
     let tx0 = isl + pd;
     // The tie joins the body to the switch's own source, so the body never
-    // waits for a tap.  Header: N+ tie in the NWell inside an opening of the
-    // pSD band (pSD.a below it, to 2.90 above).  Footer: P+ tie in the PWell
-    // inside a pSD island that keeps pSD.b/2 from the edges and pSD.b from
-    // the band.
-    let tie = match kind {
-        SwitchKind::Header => Rect::new(tx0, tp.psd_y.0 + r.psd_width.0 + pd, tx0 + cs + 2 * enc, 2900),
-        SwitchKind::Footer => Rect::new(tx0, isl + pd, tx0 + cs + 2 * enc, tp.psd_y.0 - r.psd_space.0 - pd),
-    };
-    let ax0 = match kind {
-        SwitchKind::Header => tie.p1.x.0 + r.act_space.0,
-        SwitchKind::Footer => tie.p1.x.0 + pd + r.psd_space_nact.0,
-    };
+    // waits for a tap: an N+ tie in the NWell inside an opening of the pSD
+    // band (pSD.a below it, to 2.90 above).
+    let tie = Rect::new(tx0, tp.psd_y.0 + r.psd_width.0 + pd, tx0 + cs + 2 * enc, 2900);
+    let ax0 = tie.p1.x.0 + r.act_space.0;
     let cx0 = ax0 + enc + cs / 2;
     let cols: Vec<i64> = (0..=nf).map(|i| cx0 + i * pitch).collect();
     let ax1 = cols[nf as usize] + cs / 2 + enc;
@@ -173,29 +124,9 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
     let right = if chain { ptie.p1.x.0 + r.psd_enc_pact_pw.0 + isl } else { ax1 + tp.edge_pact.0 };
     let sites = (right + site - 1) / site;
     let name = name.to_string();
-    let (act, bus) = match kind {
-        SwitchKind::Header => (Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0), (400, 1250)),
-        SwitchKind::Footer => (Rect::new(ax0, tp.nmos_y0.0, ax1, tp.nmos_y0.0 + wf), (2110, 2960)),
-    };
-    let mut c = match kind {
-        SwitchKind::Header => frame(t, &name, sites, Some(tie)),
-        SwitchKind::Footer => {
-            let mut c = frame(t, &name, sites, None);
-            // The bottom rail of a footer is the virtual ground.
-            for sh in c.shapes.iter_mut().filter(|s| s.net.as_deref() == Some("VSS")) {
-                sh.net = Some(rail.to_string());
-            }
-            if let Some(mut p) = c.pins.remove("VSS") {
-                p.name = rail.to_string();
-                c.pins.insert(rail.to_string(), p);
-            }
-            for l in c.labels.iter_mut().filter(|l| l.text == "VSS") {
-                l.text = rail.to_string();
-            }
-            c.add(Layer::PSD, tie.grow(pd), None);
-            c
-        }
-    };
+    let act = Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0);
+    let bus = (400, 1250);
+    let mut c = frame(t, &name, sites, Some(tie));
     c.add(Layer::Activ, tie, Some(supply));
     let tx = tie.center().x.0;
     let tie_cts = sd_contacts(t, tx, tie.p0.y.0, tie.p1.y.0, "-");
@@ -214,10 +145,7 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
     c.add(Layer::GatPoly, bar, Some(gate));
     for i in 0..nf {
         let gx = cols[i as usize] + pitch / 2;
-        let g = match kind {
-            SwitchKind::Header => Rect::new(gx - gl / 2, bar.p0.y.0, gx + gl / 2, act.p1.y.0 + r.gat_endcap.0),
-            SwitchKind::Footer => Rect::new(gx - gl / 2, act.p0.y.0 - r.gat_endcap.0, gx + gl / 2, bar.p1.y.0),
-        };
+        let g = Rect::new(gx - gl / 2, bar.p0.y.0, gx + gl / 2, act.p1.y.0 + r.gat_endcap.0);
         c.add(Layer::GatPoly, g, Some(gate));
     }
 
@@ -244,12 +172,8 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
     while x + v / 2 + r.v1_m1_enc.0 <= bus.p1.x.0 && x + hw <= sites * site - r.m2_space.0 / 2 {
         if x - v / 2 - r.v1_m1_enc.0 >= bus.p0.x.0 {
             // A header's VDD straps run edge to edge so that a header column
-            // (and the taps' VDD straps) join by abutment.  A footer's true-VSS
-            // straps stop Mn.b short of both edges: a full-height strap would
-            // touch the VDD strap of a tap or header stacked above or below at
-            // the same x; the block grid joins them instead.
-            let inset = if kind == SwitchKind::Footer { r.m2_space.0 } else { 0 };
-            let s = Rect::new(x - hw, inset, x + hw, h - inset);
+            // (and the taps' VDD straps) join by abutment.
+            let s = Rect::new(x - hw, 0, x + hw, h);
             c.add(Layer::Metal2, s, Some(supply));
             add_pin(&mut c, supply, Direction::Inout, PinUse::Power, Layer::Metal2, s);
             for y in &vias_y {
@@ -259,37 +183,22 @@ fn build(t: &Tech, kind: SwitchKind, name: &str, nf: i64, gl: i64, chain: bool) 
         }
         x += VDD_STRAP_PITCH;
     }
-    if kind == SwitchKind::Footer {
-        if let Some(p) = c.pins.get_mut(supply) {
-            p.use_ = PinUse::Ground;
-        }
-    }
-
     // Contacts and strips: even columns are sources (to the bus), odd
     // columns drains (to the switched rail).
     let mut en_col = None;
     for (i, cx) in cols.iter().enumerate() {
         let net = if i % 2 == 0 { supply } else { rail };
-        // Sources keep clear of both rails; drains may reach their own rail
-        // (the template's bottom rail is "VSS" to `sd_contacts`).
-        let clearance = match (i % 2, kind) {
-            (0, _) => "-",
-            (_, SwitchKind::Header) => "VDDV",
-            (_, SwitchKind::Footer) => "VSS",
-        };
+        // Sources keep clear of both rails; drains may reach their rail.
+        let clearance = if i % 2 == 0 { "-" } else { "VDDV" };
         let cts = sd_contacts(t, *cx, act.p0.y.0, act.p1.y.0, clearance);
         for k in &cts {
             c.add(Layer::Cont, *k, Some(net));
         }
         let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(act.p0.y.0);
-        let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(act.p1.y.0);
         if i % 2 == 0 {
             c.add(Layer::Metal1, strip_to_bus(&cts, *cx), Some(supply));
         } else {
-            let strip = match kind {
-                SwitchKind::Header => Rect::new(cx - cs / 2, lo - ec, cx + cs / 2, h),
-                SwitchKind::Footer => Rect::new(cx - cs / 2, 0, cx + cs / 2, hi + ec),
-            };
+            let strip = Rect::new(cx - cs / 2, lo - ec, cx + cs / 2, h);
             c.add(Layer::Metal1, strip, Some(rail));
             // The enable pad goes in the gap at the drain column nearest a free Metal2 track.
             let track = ((cx + site / 2) / site) * site;
@@ -433,23 +342,6 @@ mod tests {
             let rail = lc.cell.pins["VDDV"].shapes[0].1;
             for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() == Some("VDD")) {
                 assert!(rail.p0.y.0 - sh.rect.p1.y.0 >= t.rules.m1_space.0);
-            }
-        }
-    }
-
-    #[test]
-    fn footers_switch_the_bottom_rail() {
-        let t = tech();
-        for d in [2, 4, 8] {
-            let (lc, s) = footer(&t, d);
-            assert_eq!(s.fingers * s.finger_w, 2000 * d);
-            assert!(lc.cell.pins.contains_key("VSSV") && !lc.cell.pins.contains_key("VDD"));
-            assert_eq!(lc.cell.pins["VSS"].use_, PinUse::Ground);
-            assert_eq!(lc.cell.pins["VSSV"].shapes[0].1.center().y.0, 0);
-            // True VSS never touches the VSSV rail on Metal1.
-            let rail = lc.cell.pins["VSSV"].shapes[0].1;
-            for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() == Some("VSS")) {
-                assert!(sh.rect.p0.y.0 - rail.p1.y.0 >= t.rules.m1_space.0, "{:?}", sh.rect);
             }
         }
     }

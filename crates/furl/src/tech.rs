@@ -47,7 +47,16 @@ struct RawDevice {
     thick_oxide: bool,
     min_w: RawValue,
     max_w: RawValue,
+    max_ng: RawCount,
     min_l: RawValue,
+}
+
+/// A count with the kit source it comes from.
+#[derive(Deserialize)]
+struct RawCount {
+    n: u32,
+    #[serde(default)]
+    rule: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -82,7 +91,10 @@ pub struct DeviceType {
     pub polarity: Polarity,
     pub thick_oxide: bool,
     pub min_w: Dbu,
+    /// Largest width of one finger (the model's W range is per finger).
     pub max_w: Dbu,
+    /// Most fingers of one device.
+    pub max_ng: u32,
     pub min_l: Dbu,
 }
 
@@ -233,6 +245,10 @@ impl Tech {
                     thick_oxide: d.thick_oxide,
                     min_w: c.val("devices", name, &d.min_w)?,
                     max_w: c.val("devices", name, &d.max_w)?,
+                    max_ng: match &d.max_ng.rule {
+                        Some(r) if !r.trim().is_empty() => d.max_ng.n,
+                        _ => return Err(c.err("devices", name, "max_ng names no kit source (rule = ...)".to_string())),
+                    },
                     min_l: c.val("devices", name, &d.min_l)?,
                 },
             );

@@ -119,6 +119,10 @@ pub fn columns(p: &Placement, t: &Tech, ex: &Extra) -> Result<Columns, DrawError
                 });
             }
             lb[a] = lb[a].max(edge + end_ext(t, ex, ka));
+            if pi == 0 && line == "N" && p.header.tie.is_some() {
+                // a substrate tie sits left of the N line
+                lb[a] = lb[a].max(super::tie_reserve(t) + end_ext(t, ex, ka));
+            }
             if pi + 1 == ps.len() {
                 // width >= x[b] + ext + edge, recorded below as a pseudo-slot
                 cons.push((b, n, end_ext(t, ex, kb) + edge));

@@ -116,6 +116,9 @@ pub enum DrawError {
     Check { cell: String, msg: String },
     #[error("{}", .0.iter().map(|e| e.to_string()).collect::<Vec<_>>().join("; "))]
     Several(Vec<DrawError>),
+    /// A drawing fault of the cell of a stick file.
+    #[error("{}: {source}", file.display())]
+    InFile { file: PathBuf, source: Box<DrawError> },
 }
 
 fn by_text(by: &[String]) -> String {
@@ -135,6 +138,7 @@ impl DrawError {
         match self {
             DrawError::Unreachable { kind, .. } => kind == "off-grid",
             DrawError::Several(v) => v.iter().any(|e| e.is_off_grid()),
+            DrawError::InFile { source, .. } => source.is_off_grid(),
             _ => false,
         }
     }
@@ -168,6 +172,9 @@ pub struct DrawReport {
     pub access: BTreeMap<String, Vec<(i64, i64)>>,
     /// Pins whose landing points all lie on one side of the centre line.
     pub one_sided: Vec<String>,
+    /// Metal2 supply straps: net, x (nm), Via1s onto it.
+    #[serde(skip_serializing_if = "Vec::is_empty")]
+    pub strap_vias: Vec<(String, i64, usize)>,
 }
 
 /// A drawn cell.
@@ -193,7 +200,7 @@ pub fn reports_json(drawn: &[Drawn]) -> String {
 pub fn draw_stick(path: &Path, t: &Tech) -> Result<Drawn, DrawError> {
     let sc = stick::parse_file(path, t)?;
     let pl = crate::place::place(&sc, t).map_err(|source| DrawError::Place { file: path.to_path_buf(), source })?;
-    draw(&pl, t)
+    draw(&pl, t).map_err(|e| DrawError::InFile { file: path.to_path_buf(), source: Box::new(e) })
 }
 
 /// Every `*.stick` file in `dir`, drawn, sorted by cell name.  All cells are
@@ -379,6 +386,8 @@ fn shifts(p: &Placement, cols: &Columns, sites: i64, t: &Tech) -> Vec<i64> {
 #[derive(Clone, Debug)]
 struct Strip {
     slot: usize,
+    /// Column x (nm): the slot's, or the body tie's.
+    x: i64,
     line: Line,
     net: String,
     /// Metal1 over the contacts (a supply strip reaches into its rail).
@@ -398,6 +407,8 @@ struct Stripe {
 /// The fixed part of a layout: frame, devices, strips and stripes.
 struct Fixed {
     cell: furl_geom::Cell,
+    /// Metal2 supply straps (true VDD; true VSS under a VSSV rail), with their net.
+    straps: Vec<(Rect, String)>,
     strips: Vec<Strip>,
     stripes: Vec<Stripe>,
     /// Contacts on Activ, with their net.
@@ -414,6 +425,10 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
     let tp = &t.template;
     let name = &p.header.name;
     let mut c = cells::frame(t, name, sites, None);
+    let rails = Rails::of(p);
+    if rails.bottom != "VSS" {
+        cells::rename_net(&mut c, "VSS", &rails.bottom);
+    }
     let (cs, enc, ec) = (r.cnt_size.0, r.cnt_act_enc.0, r.m1_cnt_endcap.0);
     let h = tp.height.0;
     let mut strips = Vec::new();
@@ -500,7 +515,7 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
                         }
                         _ => (ny0, ny1),
                     };
-                    let cts = contacts_toward_rail(t, cx, y0, y1, net, line);
+                    let cts = contacts_toward_rail(t, cx, y0, y1, rails.role(net), line);
                     if cts.is_empty() {
                         return Err(DrawError::Unsupported {
                             cell: name.clone(),
@@ -516,13 +531,13 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
                     }
                     let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(y0) - ec;
                     let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(y1) + ec;
-                    let own_rail = matches!((line, net.as_str()), (Line::N, "VSS") | (Line::P, "VDDV"));
+                    let own_rail = (line == Line::N && *net == rails.bottom) || (line == Line::P && *net == rails.top);
                     let rect = match (own_rail, line) {
                         (true, Line::N) => Rect::new(cx - cs / 2, 0, cx + cs / 2, hi),
                         (true, Line::P) => Rect::new(cx - cs / 2, lo, cx + cs / 2, h),
                         _ => on_track(t, Rect::new(cx - cs / 2, lo, cx + cs / 2, hi)),
                     };
-                    strips.push(Strip { slot: j, line, net: net.clone(), rect, to_rail: own_rail });
+                    strips.push(Strip { slot: j, x: cx, line, net: net.clone(), rect, to_rail: own_rail });
                 }
             }
         }
@@ -542,10 +557,135 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
         c.add(Layer::GatPoly, rect, Some(net));
         stripes.push(Stripe { slot: i, net: net.to_string(), rect });
     }
+    if let Some(net) = &p.header.tie {
+        let st = body_tie(p, t, ex, x, &mut c, net, &mut contacts)?;
+        strips.push(st);
+    }
     for st in &strips {
         c.add(Layer::Metal1, st.rect, Some(&st.net));
     }
-    Ok(Fixed { cell: c, strips, stripes, contacts })
+    // Metal2 supply straps on the tracks x = strap_x + k * strap_pitch, for
+    // every Metal2 supply with a diffusion in the cell.  The true VDD's run
+    // edge to edge (a column of headers and taps shares them); a true VSS
+    // strap stops Mn.b short of both edges (a full-height one would touch a
+    // VDD strap of a cell stacked above or below at the same x).
+    let w = sites * tp.site_width.0;
+    let mut straps = Vec::new();
+    for q in p.ports.iter().filter(|q| rails.on_metal2(&q.name)) {
+        if !strips.iter().any(|s| s.net == q.name) {
+            continue;
+        }
+        let hw = tp.vdd_m2_width.0 / 2;
+        let inset = if q.rail == Some(Rail::Vdd) { 0 } else { r.m2_space.0 };
+        let mut sx = crate::switch::VDD_STRAP_X;
+        while sx + hw <= w - r.m2_space.0 / 2 {
+            let rect = Rect::new(sx - hw, inset, sx + hw, h - inset);
+            c.add(Layer::Metal2, rect, Some(&q.name));
+            cells::add_pin(&mut c, &q.name, q.direction, q.use_, Layer::Metal2, rect);
+            straps.push((rect, q.name.clone()));
+            sx += crate::switch::VDD_STRAP_PITCH;
+        }
+        if !straps.iter().any(|(_, n)| *n == q.name) {
+            return Err(DrawError::Unsupported {
+                cell: name.clone(),
+                msg: format!("{} sites leave no room for a {} strap on Metal2 at x = 0.48 µm", sites, q.name),
+            });
+        }
+    }
+    Ok(Fixed { cell: c, straps, strips, stripes, contacts })
+}
+
+/// The supply rails of a placement, by role.
+pub(crate) struct Rails {
+    /// Net of the bottom Metal1 rail: VSS, or VSSV in a footer-gated cell.
+    pub bottom: String,
+    /// Net of the top Metal1 rail (VDDV).
+    pub top: String,
+    /// Supplies on Metal2 straps: the true VDD, and the true VSS of a cell
+    /// whose bottom rail is VSSV.
+    pub metal2: Vec<String>,
+}
+
+impl Rails {
+    pub(crate) fn of(p: &Placement) -> Rails {
+        let port = |r: Rail| p.ports.iter().find(|q| q.rail == Some(r)).map(|q| q.name.clone());
+        let vssv = port(Rail::Vssv);
+        let mut metal2: Vec<String> = port(Rail::Vdd).into_iter().collect();
+        if vssv.is_some() {
+            metal2.extend(port(Rail::Vss));
+        }
+        Rails {
+            bottom: vssv.or_else(|| port(Rail::Vss)).unwrap_or_else(|| "VSS".into()),
+            top: port(Rail::Vddv).unwrap_or_else(|| "VDDV".into()),
+            metal2,
+        }
+    }
+    fn on_metal2(&self, net: &str) -> bool {
+        self.metal2.iter().any(|n| n == net)
+    }
+    /// What a net is to the contact placer: "VSS" (may reach the bottom
+    /// rail), "VDDV" (may reach the top rail), or "-" (keeps M1.b from both).
+    fn role(&self, net: &str) -> &'static str {
+        if net == self.bottom {
+            "VSS"
+        } else if net == self.top {
+            "VDDV"
+        } else {
+            "-"
+        }
+    }
+}
+
+/// Room a left-end substrate tie takes before the first NMOS Activ (nm from
+/// the cell's left edge to that Activ's left edge): the pSD island keeps
+/// pSD.b/2 from the edge, encloses the P+ tie by pSD.c1, and keeps pSD.d
+/// from the N+ Activ.
+pub(crate) fn tie_reserve(t: &Tech) -> i64 {
+    let r = &t.rules;
+    let tw = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
+    t.template.psd_tie_y0.0 + 2 * r.psd_enc_pact_pw.0 + tw + r.psd_space_nact.0
+}
+
+/// A substrate tie (P+ Activ in a pSD island, a contact column) at the left
+/// end of the N line, joined to `net` (the body port) by the router.
+fn body_tie(
+    p: &Placement,
+    t: &Tech,
+    ex: &rules::Extra,
+    x: &[i64],
+    c: &mut furl_geom::Cell,
+    net: &str,
+    contacts: &mut Vec<(Rect, String)>,
+) -> Result<Strip, DrawError> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let items = line_items(p, Line::N);
+    let Some(first) = items.iter().position(|it| !matches!(it, SlotItem::Empty)) else {
+        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: "`tie` needs an N line to sit beside".into() });
+    };
+    let act_x0 = x[first] - ext(t, ex, items[first]);
+    let tw = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
+    let tx1 = act_x0 - r.psd_space_nact.0 - r.psd_enc_pact_pw.0;
+    let isl = tp.psd_tie_y0.0;
+    let pd = r.psd_enc_pact_pw.0;
+    let tie = Rect::new(tx1 - tw, isl + pd, tx1, tp.psd_y.0 - r.psd_space.0 - pd);
+    if tie.p0.x.0 - pd < isl {
+        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: "no room for the body tie left of the N line".into() });
+    }
+    c.add(Layer::Activ, tie, Some(net));
+    c.add(Layer::PSD, tie.grow(pd), None);
+    let cx = tie.center().x.0;
+    let cts = cells::sd_contacts(t, cx, tie.p0.y.0, tie.p1.y.0, "-");
+    for k in &cts {
+        c.add(Layer::Cont, *k, Some(net));
+        contacts.push((*k, net.to_string()));
+    }
+    let ec = r.m1_cnt_endcap.0;
+    let lo = cts.iter().map(|k| k.p0.y.0).min().unwrap_or(tie.p0.y.0) - ec;
+    let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(tie.p1.y.0) + ec;
+    let cs = r.cnt_size.0;
+    let rect = on_track(t, Rect::new(cx - cs / 2, lo, cx + cs / 2, hi));
+    Ok(Strip { slot: usize::MAX, x: cx, line: Line::N, net: net.to_string(), rect, to_rail: false })
 }
 
 /// Contacts of `net` on an Activ span `y0..y1` at `cx`, as many as
@@ -553,7 +693,7 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
 /// rails), but pushed toward the line's own rail (NMOS down, PMOS up)
 /// instead of centred: the strips then stay off the Metal1 tracks next to
 /// the gap, where gate pads and pin landing points go.
-fn contacts_toward_rail(t: &Tech, cx: i64, y0: i64, y1: i64, net: &str, line: Line) -> Vec<Rect> {
+fn contacts_toward_rail(t: &Tech, cx: i64, y0: i64, y1: i64, net: &'static str, line: Line) -> Vec<Rect> {
     let cts = cells::sd_contacts(t, cx, y0, y1, net);
     let (Some(lo), Some(hi)) = (cts.iter().map(|k| k.p0.y.0).min(), cts.iter().map(|k| k.p1.y.0).max()) else {
         return cts;
@@ -628,6 +768,10 @@ struct Problem {
     landing: Vec<NodeAt>,
     /// x of the centre line.
     centre: i64,
+    /// Pins whose first landing point the stick file fixes (`pin NAME x=`):
+    /// the Metal2 nodes of that column, on or off the grid as given, and
+    /// the terminal's name (the line that fixes it).
+    fixed_pins: BTreeMap<String, (Vec<NodeAt>, String)>,
 }
 
 const ACCESS_A: &str = "access point 1";
@@ -641,11 +785,16 @@ type SecondAccess<'a> = &'a dyn Fn(&str, NodeAt) -> Vec<NodeAt>;
 fn with_access(prob: &Problem, first: &BTreeMap<String, NodeAt>, second: Option<SecondAccess>) -> Vec<NetSpec> {
     let mut nets = prob.nets.clone();
     for n in nets.iter_mut().filter(|n| prob.pins.contains(&n.name)) {
-        let a = match first.get(&n.name) {
-            Some(p1) => vec![*p1],
-            None => prob.landing.clone(),
+        let a = match (first.get(&n.name), prob.fixed_pins.get(&n.name)) {
+            (Some(p1), _) => vec![*p1],
+            (None, Some((fixed, _))) => fixed.clone(),
+            (None, None) => prob.landing.clone(),
         };
-        n.terminals.push(TerminalSpec { name: ACCESS_A.into(), access: a, joined: false });
+        let name = match prob.fixed_pins.get(&n.name) {
+            Some((_, what)) => what.clone(),
+            None => ACCESS_A.into(),
+        };
+        n.terminals.push(TerminalSpec { name, access: a, joined: false });
         if let (Some(f), Some(p1)) = (second, first.get(&n.name)) {
             n.terminals.push(TerminalSpec { name: ACCESS_B.into(), access: f(&n.name, *p1), joined: false });
         }
@@ -675,6 +824,7 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
     let pitch2 = tp.m2_pitch.0;
     let gy = tp.gate_cnt_y.0;
     let mut xs1: Vec<i64> = x.to_vec();
+    xs1.extend(f.strips.iter().map(|st| st.x));
     xs1.extend((0..=sites).map(|k| k * pitch2));
     xs1.sort_unstable();
     xs1.dedup();
@@ -777,6 +927,9 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
     for sh in f.cell.on(Layer::Metal1) {
         fixed.push(sh.clone());
     }
+    for (rect, net) in &f.straps {
+        fixed.push(Shape { layer: Layer::Metal2, rect: *rect, net: Some(net.clone()) });
+    }
     for st in &f.stripes {
         fixed.push(Shape { layer: Layer::GatPoly, rect: st.rect, net: Some(st.net.clone()) });
     }
@@ -800,7 +953,7 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
         let access: Vec<NodeAt> = ys1
             .iter()
             .filter(|&&y| y >= st.rect.p0.y.0 && y <= st.rect.p1.y.0)
-            .map(|&y| NodeAt::new(Layer::Metal1, x[st.slot], y))
+            .map(|&y| NodeAt::new(Layer::Metal1, st.x, y))
             .collect();
         if access.is_empty() {
             return Err(DrawError::Unsupported {
@@ -828,13 +981,8 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
     for (i, s) in p.slots.iter().enumerate() {
         for (line, it) in [(Line::P, &s.p), (Line::N, &s.n)] {
             if let SlotItem::Diff { net, via: true, .. } = it {
+                // A supply goes to Metal2 through its straps (below).
                 if rail_of(p, net).is_some() {
-                    if rail_of(p, net) == Some(Rail::Vdd) {
-                        return Err(DrawError::Unsupported {
-                            cell: name.clone(),
-                            msg: format!("slot {i}: a true-VDD diffusion needs a Metal2 strap, which the draw stage does not make"),
-                        });
-                    }
                     continue;
                 }
                 terms.entry(net.clone()).or_default().push(TerminalSpec {
@@ -845,9 +993,25 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
             }
         }
     }
+    // Metal2 supply straps: each one a joined terminal of its net (a Via1
+    // onto it from the net's Metal1).
+    for (k, (rect, net)) in f.straps.iter().enumerate() {
+        let sx = rect.center().x.0;
+        let access: Vec<NodeAt> = ys1
+            .iter()
+            .filter(|&&y| !rim(y) && y > rect.p0.y.0 && y < rect.p1.y.0)
+            .map(|&y| NodeAt::new(Layer::Metal2, sx, y))
+            .collect();
+        terms.entry(net.clone()).or_default().push(TerminalSpec {
+            name: format!("{net} strap {k} at x = {} µm", Dbu(sx).to_um_string()),
+            access,
+            joined: true,
+        });
+    }
     // Supplies that reach a gate or a strip off their rail's side: the drawn
     // supply metal is one joined terminal.
-    for rail in ["VSS", "VDDV"] {
+    let rails = Rails::of(p);
+    for rail in [rails.bottom.as_str(), rails.top.as_str()] {
         if !terms.contains_key(rail) {
             continue;
         }
@@ -893,7 +1057,17 @@ fn problem(p: &Placement, t: &Tech, x: &[i64], sites: i64, f: &Fixed, mode: M2Us
             (t.len() >= 2 || pins.contains(&n)).then_some(NetSpec { name: n, terminals: t })
         })
         .collect();
-    Ok(Problem { spec, nets, pins, landing, centre: w / 2 })
+    let fixed_pins = p
+        .header
+        .pins
+        .iter()
+        .map(|(pin, at)| {
+            let nodes = ys1.iter().filter(|&&y| !rim(y)).map(|&y| NodeAt::new(Layer::Metal2, at.x.0, y)).collect();
+            let what = format!("the landing column fixed by `pin {pin} x={}` (stick line {})", at.x.to_um_string(), at.line);
+            (pin.clone(), (nodes, what))
+        })
+        .collect();
+    Ok(Problem { spec, nets, pins, landing, centre: w / 2, fixed_pins })
 }
 
 /// Map a router failure to the cell's terms: a pin terminal that cannot be
@@ -963,8 +1137,13 @@ fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2
         .map_err(|e| (route_error(&name, &prob.pins, &e), elapsed()))?;
     let p1 = landed(&first, &prob.pins);
     let c = prob.centre;
-    let other_side = |_: &str, q: NodeAt| -> Vec<NodeAt> {
+    // A pin whose column the stick file fixes takes its second landing point
+    // on that column too (a switch column's enable runs straight through).
+    let other_side = |pin: &str, q: NodeAt| -> Vec<NodeAt> {
         let (qx, qy) = (q.at.x.0, q.at.y.0);
+        if prob.fixed_pins.contains_key(pin) {
+            return prob.landing.iter().copied().filter(|n| n.at.x.0 == qx && n.at.y.0 != qy).collect();
+        }
         prob.landing
             .iter()
             .copied()
@@ -982,7 +1161,7 @@ fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2
     let dt = elapsed();
     let routes = routed.map_err(|e| (route_error(&name, &prob.pins, &e), dt))?;
     let out = polish::finish(p, t, ex, sites, f, &grid, &routes, &prob.pins).map_err(|e| (e, dt))?;
-    let polish::Finished { cell, access, expected } = out;
+    let polish::Finished { cell, access, expected, strap_vias } = out;
     let class = match p.header.class {
         stick::CellClass::Core | stick::CellClass::Retention => CellClass::Core,
         stick::CellClass::Welltap => CellClass::Welltap,
@@ -1019,6 +1198,7 @@ fn attempt(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64, m2
             .map(|(k, _)| k.clone())
             .collect(),
         access,
+        strap_vias,
     };
     let lib = LibCell { cell, class, sites, tapless: true, has_devices: true, functions, state: p.header.state.clone() };
     Ok((Drawn { lib, report, routes, grid: prob.spec, expected }, dt))

@@ -28,6 +28,8 @@ pub(super) struct Finished {
     pub cell: Cell,
     pub access: BTreeMap<String, Vec<(i64, i64)>>,
     pub expected: BTreeMap<String, Vec<(Layer, Point)>>,
+    /// Per Metal2 supply strap: its net, x (nm) and Via1 count.
+    pub strap_vias: Vec<(String, i64, usize)>,
 }
 
 /// Euclidean "closer than `space`" (touching counts as 0).
@@ -322,8 +324,12 @@ pub(super) fn finish(
     let name = p.header.name.clone();
     let w = sites * tp.site_width.0;
     let fault = |m: String| DrawError::Check { cell: name.clone(), msg: m };
-    let Fixed { mut cell, strips, stripes, contacts: _ } = f;
-    let rails: Vec<Rect> = ["VSS", "VDDV"].iter().filter_map(|n| cell.pins.get(*n).map(|p| p.shapes[0].1)).collect();
+    let Fixed { mut cell, straps, strips, stripes, contacts: _ } = f;
+    let rn = super::Rails::of(p);
+    let rails: Vec<Rect> = [&rn.bottom, &rn.top]
+        .iter()
+        .filter_map(|n| cell.pins.get(n.as_str()).and_then(|p| p.shapes.iter().find(|s| s.0 == Layer::Metal1)).map(|s| s.1))
+        .collect();
 
     // Routed shapes, without the upper router's Via1 cuts and Metal2 nodes.
     let routed: Vec<Shape> =
@@ -332,7 +338,7 @@ pub(super) fn finish(
     shapes.extend(routed);
     // Metal2 the router used for wiring (not only as a landing point): its
     // wires and the Via1 cuts (with both pads) at their ends are drawn.
-    let m2 = internal_m2(routes);
+    let m2 = internal_m2(routes, &straps);
     shapes.extend(route::to_shapes(grid, &m2).into_iter().filter(|s| s.layer != Layer::Metal1));
     grow_m2_areas(&mut shapes, t, tp.height.0).map_err(fault)?;
 
@@ -340,6 +346,11 @@ pub(super) fn finish(
     fill_gaps(&mut shapes, Layer::GatPoly, r.gat_space.0, r.gat_width.0);
     fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
     grow_areas(&mut shapes, t, ex.m1_area, w, &rails).map_err(fault)?;
+    fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
+    let m2_supplies: Vec<String> = rn.metal2.iter().filter(|n| straps.iter().any(|(_, s)| s == *n)).cloned().collect();
+    widen_supplies(&mut shapes, t, &m2_supplies, ex);
+    fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
+    let strap_vias = strap_vias(&mut shapes, t, &straps, ex);
     fill_gaps(&mut shapes, Layer::Metal1, r.m1_space.0, r.m1_width.0);
 
     // ---- checks
@@ -358,7 +369,7 @@ pub(super) fn finish(
     if let Some(m) = spacing_fault(&shapes, Layer::Via1, r.v1_space.0, None) {
         return Err(fault(m));
     }
-    for s in shapes.iter().filter(|s| s.layer == Layer::Metal2) {
+    for s in shapes.iter().filter(|s| s.layer == Layer::Metal2 && !straps.iter().any(|(r, _)| *r == s.rect)) {
         let lim = M2_EDGE;
         if s.rect.p0.y.0 < lim || s.rect.p1.y.0 > tp.height.0 - lim || s.rect.p0.x.0 < 0 || s.rect.p1.x.0 > w {
             return Err(fault(format!("Metal2 of net {} at {} is too near the cell edge", s.net.as_deref().unwrap_or("?"), um_rect(&s.rect))));
@@ -460,6 +471,9 @@ pub(super) fn finish(
         let net = shapes.iter().find(|s| s.rect == *rl).and_then(|s| s.net.clone()).unwrap_or_default();
         expected.entry(net).or_default().push((Layer::Metal1, rl.center()));
     }
+    for (rect, net) in &straps {
+        expected.entry(net.clone()).or_default().push((Layer::Metal2, rect.center()));
+    }
     let conductors: Vec<Shape> = shapes
         .iter()
         .filter(|s| matches!(s.layer, Layer::Metal1 | Layer::GatPoly | Layer::Cont | Layer::Via1 | Layer::Metal2))
@@ -494,7 +508,91 @@ pub(super) fn finish(
             add_pin(&mut cell, pin, dir, use_, Layer::Metal2, rc);
         }
     }
-    Ok(Finished { cell, access, expected })
+    Ok(Finished { cell, access, expected, strap_vias })
+}
+
+/// Widen the horizontal Metal1 of the Metal2 supplies (a switch's source
+/// bus carries the whole row's current): each piece longer than it is high
+/// grows up, then down, in 5 nm steps while it keeps M1.b from every other
+/// net (M1.e, 0.22, once it or the other is wider than 0.30) and the rails.
+fn widen_supplies(shapes: &mut [Shape], t: &Tech, nets: &[String], ex: &super::rules::Extra) {
+    let r = &t.rules;
+    let h = t.template.height.0;
+    let wide = |q: &Rect| q.width().0 > ex.m1_wide_thresh && q.height().0 > ex.m1_wide_thresh;
+    for net in nets {
+        let idx: Vec<usize> = (0..shapes.len())
+            .filter(|&i| {
+                let s = &shapes[i];
+                s.layer == Layer::Metal1 && s.net.as_deref() == Some(net) && s.rect.width() > s.rect.height()
+            })
+            .collect();
+        for i in idx {
+            for up in [true, false] {
+                loop {
+                    let cur = shapes[i].rect;
+                    let g = if up {
+                        Rect::new(cur.p0.x.0, cur.p0.y.0, cur.p1.x.0, cur.p1.y.0 + GRID)
+                    } else {
+                        Rect::new(cur.p0.x.0, cur.p0.y.0 - GRID, cur.p1.x.0, cur.p1.y.0)
+                    };
+                    if g.p0.y.0 < 0 || g.p1.y.0 > h {
+                        break;
+                    }
+                    let clash = shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(net)).any(|s| {
+                        let sp = if wide(&s.rect) || wide(&g) { ex.m1_wide_space } else { r.m1_space.0 };
+                        too_close(&s.rect, &g, sp)
+                    });
+                    if clash {
+                        break;
+                    }
+                    shapes[i].rect = g;
+                }
+            }
+        }
+    }
+}
+
+/// Redundant Via1s onto the Metal2 supply straps ("are there enough
+/// contacts?"): at every Metal1 track row a strap spans, a Via1 whose
+/// Metal1 pad lands on Metal1 of the strap's net already there is added
+/// when its pad keeps M1.b (M1.e next to wide metal) from every other net
+/// and its cut keeps V1.b from every other cut.  Returns, per strap, its
+/// net, x and Via1 count.
+fn strap_vias(shapes: &mut Vec<Shape>, t: &Tech, straps: &[(Rect, String)], ex: &super::rules::Extra) -> Vec<(String, i64, usize)> {
+    let r = &t.rules;
+    let tp = &t.template;
+    let v = r.v1_size.0;
+    let (pw, ph) = (v + 2 * r.v1_m1_enc.0, v + 2 * r.v1_m1_endcap.0);
+    let mut out = Vec::new();
+    for (rect, net) in straps {
+        let sx = rect.center().x.0;
+        for j in 1..tp.height.0 / tp.m1_pitch.0 {
+            let y = j * tp.m1_pitch.0;
+            let cut = Rect::centered(sx, y, v, v);
+            if !rect.contains(&cut) {
+                continue;
+            }
+            let pad = Rect::centered(sx, y, pw, ph);
+            let own = shapes.iter().any(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(net) && s.rect.contains_point(Point::new(sx, y)));
+            let cut_clash = shapes.iter().any(|s| s.layer == Layer::Via1 && (s.rect == cut || too_close(&s.rect, &cut, r.v1_space.0)));
+            if !own || cut_clash {
+                continue;
+            }
+            let clash = shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(net)).any(|s| {
+                let wide = |q: &Rect| q.width().0 > ex.m1_wide_thresh && q.height().0 > ex.m1_wide_thresh;
+                let sp = if wide(&s.rect) { ex.m1_wide_space } else { r.m1_space.0 };
+                too_close(&s.rect, &pad, sp)
+            });
+            if clash {
+                continue;
+            }
+            shapes.push(Shape { layer: Layer::Metal1, rect: pad, net: Some(net.clone()) });
+            shapes.push(Shape { layer: Layer::Via1, rect: cut, net: Some(net.clone()) });
+        }
+        let n = shapes.iter().filter(|s| s.layer == Layer::Via1 && rect.contains(&s.rect)).count();
+        out.push((net.clone(), sx, n));
+    }
+    out
 }
 
 fn um(v: i64) -> String {
@@ -512,20 +610,21 @@ pub(crate) const M2_AREA: i128 = 144_000;
 /// The part of the routes that is drawn on Metal2: every Metal2 wire, and
 /// the Via1s at points a Metal2 wire of the same net covers.  A Via1 with
 /// no Metal2 wire is only a landing point for the upper router: not drawn.
-fn internal_m2(routes: &Routes) -> Routes {
+fn internal_m2(routes: &Routes, straps: &[(Rect, String)]) -> Routes {
     let mut out = routes.clone();
     for n in &mut out.nets {
         n.wires.retain(|w| w.layer == Layer::Metal2);
         let wires = n.wires.clone();
+        let own: Vec<Rect> = straps.iter().filter(|(_, s)| *s == n.name).map(|(r, _)| *r).collect();
         n.vias.retain(|v| {
             v.cut == Layer::Via1
-                && wires.iter().any(|w| {
+                && (own.iter().any(|r| r.contains_point(v.at)) || wires.iter().any(|w| {
                     let (x, y) = (v.at.x.0, v.at.y.0);
                     x >= w.from.x.0.min(w.to.x.0)
                         && x <= w.from.x.0.max(w.to.x.0)
                         && y >= w.from.y.0.min(w.to.y.0)
                         && y <= w.from.y.0.max(w.to.y.0)
-                })
+                }))
         });
     }
     out

@@ -353,3 +353,42 @@ fn a_state_holding_cell_needs_its_state_line() {
     let e = draw(&crate::place::place(&sc, &t).unwrap(), &t).err().expect("must fail").to_string();
     assert!(e.contains("furl_inv_1") && e.contains("Boolean function"), "{e}");
 }
+
+#[test]
+fn planted_off_grid_footer_enable_is_reported_unreachable() {
+    let t = tech();
+    let f = root().join("tests/cases/draw/furl_ftr_4_offgrid.stick");
+    let e = draw_stick(&f, &t).unwrap_err();
+    let m = e.to_string();
+    assert!(e.is_off_grid(), "{m}");
+    assert!(m.contains("cell furl_ftr_4") && m.contains("pin NSLEEP unreachable (off-grid)"), "{m}");
+    assert!(m.contains("furl_ftr_4_offgrid.stick") && m.contains("`pin NSLEEP x=0.9` (stick line 19)"), "{m}");
+    assert!(m.contains("nearest x = 0.96 µm"), "{m}");
+    // The same file with the pin on the grid draws.
+    let good = std::fs::read_to_string(&f).unwrap().replace("x=0.90", "x=0.96");
+    let sc = crate::stick::parse_str(&good, &f, &t).unwrap();
+    let d = draw(&crate::place::place(&sc, &t).unwrap(), &t).unwrap();
+    assert!(d.report.access["NSLEEP"].iter().any(|(x, _)| *x == 960));
+}
+
+#[test]
+fn footer_switches_the_bottom_rail_and_keeps_vss_on_metal2() {
+    let t = tech();
+    for d in [2, 4, 8] {
+        let c = draw_stick(&root().join(format!("cells/furl_ftr_{d}.stick")), &t).unwrap();
+        let cell = &c.lib.cell;
+        // The bottom rail is VSSV; the true VSS is only on Metal2 straps.
+        let vssv = cell.pins["VSSV"].shapes[0];
+        assert_eq!((vssv.0, vssv.1.center().y.0), (Layer::Metal1, 0));
+        assert!(cell.pins["VSS"].shapes.iter().all(|(l, r)| *l == Layer::Metal2 && r.p0.y.0 >= t.rules.m2_space.0));
+        // True VSS never comes within M1.b of the VSSV rail.
+        for s in cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some("VSS")) {
+            assert!(s.rect.p0.y.0 - vssv.1.p1.y.0 >= t.rules.m1_space.0, "{:?}", s.rect);
+        }
+        // A P+ substrate tie on VSS, and at least one Via1 per strap.
+        assert!(cell.on(Layer::Activ).any(|s| s.net.as_deref() == Some("VSS")));
+        assert!(c.report.strap_vias.iter().all(|(n, _, k)| n == "VSS" && *k >= 1), "{:?}", c.report.strap_vias);
+        assert_eq!(c.report.transistors, 2 * d as usize);
+        assert!(c.report.access["NSLEEP"].iter().any(|(x, _)| *x == 960));
+    }
+}

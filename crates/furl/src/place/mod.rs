@@ -422,9 +422,10 @@ pub(crate) fn place_capped(cell: &StickCell, tech: &Tech, cap: usize) -> Result<
         }
     }
 
-    // Vias: true VDD diffusions always; `O`-marked nets (auto order) on
-    // their first contacted slot of the line.
-    let vdd = cell.rail_port(Rail::Vdd).and_then(|p| ids.get(p.name.as_str()).copied());
+    // Vias: diffusions of a supply on Metal2 (true VDD; true VSS under a
+    // virtual-ground rail) always; `O`-marked nets (auto order) on their
+    // first contacted slot of the line.
+    let m2_supplies: Vec<_> = cell.metal2_supplies().iter().filter_map(|p| ids.get(p.name.as_str()).copied()).collect();
     for li in 0..2 {
         if !fixed {
             for net in vias.get(li).into_iter().flatten() {
@@ -448,7 +449,7 @@ pub(crate) fn place_capped(cell: &StickCell, tech: &Tech, cap: usize) -> Result<
         }
         for s in slots_raw.iter_mut() {
             if let Some(Raw::Diff(d)) = s.get_mut(li) {
-                if Some(d.net) == vdd && d.contact {
+                if m2_supplies.contains(&d.net) && d.contact {
                     d.via = true;
                 }
             }

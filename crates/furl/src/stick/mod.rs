@@ -72,7 +72,7 @@ pub enum StickError {
     PortWithoutNet { at: Loc, port: String },
     #[error("{at}: W {} µm of `{device}` is below the kit minimum {} µm for {model} (Act.a): expected W >= {1} µm", .w.to_um_string(), .min.to_um_string())]
     WidthBelowMin { at: Loc, device: String, model: String, w: Dbu, min: Dbu },
-    #[error("{at}: W {} µm of `{device}` is above the kit maximum {} µm for {model}: expected W <= {1} µm (wide devices are folded, but the total is bounded)", .w.to_um_string(), .max.to_um_string())]
+    #[error("{at}: W {} µm of `{device}` is above the kit maximum {} µm for {model}: expected W <= {1} µm (a device folds into at most max_ng fingers of at most the template's finger width, within the model's W range per finger)", .w.to_um_string(), .max.to_um_string())]
     WidthAboveMax { at: Loc, device: String, model: String, w: Dbu, max: Dbu },
     #[error("{at}: L {} µm of `{device}` is below the kit minimum {} µm for {model}: expected L >= {1} µm", .l.to_um_string(), .min.to_um_string())]
     LengthBelowMin { at: Loc, device: String, model: String, l: Dbu, min: Dbu },
@@ -160,6 +160,11 @@ pub enum Rail {
     /// True VDD on Metal2; also the NWell (PMOS body).
     #[serde(rename = "VDD")]
     Vdd,
+    /// Bottom Metal1 rail of a footer-gated row: the virtual ground.  A
+    /// cell with a `rail=VSSV` port has its `rail=VSS` port (the true
+    /// ground, the substrate) on Metal2 straps instead of the bottom rail.
+    #[serde(rename = "VSSV")]
+    Vssv,
 }
 
 impl Rail {
@@ -168,10 +173,11 @@ impl Rail {
             Rail::Vss => "VSS",
             Rail::Vddv => "VDDV",
             Rail::Vdd => "VDD",
+            Rail::Vssv => "VSSV",
         }
     }
     fn from_name(s: &str) -> Option<Rail> {
-        [Rail::Vss, Rail::Vddv, Rail::Vdd].into_iter().find(|r| r.name() == s)
+        [Rail::Vss, Rail::Vddv, Rail::Vdd, Rail::Vssv].into_iter().find(|r| r.name() == s)
     }
 }
 
@@ -186,6 +192,21 @@ pub struct Header {
     /// The stored state of a latch or flip-flop (`state` line), if any.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub state: Option<State>,
+    /// `tie NET`: a body tie drawn at the left end of the cell (today a
+    /// substrate tie, P+ in the PWell, to the `rail=VSS` port).
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub tie: Option<String>,
+    /// `pin NAME x=UM`: the Metal2 track (x, nm) where a signal pin's first
+    /// Via1 landing point must be (a switch column lines its enables up).
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub pins: BTreeMap<String, PinAt>,
+}
+
+/// A `pin NAME x=UM` line: the x it fixes and the line it is on.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct PinAt {
+    pub x: Dbu,
+    pub line: usize,
 }
 
 /// `state ff|latch key=value ...`: what a state-holding cell stores, in
@@ -290,6 +311,12 @@ impl StickCell {
     /// The port on a rail.
     pub fn rail_port(&self, rail: Rail) -> Option<&Port> {
         self.ports.iter().find(|p| p.rail == Some(rail))
+    }
+    /// The supplies that enter on Metal2 (not a Metal1 rail): the true VDD,
+    /// and the true VSS of a cell whose bottom rail is the virtual ground.
+    pub fn metal2_supplies(&self) -> Vec<&Port> {
+        let footer = self.rail_port(Rail::Vssv).is_some();
+        self.ports.iter().filter(|p| p.rail == Some(Rail::Vdd) || (footer && p.rail == Some(Rail::Vss))).collect()
     }
     /// True for ports used as power or ground.
     pub fn is_supply(&self, net: &str) -> bool {
@@ -426,6 +453,9 @@ struct Parser<'t> {
     width: Option<(u32, Tok)>,
     order: Option<(Order, Tok)>,
     state: Option<(Vec<Tok>, Tok)>,
+    tie: Option<(Tok, Tok)>,
+    /// `pin NAME x=UM` lines: (name, x token, x value column).
+    pins: Vec<(Tok, Tok, usize)>,
     ports: Vec<RawPort>,
     nets: Vec<Tok>,
     devices: Vec<RawDevice>,
@@ -449,6 +479,8 @@ impl<'t> Parser<'t> {
             width: None,
             order: None,
             state: None,
+            tie: None,
+            pins: Vec::new(),
             ports: Vec::new(),
             nets: Vec::new(),
             devices: Vec::new(),
@@ -584,6 +616,30 @@ impl<'t> Parser<'t> {
                 }
                 self.state = Some((rest.to_vec(), kw.clone()));
             }
+            "tie" => {
+                self.once(&self.tie, &kw)?;
+                let exp = "the port the body tie joins (the `rail=VSS` port)";
+                self.arity(&toks, 1, 1, exp)?;
+                let Some(n) = rest.first() else { return Ok(()) };
+                self.tie = Some((n.clone(), kw.clone()));
+            }
+            "pin" => {
+                let exp = "a signal port name, then `x=` its Metal2 track in µm";
+                self.arity(&toks, 2, 2, exp)?;
+                let (Some(n), Some(x)) = (rest.first(), rest.get(1)) else { return Ok(()) };
+                if x.text.strip_prefix("x=").is_none_or(|v| v.is_empty()) {
+                    return Err(self.syntax(x, "`x=` and the pin's Metal2 track in µm (e.g. x=1.44)"));
+                }
+                if let Some((first, _, _)) = self.pins.iter().find(|(f, _, _)| f.text == n.text) {
+                    return Err(StickError::Duplicate {
+                        at: self.at(n),
+                        what: "pin line".into(),
+                        name: n.text.clone(),
+                        first_line: first.line,
+                    });
+                }
+                self.pins.push((n.clone(), x.clone(), x.col + 2));
+            }
             "port" => self.port(&toks)?,
             "net" => {
                 if rest.is_empty() {
@@ -614,7 +670,7 @@ impl<'t> Parser<'t> {
             _ => {
                 return Err(self.syntax(
                     &kw,
-                    "a statement: cell, class, width, order, state, port, net, device or stick",
+                    "a statement: cell, class, width, order, state, tie, pin, port, net, device or stick",
                 ))
             }
         }
@@ -686,7 +742,7 @@ impl<'t> Parser<'t> {
         };
         let mut rail = None;
         if let Some(r) = toks.get(4) {
-            let exp = "`rail=VSS`, `rail=VDDV` or `rail=VDD`";
+            let exp = "`rail=VSS`, `rail=VDDV`, `rail=VDD` or `rail=VSSV`";
             let v = r.text.strip_prefix("rail=").ok_or_else(|| self.syntax(r, exp))?;
             let rv = Rail::from_name(v).ok_or_else(|| self.syntax(r, exp))?;
             rail = Some((rv, r.clone()));
@@ -805,6 +861,8 @@ impl<'t> Parser<'t> {
             width_sites: self.width.as_ref().map(|(w, _)| *w),
             order: self.order.as_ref().map_or(Order::Auto, |(o, _)| *o),
             state: None,
+            tie: None,
+            pins: BTreeMap::new(),
         };
         let mut header = header;
 
@@ -817,7 +875,7 @@ impl<'t> Parser<'t> {
                 (None, true) => {
                     return Err(StickError::Supply {
                         at: self.loc(p.name.line, p.name.end),
-                        msg: format!("supply port `{}` names no rail: expected rail=VSS, rail=VDDV or rail=VDD", p.name.text),
+                        msg: format!("supply port `{}` names no rail: expected rail=VSS, rail=VDDV, rail=VDD or rail=VSSV", p.name.text),
                     })
                 }
                 (Some((_, t)), false) => {
@@ -828,12 +886,15 @@ impl<'t> Parser<'t> {
                 }
                 (None, false) => None,
                 (Some((r, t)), true) => {
-                    let ok = matches!((r, p.use_), (Rail::Vss, PinUse::Ground) | (Rail::Vddv | Rail::Vdd, PinUse::Power));
+                    let ok = matches!(
+                        (r, p.use_),
+                        (Rail::Vss | Rail::Vssv, PinUse::Ground) | (Rail::Vddv | Rail::Vdd, PinUse::Power)
+                    );
                     if !ok {
                         return Err(StickError::Supply {
                             at: self.at(t),
                             msg: format!(
-                                "rail {} on a {} port: expected rail=VSS with `ground`, rail=VDDV or rail=VDD with `power`",
+                                "rail {} on a {} port: expected rail=VSS or rail=VSSV with `ground`, rail=VDDV or rail=VDD with `power`",
                                 r.name(),
                                 if p.use_ == PinUse::Ground { "ground" } else { "power" }
                             ),
@@ -855,6 +916,49 @@ impl<'t> Parser<'t> {
         }
         if let Some((toks, _)) = &self.state {
             header.state = Some(self.state_of(toks, &ports)?);
+        }
+        // A footer-gated cell (rail=VSSV) needs the true ground (rail=VSS) too.
+        if let Some(v) = ports.iter().find(|p| p.rail == Some(Rail::Vssv)) {
+            if !ports.iter().any(|p| p.rail == Some(Rail::Vss)) {
+                return Err(StickError::Supply {
+                    at: v.at.clone(),
+                    msg: format!(
+                        "port `{}` is the virtual ground (rail=VSSV), but no port has rail=VSS: expected the true ground as `port VSS inout ground rail=VSS` (on Metal2 in such a cell)",
+                        v.name
+                    ),
+                });
+            }
+        }
+        if let Some((n, _)) = &self.tie {
+            match ports.iter().find(|p| p.name == n.text) {
+                Some(p) if p.rail == Some(Rail::Vss) => header.tie = Some(n.text.clone()),
+                _ => {
+                    return Err(StickError::Supply {
+                        at: self.at(n),
+                        msg: format!(
+                            "`tie {}`: a body tie joins the substrate to its port; expected the port with rail=VSS",
+                            n.text
+                        ),
+                    })
+                }
+            }
+        }
+        for (n, x, vcol) in &self.pins {
+            let ok = ports.iter().any(|p| p.name == n.text && p.rail.is_none());
+            if !ok {
+                return Err(StickError::Syntax {
+                    at: self.at(n),
+                    found: show(&n.text),
+                    expected: "a signal or clock port declared with `port` (a supply has no pin line)".into(),
+                });
+            }
+            let v = x.text.strip_prefix("x=").unwrap_or_default();
+            let at = self.loc(x.line, *vcol);
+            let d = Dbu::from_um_str(v).map_err(|e| StickError::BadNumber { at: at.clone(), text: v.to_string(), reason: e.to_string() })?;
+            if d.0 < 0 {
+                return Err(StickError::BadNumber { at, text: v.to_string(), reason: "a pin's x is inside the cell, >= 0".into() });
+            }
+            header.pins.insert(n.text.clone(), PinAt { x: d, line: n.line });
         }
         let rail_net = |r: Rail| ports.iter().find(|p| p.rail == Some(r)).map(|p| p.name.clone());
         let known_net = |n: &str| ports.iter().any(|p| p.name == n) || self.nets.iter().any(|t| t.text == n);
@@ -890,15 +994,6 @@ impl<'t> Parser<'t> {
                     model: dt.name.clone(),
                     w,
                     min: dt.min_w,
-                });
-            }
-            if w > dt.max_w {
-                return Err(StickError::WidthAboveMax {
-                    at: wat,
-                    device: rd.name.text.clone(),
-                    model: dt.name.clone(),
-                    w,
-                    max: dt.max_w,
                 });
             }
             if l < dt.min_l {
@@ -966,6 +1061,17 @@ impl<'t> Parser<'t> {
                 Polarity::N => tech.template.fold_max_wn,
             };
             let f = fold::fold(w, limit, dt.min_w);
+            // The model's W range is per finger; a device has at most max_ng fingers.
+            let widest = f.widths.iter().copied().max().unwrap_or(w);
+            if widest > dt.max_w || f.widths.len() > dt.max_ng as usize {
+                return Err(StickError::WidthAboveMax {
+                    at: wat,
+                    device: rd.name.text.clone(),
+                    model: dt.name.clone(),
+                    w,
+                    max: Dbu(dt.max_w.0.min(limit.0) * dt.max_ng as i64),
+                });
+            }
             devices.push(Device {
                 name: rd.name.text.clone(),
                 model: dt.name.clone(),

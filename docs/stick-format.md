@@ -63,7 +63,7 @@ column: one poly line crossing both actives.
 ```ebnf
 file      = { line } ;
 line      = [ statement ] [ comment ] "\n" ;
-statement = cell | class | width | order | state | port | net | device | stick ;
+statement = cell | class | width | order | state | tie | pin | port | net | device | stick ;
 
 cell      = "cell" NAME ;                                 (* once, required *)
 class     = "class" ( "core" | "welltap" | "tie" | "spacer"
@@ -73,11 +73,13 @@ order     = "order" ( "auto" | "fixed" ) ;  (* once, optional, default auto *)
 state     = "state" ( "ff" | "latch" ) { skey "=" svalue } ;  (* once; required on a latch / flip-flop *)
 skey      = "clocked_on" | "next_state" | "enable" | "data_in" | "clear" | "preset" | "q" | "qn" ;
 svalue    = [ "!" ] NAME ;                  (* an input port; q, qn: an output port, no "!" *)
+tie       = "tie" NAME ;                    (* once, optional: a substrate tie to the rail=VSS port *)
+pin       = "pin" NAME "x=" LENGTH ;        (* once per signal port, optional: its Metal2 landing column *)
 
 port      = "port" NAME direction use [ "rail=" RAIL ] ;
 direction = "input" | "output" | "inout" ;
 use       = "signal" | "clock" | "power" | "ground" ;
-RAIL      = "VSS" | "VDDV" | "VDD" ;
+RAIL      = "VSS" | "VDDV" | "VDD" | "VSSV" ;
 
 net       = "net" NAME { NAME } ;           (* internal nets *)
 
@@ -117,6 +119,17 @@ Statements outside `stick` may come in any order.
   latch group and the Verilog model; the characterizer (scripts/views/seq.py)
   and the function check (scripts/sim/func.py) simulate the transistors
   against it, so a wrong line fails there.
+* `tie` — `tie VSS`: a substrate tie (P+ Activ in its own pSD island, a
+  contact column) drawn left of the N line and joined to the named port by
+  the router.  The port must be the `rail=VSS` port (the NMOS body).  A
+  switch ties its own body so that it needs no tap: the footers do.
+* `pin` — `pin NSLEEP x=0.96`: the Metal2 track (x in µm from the cell's
+  left edge) where the signal pin's first Via1 landing point must be; the
+  router lands the pin there (any row) and adds the second landing point
+  as for any pin.  A column of switches lines its enables up this way.
+  An x that is not a Metal2 track (x = k · 0.48 µm) is reported by the
+  draw stage as `pin NSLEEP unreachable (off-grid)`, naming the file, the
+  cell and the stick line, and `furl build` (so `make`) fails.
 
 ### Ports
 
@@ -129,9 +142,22 @@ and a signal or clock port must not:
 | `VSS`  | `ground` | bottom Metal1 rail                                  |
 | `VDDV` | `power`  | top Metal1 rail, the switched (virtual) supply      |
 | `VDD`  | `power`  | true VDD, on Metal2; always the NWell (PMOS body)   |
+| `VSSV` | `ground` | bottom Metal1 rail of a footer-gated row (virtual ground); the `rail=VSS` port is then the true ground on Metal2 |
 
 Each rail is named by at most one port.  Every signal and clock port must
-reach a device terminal.
+reach a device terminal.  A cell with a `VSSV` port must also have a
+`rail=VSS` port (the substrate).
+
+**Supplies on Metal2.**  The true VDD, and the true VSS of a cell with a
+`VSSV` rail, never touch a Metal1 rail.  Their diffusions are routing
+terminals like signals; the draw stage puts Metal2 straps on the tracks
+x = 0.48 + k · 1.92 µm (the header column's), each a terminal the router
+must reach with a Via1.  VDD straps run edge to edge (a column of taps and
+headers shares them); true-VSS straps stop Mn.b (0.21 µm) short of the top
+and bottom edges, so they never touch a VDD strap stacked above or below.
+After routing, the supply's horizontal Metal1 is widened as far as the
+spacing rules allow and Via1s are added onto the straps wherever the
+widened Metal1 reaches a track row (`strap_vias` in `build/draw.json`).
 
 ### Devices
 
@@ -139,7 +165,11 @@ reach a device terminal.
 
 * `MODEL` is the kit's device name.  Its polarity, thick oxide and limits
   come from `tech/sg13g2.toml` (`Tech.devices`).
-* `w` is the total width, `min_w <= w <= max_w` of the model; `l` the gate
+* `w` is the total width, at least `min_w` of the model; every finger
+  (after folding) is at most `max_w` (the model's W range is per finger:
+  the model takes the total `w` with `nf = ng`, and the kit's own
+  `sg13g2_buf_16` has `w=17.92u ng=16`), and a device has at most
+  `max_ng` (100) fingers; `l` the gate
   length, `l >= min_l` of the model (0.13 for `sg13_lv_*`, 0.45 for
   `sg13_hv_nmos`, 0.40 for `sg13_hv_pmos`).
 * `d g s b` are nets (ports or `net`s).  The body follows the template: a
@@ -308,7 +338,7 @@ file always gives the same bytes.  Lengths are integer nanometres.
 
 ```text
 format        1
-header        {name, class, width_sites, order}
+header        {name, class, width_sites, order, [state], [tie], [pins: {NAME: {x, line}}]}
 ports         [{name, direction, use, rail}]           in file order
 devices       [{name, model, line "p"|"n", thick_oxide, w, l, d, g, s, b,
                 domain, fingers: [{finger, w, slot}], fold_note}]

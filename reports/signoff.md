@@ -1,6 +1,6 @@
 # FURL sign-off
 
-Generated 2026-12-16T05:48:02 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
+Generated 2026-12-16T08:38:27 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
 
 DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), counted from the `<item>`s of the kit's `*_full.lyrdb`; "in cell" = items the deep-mode DRC stored inside the cell itself (any placement); "arrays" = items of abut_array/tap_column touching a placement of the cell (an item at an abutment touches both cells). LVS: kit `run_lvs.py --run_mode=deep` of `row_<cell>` against the hand-composed row netlist (`build/signoff/lvs/row_<cell>.cdl`), verdict read from the log.
 
@@ -17,9 +17,6 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | furl_hdr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
 | furl_hdr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
 | furl_hdr_16 | switch | 37 | 59.6736 | 0 | 0 | 0 | match | ok |
-| furl_ftr_2 | switch | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
-| furl_ftr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
-| furl_ftr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
 | furl_hdrchain_small | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
 | furl_hdrchain_large | switch | 16 | 25.8048 | 0 | 0 | 0 | match | ok |
 | furl_a21oi_1 | core | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
@@ -29,6 +26,9 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | furl_decap_8 | spacer | 8 | 12.9024 | 0 | 0 | 0 | match | ok |
 | furl_dfrbp_1 | core | 30 | 48.3840 | 0 | 0 | 0 | match | ok |
 | furl_dlhq_1 | core | 12 | 19.3536 | 0 | 0 | 0 | match | ok |
+| furl_ftr_2 | switch | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
+| furl_ftr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
+| furl_ftr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
 | furl_inv_1 | core | 3 | 4.8384 | 0 | 0 | 0 | match | ok |
 | furl_inv_2 | core | 4 | 6.4512 | 0 | 0 | 0 | match | ok |
 | furl_inv_4 | core | 6 | 9.6768 | 0 | 0 | 0 | match | ok |
@@ -48,16 +48,17 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | abut_array | 0 | ok |
 | tap_column | 0 | ok (Metal2 supply VDD is one net over all rows of the tap column) |
 
-abut_array: 4356 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 607 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
+abut_array: 4356 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 610 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
 
 ## Wall time per stage (measured, this machine)
 
 | stage | seconds |
 |---|---:|
-| rows | 0.22 |
-| drc | 145.51 |
-| lvs | 33.25 |
-| conn | 8.31 |
-| pins | 0.3 |
+| rows | 0.33 |
+| drc | 190.7 |
+| lvs | 23.92 |
+| conn | 5.77 |
+| pins | 0.12 |
+| report | 0.01 |
 
 Commands: `$PYTHON_EXE scripts/signoff/signoff.py all --build build --repo .` (or one stage: rows, drc, lvs, conn, pins, report).
