@@ -192,6 +192,42 @@ fn state_line() {
         .contains("duplicate header line `state`"));
 }
 
+#[test]
+fn tie_pin_and_virtual_ground_lines() {
+    let ftr = std::fs::read_to_string(root().join("cells/furl_ftr_2.stick")).unwrap();
+    let c = parse_str(&ftr, Path::new("t.stick"), &tech()).unwrap();
+    assert_eq!(c.header.tie.as_deref(), Some("VSS"));
+    assert_eq!(c.header.pins["NSLEEP"].x, Dbu(960));
+    assert_eq!(c.rail_port(Rail::Vssv).map(|p| p.name.as_str()), Some("VSSV"));
+    let m2: Vec<&str> = c.metal2_supplies().iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(m2, ["VSS"], "the true VSS of a footer is on Metal2");
+    // tie: only the rail=VSS port
+    let e = err(&ftr.replace("tie   VSS", "tie   VSSV"));
+    assert!(e.contains("t.stick:13:7:") && e.contains("expected the port with rail=VSS"), "{e}");
+    assert!(err(&ftr.replace("tie   VSS", "tie   VSS\ntie   VSS")).contains("duplicate header line `tie`"));
+    // pin: a signal port, once, a length >= 0 in whole nanometres
+    assert!(err(&ftr.replace("pin   NSLEEP x=0.96", "pin   VSSV x=0.96")).contains("a signal or clock port"));
+    assert!(err(&ftr.replace("pin   NSLEEP x=0.96", "pin   NSLEEP 0.96")).contains("`x=` and the pin's Metal2 track"));
+    assert!(err(&ftr.replace("x=0.96", "x=0.9601")).contains("`0.9601` is not a usable length"));
+    assert!(err(&ftr.replace("x=0.96", "x=-0.48")).contains("a pin's x is inside the cell"));
+    let e = err(&ftr.replace("pin   NSLEEP x=0.96", "pin   NSLEEP x=0.96\npin   NSLEEP x=1.44"));
+    assert!(e.contains("duplicate pin line `NSLEEP`"), "{e}");
+    // a virtual ground needs the true ground
+    let e = err(&ftr.replace("port VSS    inout  ground rail=VSS\n", "").replace("b=VSS", "b=VSSV").replace("s=VSS", "s=VSSV").replace("tie   VSS\n", ""));
+    assert!(e.contains("virtual ground (rail=VSSV), but no port has rail=VSS"), "{e}");
+    assert!(err(&ftr.replace("ground rail=VSSV", "power  rail=VSSV")).contains("rail VSSV on a power port"));
+}
+
+#[test]
+fn width_is_bounded_per_finger_and_by_finger_count() {
+    let inv = inv_text();
+    // 17.92 um folds into 1.12 um fingers: allowed (the kit's own buf_16 has w=17.92u ng=16).
+    assert!(parse_str(&inv.replace("w=1.10", "w=17.92").replace("P  VDDV  MP  Y", "P  VDDV  MP  VDDV"), Path::new("t.stick"), &tech()).is_ok());
+    // More than max_ng (100) fingers is not.
+    let e = err(&inv.replace("w=1.10", "w=120").replace("P  VDDV  MP  Y", "P  VDDV  MP  VDDV"));
+    assert!(e.contains("above the kit maximum"), "{e}");
+}
+
 /// A small deterministic PRNG (xorshift64*), so the tests need no crate.
 pub(crate) struct Rng(pub u64);
 
