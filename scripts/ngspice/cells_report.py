@@ -15,7 +15,9 @@ KIT = {"furl_inv_1": "sg13g2_inv_1", "furl_inv_2": "sg13g2_inv_2", "furl_inv_4":
        "furl_nor2_1": "sg13g2_nor2_1", "furl_tiehi": "sg13g2_tiehi", "furl_tielo": "sg13g2_tielo",
        "furl_decap_4": "sg13g2_decap_4", "furl_decap_8": "sg13g2_decap_8",
        "furl_a21oi_1": "sg13g2_a21oi_1", "furl_o21ai_1": "sg13g2_o21ai_1", "furl_mux2_1": "sg13g2_mux2_1",
-       "furl_xor2_1": "sg13g2_xor2_1", "furl_xnor2_1": "sg13g2_xnor2_1"}
+       "furl_xor2_1": "sg13g2_xor2_1", "furl_xnor2_1": "sg13g2_xnor2_1",
+       # always-on buffers (true-VDD supply; the kit has none): against the kit's plain buffers
+       "furl_aonbuf_1": "sg13g2_buf_1", "furl_aonbuf_4": "sg13g2_buf_4"}
 
 
 def kit_areas():
@@ -78,6 +80,41 @@ def seq_rows(cells, draw, ka):
     return rows
 
 
+AON = {"furl_aonbuf_1": ("furl_buf_1", "sg13g2_buf_1"), "furl_aonbuf_4": ("furl_buf_4", "sg13g2_buf_4")}
+
+
+def aon_rows(cells, ka):
+    """Always-on buffers against FURL's plain buffer and the kit's, from the typ
+    Liberty (FURL's from the extracted layout): A -> X delay (mean of rise and
+    fall at index point [1][1]), cell leakage."""
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts/views"))
+    import common as C
+    furl = C.parse_liberty((ROOT / "views/lib/furl_typ_1p20V_25C.lib").read_text())
+    kit = C.parse_liberty((C.KIT_LIB_DIR / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
+
+    def figs(lib, cell):
+        g = lib.one("cell", cell)
+        out = {"leak": float(str(g.attrs["cell_leakage_power"]))}
+        pin = next(p for p in g.find("pin") if str(p.attrs.get("direction")) == "output")
+        t = pin.find("timing")[0]
+        out["d"] = 0.5 * (C.table_of(t.one("cell_rise"))[2][1][1] + C.table_of(t.one("cell_fall"))[2][1][1]) * 1000
+        return out
+
+    rows = []
+    for a, (b, k) in AON.items():
+        if a not in cells or b not in cells:
+            continue
+        fa, fb, fk = figs(furl, a), figs(furl, b), figs(kit, k)
+        area = lambda c: cells[c]["width_nm"] * cells[c]["height_nm"] / 1e6
+        kw, kh = ka[k]
+        rows.append(f"| {a} | {cells[a]['sites']} | {area(a):.4f} | {area(b):.4f} / {kw * kh:.4f} | "
+                    f"**{area(a) / (kw * kh):.2f}** | {fa['d']:.1f} / {fb['d']:.1f} / {fk['d']:.1f} | "
+                    f"**{fa['d'] / fk['d']:.2f}** | {fa['leak']:.0f} / {fb['leak']:.0f} / {fk['leak']:.0f} | "
+                    f"**{fa['leak'] / fk['leak']:.2f}** |")
+    return rows
+
+
 def main():
     cells = {c["name"]: c for c in json.loads((ROOT / "build/cells.json").read_text())["cells"]}
     draw = {d["cell"]: d for d in json.loads((ROOT / "build/draw.json").read_text())}
@@ -99,6 +136,7 @@ def main():
                     f"**{area / karea:.2f}** | {d.get('transistors', '–')} | "
                     f"{d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | {cin} | {delay} | {ratio_d} |")
     seq = seq_rows(cells, draw, ka)
+    aon = aon_rows(cells, ka)
     md = f"""# FURL row cells beside the kit's
 
 Made by `python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py` after `make`.
@@ -146,6 +184,25 @@ Both are built from clocked inverters (no transmission gates): the flip-flop is
 a master-slave pair with NAND-style reset in both feedback loops (32
 transistors, Q and Q_N buffered), the latch a clocked input inverter, a
 clocked feedback inverter and an output inverter (14 transistors).
+
+## Always-on buffers
+
+`furl_aonbuf_1` and `furl_aonbuf_4` are FURL's buffers with every PMOS source on
+the true VDD (Metal2 straps at x = 0.48 + k · 1.92 µm, an NWell tie to VDD in the
+cell), so they keep working with their row's VDDV off; `make sim` checks every
+vector also with VDDV = 0, and a plain buffer put in their place fails it (and
+LVS). The kit has no always-on cell: they are set beside FURL's plain buffer of
+the same sizes and the kit's buffer. Delay A -> X (mean of rise and fall at input
+slew 0.0966 ns, load 23.4 fF, index point [1][1]) and cell leakage from the typ
+Liberty (FURL's from the extracted layout).
+
+| cell | sites | area µm² | area µm² furl_buf / kit buf | area ratio to kit | delay ps aon / furl_buf / kit | delay ratio to kit | leakage pW aon / furl_buf / kit | leakage ratio to kit |
+|---|---|---|---|---|---|---|---|---|
+""" + "\n".join(aon) + """
+
+`furl_aonbuf_4` takes 12 sites against `furl_buf_4`'s 9: the well tie sits left
+of the P line and the two VDD straps inside the cell take two Metal2 tracks that
+`furl_buf_4` routes on.
 """
     p = ROOT / "reports/cells.md"
     tmp = p.with_suffix(".tmp")

@@ -26,6 +26,7 @@ RAMP = 60e-12
 PAIRS = {
     "furl_inv_1": ("sg13g2_inv_1", {}), "furl_inv_2": ("sg13g2_inv_2", {}), "furl_inv_4": ("sg13g2_inv_4", {}),
     "furl_buf_1": ("sg13g2_buf_1", {}), "furl_buf_4": ("sg13g2_buf_4", {}),
+    "furl_aonbuf_1": ("sg13g2_buf_1", {}), "furl_aonbuf_4": ("sg13g2_buf_4", {}),
     "furl_nand2_1": ("sg13g2_nand2_1", {"B": 1}), "furl_nor2_1": ("sg13g2_nor2_1", {"B": 0}),
     "furl_a21oi_1": ("sg13g2_a21oi_1", {"A2": 1, "B1": 0}), "furl_o21ai_1": ("sg13g2_o21ai_1", {"A2": 0, "B1": 1}),
     "furl_mux2_1": ("sg13g2_mux2_1", {"A1": 0, "S": 0}), "furl_xor2_1": ("sg13g2_xor2_1", {"B": 0}),

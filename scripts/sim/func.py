@@ -278,6 +278,12 @@ def check_logic(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d
         lsub = sub
     L = header(corner, files, text)
     conn = dict(SUPPLY_NODE)
+    # An always-on cell (its PMOS sources on the true VDD) must also work with
+    # the switched rail off: its VDDV pin gets its own source, run at VDD and at 0.
+    aon = is_always_on(cell)
+    if aon:
+        conn["VDDV"] = "vddv"
+        L.append(f"Vvddv vddv 0 {corner.vdd:g}")
     for p in cell.inputs:
         conn[p] = f"in_{p}"
         L.append(f"Vin_{p} in_{p} 0 0")
@@ -297,44 +303,58 @@ def check_logic(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d
     vecs = vectors(cell)
     L += [".control", "set filetype=ascii"]
     loads = [0.0, TIE_LOAD] if tie else [0.0]
-    for il in loads:
-        for n, v in enumerate(vecs):
-            for p, b in v.items():
-                L.append(f"alter Vin_{p} dc = {corner.vdd * b:g}")
-            if tie:
+    rails = [corner.vdd, 0.0] if aon else [corner.vdd]
+    for vv in rails:
+        if aon:
+            L.append(f"alter Vvddv dc = {vv:g}")
+        for il in loads:
+            for n, v in enumerate(vecs):
+                for p, b in v.items():
+                    L.append(f"alter Vin_{p} dc = {corner.vdd * b:g}")
+                if tie:
+                    for p in cell.outputs:
+                        L.append(f"alter Itie_{p} dc = {il:g}")
+                L.append("op")
                 for p in cell.outputs:
-                    L.append(f"alter Itie_{p} dc = {il:g}")
-            L.append("op")
-            for p in cell.outputs:
-                L.append(f'echo "R {il:g} {n} {p} $&v(out_{p})" >> results.txt')
+                    L.append(f'echo "R {vv:g} {il:g} {n} {p} $&v(out_{p})" >> results.txt')
     L += ["quit", ".endc", ".end"]
     got = {}
     for f in run_results(d, L):
-        got[(float(f[1]), int(f[2]), f[3])] = float(f[4])
+        got[(float(f[1]), float(f[2]), int(f[3]), f[4])] = float(f[5])
     errs = []
     worst = 0.0
-    for il in loads:
-        for n, v in enumerate(vecs):
-            for p in cell.outputs:
-                want = expected[n].get(p)
-                val = got.get((il, n, p))
-                vs = ",".join(f"{k}={b}" for k, b in v.items()) or "-"
-                tag = f"{vs} {p}" + (f" @{il * 1e6:g}uA" if il else "")
-                if val is None:
-                    errs.append(f"{tag}: no result")
-                elif want not in ("0", "1"):
-                    errs.append(f"{tag}: Verilog gives {want}")
-                else:
-                    target = corner.vdd * int(want)
-                    dev = abs(val - target) / corner.vdd
-                    worst = max(worst, dev)
-                    if dev > TOL:
-                        errs.append(f"{tag}: {val:.3f} V, Verilog {want}")
+    for vv in rails:
+        for il in loads:
+            for n, v in enumerate(vecs):
+                for p in cell.outputs:
+                    want = expected[n].get(p)
+                    val = got.get((round(vv, 6), il, n, p))
+                    vs = ",".join(f"{k}={b}" for k, b in v.items()) or "-"
+                    tag = f"{vs} {p}" + (f" @{il * 1e6:g}uA" if il else "") + (" VDDV=0" if vv == 0 else "")
+                    if val is None:
+                        errs.append(f"{tag}: no result")
+                    elif want not in ("0", "1"):
+                        errs.append(f"{tag}: Verilog gives {want}")
+                    else:
+                        target = corner.vdd * int(want)
+                        dev = abs(val - target) / corner.vdd
+                        worst = max(worst, dev)
+                        if dev > TOL:
+                            errs.append(f"{tag}: {val:.3f} V, Verilog {want}")
     if errs:
         return "FAIL " + "; ".join(errs[:6]) + (f" (+{len(errs) - 6} more)" if len(errs) > 6 else "")
     extra = f", {TIE_LOAD * 1e6:g} uA drawn" if tie else ""
+    extra += ", also with VDDV = 0 (always-on)" if aon else ""
     return (f"PASS {len(vecs)} vectors x {len(cell.outputs)} output(s) match Verilog, FO{FANOUT} load{extra}, "
             f"worst {worst * 100:.2f} % of VDD from the rail")
+
+
+def is_always_on(cell: C.CellInfo) -> bool:
+    """A logic cell whose PMOS sources are all on the true VDD (furl_aonbuf_*)."""
+    cdl = C.read_cdl(cell)
+    sig = {p.name for p in cell.signal_pins}
+    pw = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig] if cdl else []
+    return pw == [C.SUPPLY_TRUE]
 
 
 def decap_estimate(sub: C.Subckt) -> float:

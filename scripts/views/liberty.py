@@ -39,6 +39,10 @@ Signal pins carry related_power_pin / related_ground_pin (the supplies on the
 sources/drains of the cell's PMOS / NMOS, VDDV / VSS for logic) and
 related_bias_pin (the body pins).
 
+Always-on cells (logic whose PMOS sources are on the true VDD, e.g.
+furl_aonbuf_*): `always_on : true`, dont_use / dont_touch (they are placed on
+purpose, not by synthesis), their signal pins related to VDD (backup_power).
+
 Cells without a logic function (tap, fill, endcap; later decap and switch
 cells) get dont_use / dont_touch, their pg pins, their signal pins' direction
 and no timing.  Sequential cells (a `state` line in the stick file; seq.py
@@ -220,6 +224,11 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
     pgs = pg_pins(cell, cdl)
     sw_cell, sw_pg, sw_pin = switch_attrs(cell, cdl, pgs)
     L = [f"  cell ({cell.name}) {{", f"    area : {f(cell.area_um2, 'area')};"] + sw_cell
+    pw, gd, bias = related_supplies(cell, cdl, pgs)
+    if cell.kind != "physical" and pw == C.SUPPLY_TRUE:
+        # an always-on cell: its logic runs on the true VDD (backup_power);
+        # placed by hand or by the power-intent flow, never by synthesis
+        L += ["    always_on : true;", "    dont_touch : true;", "    dont_use : true;"]
     if cell.kind == "physical":
         L += ["    dont_touch : true;", "    dont_use : true;"]
         L += ["    " + x for x in PHYSICAL_FLAGS.get(cell.cls, [])]
@@ -233,7 +242,6 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
             L.append("      physical_connection : device_layer;")
         L += sw_pg.get(n, [])
         L.append("    }")
-    pw, gd, bias = related_supplies(cell, cdl, pgs)
     if raw is not None:
         leaks = raw["leakage"]
         avg = sum(x["value_pW"] for x in leaks) / len(leaks)

@@ -228,3 +228,46 @@ def test_only_contact_removed(work):
           + "; ".join(f"{r['corner']}: {r['message']}" for r in f["results"]))
     assert res == "mismatch", "caught by LVS"
     print("(iii) caught by: LVS" + (", function check" if f["rc"] == 1 else " (function check passed)"))
+
+
+def test_always_on_buffer_fed_from_vddv(work):
+    """(iv) furl_aonbuf_1 drawn as a plain buffer (furl_buf_1's layout under its
+    name, output label X): its PMOS take their current from VDDV.  The function
+    check runs an always-on cell also with VDDV = 0 and must fail; LVS against
+    the hand-written CDL (PMOS sources on VDD) must fail too."""
+    build, repo = work
+    cell = "furl_aonbuf_1"
+    if not in_verilog(cell):
+        pytest.skip(f"{cell} has no module in views/verilog/furl.v yet (run views.py build)")
+    src = kdb.Layout()
+    src.read(str(BUILD / "gds" / "furl.gds"))
+    buf = src.cell("furl_buf_1")
+
+    def as_plain_buffer(ly, c):
+        c.clear()
+        for li in src.layer_indexes():
+            info = src.get_info(li)
+            dst = ly.layer(info)
+            for s in buf.shapes(li).each():
+                c.shapes(dst).insert(s)
+        swap_labels(ly, c, "Y", "X")
+
+    edit_cell(build, as_plain_buffer, cell)
+    res = lvs_row(build, repo, cell)
+    shutil.copy(BUILD / "extract" / "furl_inv_1.spice", build / "extract")
+    f = function_check(build, cell)
+    print(f"(iv) {cell} fed from VDDV: LVS -> {res}; function check -> "
+          + "; ".join(f"{r['corner']}: {r['message']}" for r in f["results"]))
+    assert res == "mismatch", "caught by LVS"
+    assert f["rc"] == 1 and not any(r["pass"] for r in f["results"]), "caught by the function check"
+    assert all("VDDV=0" in r["message"] for r in f["results"]), "failed only with the switched rail off"
+    print("(iv) caught by: LVS, function check (VDDV = 0)")
+
+
+def test_undamaged_always_on_buffer_passes(work):
+    build, repo = work
+    cell = "furl_aonbuf_1"
+    if not in_verilog(cell):
+        pytest.skip(f"{cell} has no module in views/verilog/furl.v yet (run views.py build)")
+    f = function_check(build, cell)
+    assert f["rc"] == 0 and all(r["pass"] and "VDDV = 0" in r["message"] for r in f["results"]), f

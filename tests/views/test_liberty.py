@@ -47,10 +47,17 @@ def test_cell_group(cell):
         if ci.kind == "physical":
             assert g.attrs.get("dont_use") == "true" and not timing, f"{cell} ({corner})"
         else:
-            assert "dont_use" not in g.attrs
-            assert pgs.get("VDD") == "nwell" and pgs.get("VNB") == "pwell"
+            sig = {p.name for p in ci.signal_pins}
+            aon = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig] == ["VDD"]
+            if aon:  # an always-on cell: logic on the true VDD, placed on purpose
+                assert g.attrs.get("always_on") == "true" and g.attrs.get("dont_use") == "true", cell
+                assert pgs.get("VDD") == "backup_power" and pgs.get("VDDV") == "primary_power", pgs
+            else:
+                assert "dont_use" not in g.attrs and "always_on" not in g.attrs
+                assert pgs.get("VDD") == "nwell"
+            assert pgs.get("VNB") == "pwell"
             for p in pins.values():
-                assert p.attrs["related_power_pin"] == "VDDV" and p.attrs["related_ground_pin"] == "VSS"
+                assert p.attrs["related_power_pin"] == ("VDD" if aon else "VDDV") and p.attrs["related_ground_pin"] == "VSS"
             if ci.kind == "sequential":
                 check_sequential(ci, g, pins)
                 continue

@@ -246,6 +246,50 @@ endmodule
 `endcelldefine
 
 `celldefine
+module furl_aonbuf_1 (
+  A, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (111:157:227, 108:151:220);  // positive_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_aonbuf_4 (
+  A, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VNB, VSS
+`endif
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VNB;
+  inout VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (88:117:164, 91:123:171);  // positive_unate
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module furl_buf_1 (
   A, Y
 `ifdef USE_POWER_PINS

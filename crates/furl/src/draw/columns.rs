@@ -119,9 +119,10 @@ pub fn columns(p: &Placement, t: &Tech, ex: &Extra) -> Result<Columns, DrawError
                 });
             }
             lb[a] = lb[a].max(edge + end_ext(t, ex, ka));
-            if pi == 0 && line == "N" && p.header.tie.is_some() {
-                // a substrate tie sits left of the N line
-                lb[a] = lb[a].max(super::tie_reserve(t) + end_ext(t, ex, ka));
+            // a body tie sits left of its line's first piece
+            let here = if line == "N" { crate::place::Line::N } else { crate::place::Line::P };
+            if pi == 0 && p.header.ties.iter().any(|n| super::tie_line(p, n) == here) {
+                lb[a] = lb[a].max(super::tie_reserve(t, here) + end_ext(t, ex, ka));
             }
             if pi + 1 == ps.len() {
                 // width >= x[b] + ext + edge, recorded below as a pseudo-slot

@@ -424,7 +424,13 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
     let r = &t.rules;
     let tp = &t.template;
     let name = &p.header.name;
-    let mut c = cells::frame(t, name, sites, None);
+    let mut ties = Vec::new();
+    for net in &p.header.ties {
+        let line = tie_line(p, net);
+        ties.push((net, line, tie_rect(p, t, ex, x, line)?));
+    }
+    let ntie = ties.iter().find(|(_, l, _)| *l == Line::P).map(|(_, _, r)| *r);
+    let mut c = cells::frame(t, name, sites, ntie);
     let rails = Rails::of(p);
     if rails.bottom != "VSS" {
         cells::rename_net(&mut c, "VSS", &rails.bottom);
@@ -557,9 +563,8 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
         c.add(Layer::GatPoly, rect, Some(net));
         stripes.push(Stripe { slot: i, net: net.to_string(), rect });
     }
-    if let Some(net) = &p.header.tie {
-        let st = body_tie(p, t, ex, x, &mut c, net, &mut contacts)?;
-        strips.push(st);
+    for (net, line, tie) in ties {
+        strips.push(body_tie(t, tie, line, &mut c, net, &mut contacts));
     }
     for st in &strips {
         c.add(Layer::Metal1, st.rect, Some(&st.net));
@@ -636,44 +641,75 @@ impl Rails {
     }
 }
 
-/// Room a left-end substrate tie takes before the first NMOS Activ (nm from
-/// the cell's left edge to that Activ's left edge): the pSD island keeps
-/// pSD.b/2 from the edge, encloses the P+ tie by pSD.c1, and keeps pSD.d
-/// from the N+ Activ.
-pub(crate) fn tie_reserve(t: &Tech) -> i64 {
-    let r = &t.rules;
-    let tw = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
-    t.template.psd_tie_y0.0 + 2 * r.psd_enc_pact_pw.0 + tw + r.psd_space_nact.0
+/// The line a body tie of `net` sits beside: the substrate tie (the
+/// `rail=VSS` port) beside the N line, the well tie (`rail=VDD`) beside
+/// the P line.
+pub(crate) fn tie_line(p: &Placement, net: &str) -> Line {
+    if p.ports.iter().any(|q| q.name == net && q.rail == Some(Rail::Vdd)) {
+        Line::P
+    } else {
+        Line::N
+    }
 }
 
-/// A substrate tie (P+ Activ in a pSD island, a contact column) at the left
-/// end of the N line, joined to `net` (the body port) by the router.
-fn body_tie(
-    p: &Placement,
-    t: &Tech,
-    ex: &rules::Extra,
-    x: &[i64],
-    c: &mut furl_geom::Cell,
-    net: &str,
-    contacts: &mut Vec<(Rect, String)>,
-) -> Result<Strip, DrawError> {
+/// Top of a well tie's Activ (nm), as the headers' well tie: the pSD band's
+/// opening around it (pSD.d1) stops 0.43 µm below the top edge, so the band
+/// above it keeps pSD.a inside the cell.
+const NTIE_Y1: i64 = 2900;
+
+/// Room a left-end body tie takes before the first Activ of its line (nm
+/// from the cell's left edge to that Activ's left edge).  Substrate tie: its
+/// pSD island keeps pSD.b/2 from the edge, encloses the P+ tie by pSD.c1
+/// and keeps pSD.d from the N+ Activ.  Well tie: the pSD band's opening
+/// (pSD.d1 around the N+ tie) starts pSD.b/2 from the edge, and the P+
+/// Activ keeps Act.b from the tie (pSD.c = Act.b - pSD.d1 inside the band).
+pub(crate) fn tie_reserve(t: &Tech, line: Line) -> i64 {
+    let r = &t.rules;
+    let tw = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
+    match line {
+        Line::N => t.template.psd_tie_y0.0 + 2 * r.psd_enc_pact_pw.0 + tw + r.psd_space_nact.0,
+        Line::P => t.template.psd_tie_y0.0 + r.psd_space_nact_nw.0 + tw + r.act_space.0,
+    }
+}
+
+/// The Activ of a left-end body tie beside `line`, given the column x's.
+fn tie_rect(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], line: Line) -> Result<Rect, DrawError> {
     let r = &t.rules;
     let tp = &t.template;
-    let items = line_items(p, Line::N);
+    let items = line_items(p, line);
     let Some(first) = items.iter().position(|it| !matches!(it, SlotItem::Empty)) else {
-        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: "`tie` needs an N line to sit beside".into() });
+        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: format!("`tie` needs a {line} line to sit beside") });
     };
     let act_x0 = x[first] - ext(t, ex, items[first]);
     let tw = r.cnt_size.0 + 2 * r.cnt_act_enc.0;
-    let tx1 = act_x0 - r.psd_space_nact.0 - r.psd_enc_pact_pw.0;
     let isl = tp.psd_tie_y0.0;
-    let pd = r.psd_enc_pact_pw.0;
-    let tie = Rect::new(tx1 - tw, isl + pd, tx1, tp.psd_y.0 - r.psd_space.0 - pd);
-    if tie.p0.x.0 - pd < isl {
-        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: "no room for the body tie left of the N line".into() });
+    let (tie, margin) = match line {
+        Line::N => {
+            let pd = r.psd_enc_pact_pw.0;
+            let tx1 = act_x0 - r.psd_space_nact.0 - pd;
+            (Rect::new(tx1 - tw, isl + pd, tx1, tp.psd_y.0 - r.psd_space.0 - pd), pd)
+        }
+        Line::P => {
+            let pd = r.psd_space_nact_nw.0;
+            let tx1 = act_x0 - r.act_space.0;
+            (Rect::new(tx1 - tw, tp.psd_y.0 + r.psd_width.0 + pd, tx1, NTIE_Y1), pd)
+        }
+    };
+    if tie.p0.x.0 - margin < isl {
+        return Err(DrawError::Unsupported { cell: p.header.name.clone(), msg: format!("no room for the body tie left of the {line} line") });
     }
+    Ok(tie)
+}
+
+/// A body tie (a contact column in P+ Activ in its own pSD island beside
+/// the N line, or in N+ Activ in an opening of the pSD band beside the P
+/// line) at the left end, joined to `net` (the body port) by the router.
+fn body_tie(t: &Tech, tie: Rect, line: Line, c: &mut furl_geom::Cell, net: &str, contacts: &mut Vec<(Rect, String)>) -> Strip {
+    let r = &t.rules;
     c.add(Layer::Activ, tie, Some(net));
-    c.add(Layer::PSD, tie.grow(pd), None);
+    if line == Line::N {
+        c.add(Layer::PSD, tie.grow(r.psd_enc_pact_pw.0), None);
+    }
     let cx = tie.center().x.0;
     let cts = cells::sd_contacts(t, cx, tie.p0.y.0, tie.p1.y.0, "-");
     for k in &cts {
@@ -685,7 +721,7 @@ fn body_tie(
     let hi = cts.iter().map(|k| k.p1.y.0).max().unwrap_or(tie.p1.y.0) + ec;
     let cs = r.cnt_size.0;
     let rect = on_track(t, Rect::new(cx - cs / 2, lo, cx + cs / 2, hi));
-    Ok(Strip { slot: usize::MAX, x: cx, line: Line::N, net: net.to_string(), rect, to_rail: false })
+    Strip { slot: usize::MAX, x: cx, line, net: net.to_string(), rect, to_rail: false }
 }
 
 /// Contacts of `net` on an Activ span `y0..y1` at `cx`, as many as

@@ -192,10 +192,12 @@ pub struct Header {
     /// The stored state of a latch or flip-flop (`state` line), if any.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub state: Option<State>,
-    /// `tie NET`: a body tie drawn at the left end of the cell (today a
-    /// substrate tie, P+ in the PWell, to the `rail=VSS` port).
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub tie: Option<String>,
+    /// `tie NET [NET]`: body ties drawn at the left end of the cell: a
+    /// substrate tie (P+ in the PWell) left of the N line to the `rail=VSS`
+    /// port, a well tie (N+ in the NWell) left of the P line to the
+    /// `rail=VDD` port.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub ties: Vec<String>,
     /// `pin NAME x=UM`: the Metal2 track (x, nm) where a signal pin's first
     /// Via1 landing point must be (a switch column lines its enables up).
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
@@ -453,7 +455,7 @@ struct Parser<'t> {
     width: Option<(u32, Tok)>,
     order: Option<(Order, Tok)>,
     state: Option<(Vec<Tok>, Tok)>,
-    tie: Option<(Tok, Tok)>,
+    tie: Option<(Vec<Tok>, Tok)>,
     /// `pin NAME x=UM` lines: (name, x token, x value column).
     pins: Vec<(Tok, Tok, usize)>,
     ports: Vec<RawPort>,
@@ -618,10 +620,12 @@ impl<'t> Parser<'t> {
             }
             "tie" => {
                 self.once(&self.tie, &kw)?;
-                let exp = "the port the body tie joins (the `rail=VSS` port)";
-                self.arity(&toks, 1, 1, exp)?;
-                let Some(n) = rest.first() else { return Ok(()) };
-                self.tie = Some((n.clone(), kw.clone()));
+                let exp = "the ports the body ties join (the `rail=VSS` port, the `rail=VDD` port or both)";
+                self.arity(&toks, 1, 2, exp)?;
+                if rest.is_empty() {
+                    return Ok(());
+                }
+                self.tie = Some((rest.to_vec(), kw.clone()));
             }
             "pin" => {
                 let exp = "a signal port name, then `x=` its Metal2 track in µm";
@@ -861,7 +865,7 @@ impl<'t> Parser<'t> {
             width_sites: self.width.as_ref().map(|(w, _)| *w),
             order: self.order.as_ref().map_or(Order::Auto, |(o, _)| *o),
             state: None,
-            tie: None,
+            ties: Vec::new(),
             pins: BTreeMap::new(),
         };
         let mut header = header;
@@ -929,18 +933,19 @@ impl<'t> Parser<'t> {
                 });
             }
         }
-        if let Some((n, _)) = &self.tie {
-            match ports.iter().find(|p| p.name == n.text) {
-                Some(p) if p.rail == Some(Rail::Vss) => header.tie = Some(n.text.clone()),
-                _ => {
+        if let Some((names, _)) = &self.tie {
+            for n in names {
+                let ok = ports.iter().any(|p| p.name == n.text && matches!(p.rail, Some(Rail::Vss | Rail::Vdd)));
+                if !ok || header.ties.contains(&n.text) {
                     return Err(StickError::Supply {
                         at: self.at(n),
                         msg: format!(
-                            "`tie {}`: a body tie joins the substrate to its port; expected the port with rail=VSS",
+                            "`tie {}`: a body tie joins the substrate or the NWell to its port; expected the port with rail=VSS or rail=VDD, each once",
                             n.text
                         ),
-                    })
+                    });
                 }
+                header.ties.push(n.text.clone());
             }
         }
         for (n, x, vcol) in &self.pins {

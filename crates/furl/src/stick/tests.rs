@@ -45,7 +45,7 @@ fn valid_files_parse() {
 fn inverter_parses_as_written() {
     let t = tech();
     let c = parse_file(&cases().join("furl_inv_1.stick"), &t).unwrap();
-    assert_eq!(c.header, Header { name: "furl_inv_1".into(), class: CellClass::Core, width_sites: None, order: Order::Auto, state: None, tie: None, pins: Default::default() });
+    assert_eq!(c.header, Header { name: "furl_inv_1".into(), class: CellClass::Core, width_sites: None, order: Order::Auto, state: None, ties: vec![], pins: Default::default() });
     assert_eq!(c.ports.len(), 5);
     assert_eq!(c.rail_port(Rail::Vdd).map(|p| p.name.as_str()), Some("VDD"));
     let mp = c.device("MP").unwrap();
@@ -196,14 +196,15 @@ fn state_line() {
 fn tie_pin_and_virtual_ground_lines() {
     let ftr = std::fs::read_to_string(root().join("cells/furl_ftr_2.stick")).unwrap();
     let c = parse_str(&ftr, Path::new("t.stick"), &tech()).unwrap();
-    assert_eq!(c.header.tie.as_deref(), Some("VSS"));
+    assert_eq!(c.header.ties, ["VSS"]);
     assert_eq!(c.header.pins["NSLEEP"].x, Dbu(960));
     assert_eq!(c.rail_port(Rail::Vssv).map(|p| p.name.as_str()), Some("VSSV"));
     let m2: Vec<&str> = c.metal2_supplies().iter().map(|p| p.name.as_str()).collect();
     assert_eq!(m2, ["VSS"], "the true VSS of a footer is on Metal2");
     // tie: only the rail=VSS port
     let e = err(&ftr.replace("tie   VSS", "tie   VSSV"));
-    assert!(e.contains("t.stick:13:7:") && e.contains("expected the port with rail=VSS"), "{e}");
+    assert!(e.contains("t.stick:13:7:") && e.contains("expected the port with rail=VSS or rail=VDD"), "{e}");
+    assert!(err(&ftr.replace("tie   VSS", "tie   VSS VSS")).contains("each once"));
     assert!(err(&ftr.replace("tie   VSS", "tie   VSS\ntie   VSS")).contains("duplicate header line `tie`"));
     // pin: a signal port, once, a length >= 0 in whole nanometres
     assert!(err(&ftr.replace("pin   NSLEEP x=0.96", "pin   VSSV x=0.96")).contains("a signal or clock port"));

@@ -109,6 +109,16 @@ same placer and router as the logic cells; the router joins the sources, the
 substrate tie and the VSS straps, the polish step widens that bus and adds
 Via1s onto the straps. Measured Ron/Ioff: `reports/switches.md`.
 
+### Always-on cells
+
+`furl_aonbuf_1` and `furl_aonbuf_4` are buffers whose PMOS sources are on the
+true VDD (Metal2 straps at x = 0.48 + k·1.92 µm, an NWell tie to VDD in the
+cell, `tie VDD`); VDDV only passes through. Liberty marks them `always_on`,
+`dont_use`, `dont_touch` with their pins related to VDD (`backup_power`);
+`make sim` checks them with VDDV at VDD and at 0 V. In a block their VDD
+straps must be joined to the VDD grid (Metal3 stripes, as the tap and header
+columns are): the block flow does not place them yet.
+
 ## Libraries used and how
 
 `gds21` 0.2 and `lef21` 0.2 write the files. lef21 0.2 writes `MACRO name ;`,

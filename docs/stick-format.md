@@ -73,7 +73,7 @@ order     = "order" ( "auto" | "fixed" ) ;  (* once, optional, default auto *)
 state     = "state" ( "ff" | "latch" ) { skey "=" svalue } ;  (* once; required on a latch / flip-flop *)
 skey      = "clocked_on" | "next_state" | "enable" | "data_in" | "clear" | "preset" | "q" | "qn" ;
 svalue    = [ "!" ] NAME ;                  (* an input port; q, qn: an output port, no "!" *)
-tie       = "tie" NAME ;                    (* once, optional: a substrate tie to the rail=VSS port *)
+tie       = "tie" NAME [ NAME ] ;           (* once, optional: body ties to the rail=VSS and/or rail=VDD port *)
 pin       = "pin" NAME "x=" LENGTH ;        (* once per signal port, optional: its Metal2 landing column *)
 
 port      = "port" NAME direction use [ "rail=" RAIL ] ;
@@ -120,9 +120,15 @@ Statements outside `stick` may come in any order.
   and the function check (scripts/sim/func.py) simulate the transistors
   against it, so a wrong line fails there.
 * `tie` — `tie VSS`: a substrate tie (P+ Activ in its own pSD island, a
-  contact column) drawn left of the N line and joined to the named port by
-  the router.  The port must be the `rail=VSS` port (the NMOS body).  A
-  switch ties its own body so that it needs no tap: the footers do.
+  contact column) drawn left of the N line; `tie VDD`: a well tie (N+
+  Activ in an opening of the pSD band) drawn left of the P line; `tie VSS
+  VDD`: both.  The router joins each to its port, which must be the
+  `rail=VSS` port (the NMOS body) or the `rail=VDD` port (the NWell).  A
+  cell that takes current from a Metal2 supply ties its own body to it:
+  the footers tie the substrate to the true VSS, the always-on buffers
+  (`furl_aonbuf_*`) the NWell to the true VDD (their PMOS sources), so
+  the kit's LVS sees one VDD net even where no Metal2 joins the cell's
+  straps to the taps'.
 * `pin` — `pin NSLEEP x=0.96`: the Metal2 track (x in µm from the cell's
   left edge) where the signal pin's first Via1 landing point must be; the
   router lands the pin there (any row) and adds the second landing point

@@ -27,6 +27,8 @@ same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
 | furl_mux2_1 | 13 | 20.9664 | sg13g2_mux2_1 | 10 | 18.1440 | **1.16** | 14 | 0/1 | 3.71 / 3.52 | 106.1 / 123.4 | 0.859 |
 | furl_xor2_1 | 10 | 16.1280 | sg13g2_xor2_1 | 8 | 14.5152 | **1.11** | 10 | 1/0 | 5.78 / 5.81 | 168.9 / 168.5 | 1.002 |
 | furl_xnor2_1 | 10 | 16.1280 | sg13g2_xnor2_1 | 8 | 14.5152 | **1.11** | 10 | 0/1 | 5.79 / 5.82 | 153.4 / 152.9 | 1.003 |
+| furl_aonbuf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 |
+| furl_aonbuf_4 | 12 | 19.3536 | sg13g2_buf_4 | 8 | 14.5152 | **1.33** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 |
 
 What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
 (0.18 P-Activ edge margin + 0.15 + 2 × 0.255 contacted pitch + 0.15 + 0.18), so it cannot
@@ -54,10 +56,30 @@ not state its own.
 
 | cell | sites | area µm² | kit cell | kit area µm² | area ratio | transistors | breaks P/N | clk->Q ps FURL / kit | setup ps FURL / kit | hold ps FURL / kit | Cclk fF FURL / kit | leakage pW FURL / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| furl_dfrbp_1 | 30 | 48.3840 | sg13g2_dfrbp_1 | 52.6176 | **0.92** | 32 | 2/4 | 342.8 / 274.1 (**1.25**) | 162 / 115 | -85 / -32 | 9.49 / 2.80 | 501 / 567 (**0.88**) |
+| furl_dfrbp_1 | 30 | 48.3840 | sg13g2_dfrbp_1 | 52.6176 | **0.92** | 32 | 2/4 | 342.7 / 274.1 (**1.25**) | 166 / 115 | -85 / -32 | 9.89 / 2.80 | 501 / 567 (**0.88**) |
 | furl_dlhq_1 | 12 | 19.3536 | sg13g2_dlhq_1 | 30.8448 | **0.63** | 14 | 1/1 | 245.3 / 251.3 (**0.98**) | 145 / 103 | -95 / -37 | 5.10 / 2.28 | 198 / 369 (**0.54**) |
 
 Both are built from clocked inverters (no transmission gates): the flip-flop is
 a master-slave pair with NAND-style reset in both feedback loops (32
 transistors, Q and Q_N buffered), the latch a clocked input inverter, a
 clocked feedback inverter and an output inverter (14 transistors).
+
+## Always-on buffers
+
+`furl_aonbuf_1` and `furl_aonbuf_4` are FURL's buffers with every PMOS source on
+the true VDD (Metal2 straps at x = 0.48 + k · 1.92 µm, an NWell tie to VDD in the
+cell), so they keep working with their row's VDDV off; `make sim` checks every
+vector also with VDDV = 0, and a plain buffer put in their place fails it (and
+LVS). The kit has no always-on cell: they are set beside FURL's plain buffer of
+the same sizes and the kit's buffer. Delay A -> X (mean of rise and fall at input
+slew 0.0966 ns, load 23.4 fF, index point [1][1]) and cell leakage from the typ
+Liberty (FURL's from the extracted layout).
+
+| cell | sites | area µm² | area µm² furl_buf / kit buf | area ratio to kit | delay ps aon / furl_buf / kit | delay ratio to kit | leakage pW aon / furl_buf / kit | leakage ratio to kit |
+|---|---|---|---|---|---|---|---|---|
+| furl_aonbuf_1 | 5 | 8.0640 | 8.0640 / 7.2576 | **1.11** | 153.6 / 149.0 / 145.7 | **1.05** | 104 / 104 / 110 | **0.94** |
+| furl_aonbuf_4 | 12 | 19.3536 | 14.5152 / 14.5152 | **1.33** | 120.1 / 116.7 / 177.2 | **0.68** | 327 / 327 / 337 | **0.97** |
+
+`furl_aonbuf_4` takes 12 sites against `furl_buf_4`'s 9: the well tie sits left
+of the P line and the two VDD straps inside the cell take two Metal2 tracks that
+`furl_buf_4` routes on.
