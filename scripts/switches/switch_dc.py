@@ -284,10 +284,11 @@ in 9.12 × 3.33 µm = 30.4 µm².
 
 Current per via assumed: Via1 0.4 mA, Cont 0.3 mA (process spec 2.15, JMAXVIA1 and
 JMAXCNT). The last column counts the Via1 cuts inside each Metal2 strap in
-`build/gds/<cell>.gds` (headers: two per strap on the code-drawn 0.85 µm source bus;
-footers: as many as FURL's router and polish step put on each strap, see
-`strap_vias` in `build/draw.json`) and gives their capacity at 0.4 mA each; compare it
-with Isat typ, the inrush of the switch alone. A 0.26 µm Metal2 strap carries 0.6 mA
+`build/gds/<cell>.gds` (headers and footers come from stick files: FURL's router joins
+the sources to the straps, the polish step widens that bus and puts a Via1 on each strap
+wherever it reaches a track row, see `strap_vias` in `build/draw.json`; the staged
+headers are drawn by code with two per strap) and gives their capacity at 0.4 mA each;
+compare it with Isat typ, the inrush of the switch alone. A 0.26 µm Metal2 strap carries 0.6 mA
 (IMAXM2, w 0.2–0.3 µm): a column of switches needs the block's grid to feed each strap
 within a few cells.
 """

@@ -90,96 +90,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module furl_hdr_1 (
-  SLEEP
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VSS
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input SLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VSS;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_hdr_2 (
-  SLEEP
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VSS
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input SLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VSS;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_hdr_4 (
-  SLEEP
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VSS
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input SLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VSS;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_hdr_8 (
-  SLEEP
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VSS
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input SLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VSS;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-module furl_hdr_16 (
-  SLEEP
-`ifdef USE_POWER_PINS
-  , VDD, VDDV, VSS
-`endif
-);
-  /* verilator lint_off UNUSEDSIGNAL */
-  input SLEEP;
-  /* verilator lint_on UNUSEDSIGNAL */
-`ifdef USE_POWER_PINS
-  inout VDD;
-  inout VDDV;
-  inout VSS;
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
 module furl_hdrchain_small (
   SLEEP_IN, SLEEP_OUT
 `ifdef USE_POWER_PINS
@@ -262,7 +172,7 @@ module furl_aonbuf_1 (
 `endif
   assign X = A;
   specify
-    (A => X) = (111:157:227, 108:151:220);  // positive_unate
+    (A => X) = (112:158:229, 109:152:222);  // positive_unate
   endspecify
 endmodule
 `endcelldefine
@@ -284,7 +194,7 @@ module furl_aonbuf_4 (
 `endif
   assign X = A;
   specify
-    (A => X) = (88:117:164, 91:123:171);  // positive_unate
+    (A => X) = (88:117:164, 91:123:172);  // positive_unate
   endspecify
 endmodule
 `endcelldefine
@@ -475,6 +385,96 @@ module furl_ftr_8 (
   inout VDDV;
   inout VSS;
   inout VSSV;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdr_1 (
+  SLEEP
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdr_16 (
+  SLEEP
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdr_2 (
+  SLEEP
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdr_4 (
+  SLEEP
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module furl_hdr_8 (
+  SLEEP
+`ifdef USE_POWER_PINS
+  , VDD, VDDV, VSS
+`endif
+);
+  /* verilator lint_off UNUSEDSIGNAL */
+  input SLEEP;
+  /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDV;
+  inout VSS;
 `endif
 endmodule
 `endcelldefine

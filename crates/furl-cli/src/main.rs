@@ -39,9 +39,6 @@ fn main() -> Result<()> {
 fn build(root: &std::path::Path, out: &std::path::Path) -> Result<()> {
     let tech = Tech::load(default_path(root))?;
     let mut cells = physical_cells(&tech);
-    for d in [1, 2, 4, 8, 16] {
-        cells.push(furl::switch::header(&tech, d).0);
-    }
     for large in [false, true] {
         cells.push(furl::switch::header_chain(&tech, large).0);
     }

@@ -1,8 +1,11 @@
-//! Power-switch generators: PMOS headers `furl_hdr_<n>` from the true VDD
-//! (Metal2) to the switched rail VDDV.
+//! The staged-wake-up headers `furl_hdrchain_small|large`, drawn by code:
+//! a PMOS header from the true VDD (Metal2) to the switched rail VDDV plus
+//! an always-on enable buffer.  (The plain headers `furl_hdr_<n>` and the
+//! footers `furl_ftr_<n>` come from their stick files through the placer
+//! and router.)
 //!
-//! In: [`Tech`] and a drive.  Out: a [`LibCell`] and the header's facts
-//! ([`HeaderSpec`]).  A header of drive `x` is `2x` fingers of
+//! In: [`Tech`].  Out: a [`LibCell`] and the header's facts
+//! ([`HeaderSpec`]).  The header part of drive `x` is `2x` fingers of
 //! `sg13_lv_pmos` W = 1.00 µm, L = 0.13 µm laid as mirrored stripes:
 //! sources (VDD) at both ends and every other column, drains (VDDV) shared
 //! between two fingers each.
@@ -48,12 +51,6 @@ pub const HEADER_FINGER_W: i64 = 1000;
 pub const VDD_STRAP_X: i64 = 480;
 /// Distance between VDD straps.
 pub const VDD_STRAP_PITCH: i64 = 1920;
-
-/// The header of drive `drive` (1, 2, 4, 8, 16...).  (The NMOS footers
-/// `furl_ftr_<n>` are drawn from their stick files, `cells/furl_ftr_*.stick`.)
-pub fn header(t: &Tech, drive: i64) -> (LibCell, HeaderSpec) {
-    build(t, &format!("furl_hdr_{drive}"), 2 * drive, tp_gate_l(t), false)
-}
 
 /// Gate length of the trickle header `furl_hdrchain_small` (nm).  Four times
 /// the minimum: the saturation current of the trickle finger pair (the
@@ -325,25 +322,6 @@ mod tests {
 
     fn tech() -> Tech {
         Tech::load(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml")).unwrap()
-    }
-
-    #[test]
-    fn headers_double_and_keep_the_strap() {
-        let t = tech();
-        let mut prev = 0;
-        for d in [1, 2, 4, 8, 16] {
-            let (lc, s) = header(&t, d);
-            assert_eq!(s.fingers * s.finger_w, 2000 * d, "total W doubles per drive");
-            assert!(s.straps.contains(&VDD_STRAP_X), "{}: strap on x = 0.48", s.name);
-            assert_eq!(lc.cell.pins["VDD"].shapes.len(), s.straps.len());
-            assert!(lc.sites > prev);
-            prev = lc.sites;
-            // VDD never touches the VDDV rail on Metal1.
-            let rail = lc.cell.pins["VDDV"].shapes[0].1;
-            for sh in lc.cell.on(Layer::Metal1).filter(|x| x.net.as_deref() == Some("VDD")) {
-                assert!(rail.p0.y.0 - sh.rect.p1.y.0 >= t.rules.m1_space.0);
-            }
-        }
     }
 
     #[test]

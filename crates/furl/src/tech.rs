@@ -101,6 +101,8 @@ pub struct DeviceType {
 /// Rule values used by the generator (names as in the TOML `[rules]` table).
 #[derive(Clone, Debug)]
 pub struct Rules {
+    /// The drawing grid (3.1): every coordinate a multiple of it.
+    pub grid: Dbu,
     pub act_width: Dbu,
     pub act_space: Dbu,
     pub gat_width: Dbu,
@@ -255,6 +257,7 @@ impl Tech {
         }
         let r = |k: &str| c.get("rules", &raw.rules, k);
         let rules = Rules {
+            grid: r("grid")?,
             act_width: r("act_width")?,
             act_space: r("act_space")?,
             gat_width: r("gat_width")?,

@@ -512,40 +512,70 @@ pub(super) fn finish(
 }
 
 /// Widen the horizontal Metal1 of the Metal2 supplies (a switch's source
-/// bus carries the whole row's current): each piece longer than it is high
-/// grows up, then down, in 5 nm steps while it keeps M1.b from every other
-/// net (M1.e, 0.22, once it or the other is wider than 0.30) and the rails.
-fn widen_supplies(shapes: &mut [Shape], t: &Tech, nets: &[String], ex: &super::rules::Extra) {
+/// bus carries the whole row's current).  Each piece longer than it is
+/// high is cut into spans at the x's where another net's Metal1 (kept M1.e
+/// away) begins or ends; each span at least a wire wide grows up, then
+/// down, in 5 nm steps while it keeps M1.b from every other net (M1.e,
+/// 0.22, once it or the other is wider than 0.30) and stays in the cell.
+/// The grown spans are added as shapes of the net.
+fn widen_supplies(shapes: &mut Vec<Shape>, t: &Tech, nets: &[String], ex: &super::rules::Extra) {
     let r = &t.rules;
     let h = t.template.height.0;
     let wide = |q: &Rect| q.width().0 > ex.m1_wide_thresh && q.height().0 > ex.m1_wide_thresh;
+    let sp_max = ex.m1_wide_space.max(r.m1_space.0);
     for net in nets {
-        let idx: Vec<usize> = (0..shapes.len())
-            .filter(|&i| {
-                let s = &shapes[i];
-                s.layer == Layer::Metal1 && s.net.as_deref() == Some(net) && s.rect.width() > s.rect.height()
-            })
+        let pieces: Vec<Rect> = shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(net) && s.rect.width() > s.rect.height())
+            .map(|s| s.rect)
             .collect();
-        for i in idx {
-            for up in [true, false] {
-                loop {
-                    let cur = shapes[i].rect;
-                    let g = if up {
-                        Rect::new(cur.p0.x.0, cur.p0.y.0, cur.p1.x.0, cur.p1.y.0 + GRID)
-                    } else {
-                        Rect::new(cur.p0.x.0, cur.p0.y.0 - GRID, cur.p1.x.0, cur.p1.y.0)
-                    };
-                    if g.p0.y.0 < 0 || g.p1.y.0 > h {
-                        break;
+        for piece in pieces {
+            let mut cuts = vec![piece.p0.x.0, piece.p1.x.0];
+            for s in shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(net)) {
+                for x in [s.rect.p0.x.0 - sp_max, s.rect.p1.x.0 + sp_max] {
+                    if x > piece.p0.x.0 && x < piece.p1.x.0 {
+                        cuts.push(x);
                     }
-                    let clash = shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(net)).any(|s| {
-                        let sp = if wide(&s.rect) || wide(&g) { ex.m1_wide_space } else { r.m1_space.0 };
-                        too_close(&s.rect, &g, sp)
-                    });
-                    if clash {
-                        break;
+                }
+            }
+            cuts.sort_unstable();
+            cuts.dedup();
+            for w in cuts.windows(2) {
+                if w[1] - w[0] < r.m1_width.0 {
+                    continue;
+                }
+                let start = Rect::new(w[0], piece.p0.y.0, w[1], piece.p1.y.0);
+                // up then down, and down then up: the larger (once wider than
+                // 0.30 the span needs M1.e, so the first direction may take
+                // room the second then cannot use)
+                let grow = |order: [bool; 2]| {
+                    let mut cur = start;
+                    for up in order {
+                        loop {
+                            let g = if up {
+                                Rect::new(cur.p0.x.0, cur.p0.y.0, cur.p1.x.0, cur.p1.y.0 + GRID)
+                            } else {
+                                Rect::new(cur.p0.x.0, cur.p0.y.0 - GRID, cur.p1.x.0, cur.p1.y.0)
+                            };
+                            if g.p0.y.0 < 0 || g.p1.y.0 > h {
+                                break;
+                            }
+                            let clash = shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() != Some(net)).any(|s| {
+                                let sp = if wide(&s.rect) || wide(&g) { ex.m1_wide_space } else { r.m1_space.0 };
+                                too_close(&s.rect, &g, sp)
+                            });
+                            if clash {
+                                break;
+                            }
+                            cur = g;
+                        }
                     }
-                    shapes[i].rect = g;
+                    cur
+                };
+                let (a, b) = (grow([true, false]), grow([false, true]));
+                let cur = if b.height() > a.height() { b } else { a };
+                if cur != start {
+                    shapes.push(Shape { layer: Layer::Metal1, rect: cur, net: Some(net.clone()) });
                 }
             }
         }

@@ -392,3 +392,44 @@ fn footer_switches_the_bottom_rail_and_keeps_vss_on_metal2() {
         assert!(c.report.access["NSLEEP"].iter().any(|(x, _)| *x == 960));
     }
 }
+
+#[test]
+fn every_drawn_coordinate_is_on_the_drawing_grid() {
+    // 3.1 Grid Rules: the kit's DRC flags an Activ edge at 1.983 µm as off-grid
+    // (a 32 µm header folded into 30 fingers of whole nanometres did that).
+    let t = tech();
+    let g = t.rules.grid.0;
+    for f in cell_sticks() {
+        let d = draw_stick(&f, &t).unwrap();
+        for s in &d.lib.cell.shapes {
+            let r = s.rect;
+            for v in [r.p0.x.0, r.p0.y.0, r.p1.x.0, r.p1.y.0] {
+                assert_eq!(v % g, 0, "{}: {} of net {:?} at {:?} is off the {g} nm grid", f.display(), s.layer.name(), s.net, r);
+            }
+        }
+    }
+}
+
+#[test]
+fn headers_double_and_keep_the_strap() {
+    let t = tech();
+    let mut prev = 0;
+    for d in [1, 2, 4, 8, 16] {
+        let c = draw_stick(&root().join(format!("cells/furl_hdr_{d}.stick")), &t).unwrap();
+        let cell = &c.lib.cell;
+        assert_eq!(c.lib.class, CellClass::Switch);
+        assert!(c.lib.sites > prev, "furl_hdr_{d} wider than the drive below");
+        prev = c.lib.sites;
+        // true VDD only on Metal2 straps, edge to edge, one on x = 0.48
+        let straps = &cell.pins["VDD"].shapes;
+        assert!(straps.iter().all(|(l, r)| *l == Layer::Metal2 && r.p0.y.0 == 0 && r.p1.y.0 == t.template.height.0));
+        assert!(straps.iter().any(|(_, r)| r.center().x.0 == crate::switch::VDD_STRAP_X));
+        // VDD never within M1.b of the VDDV rail on Metal1; every strap has two or more Via1s
+        let rail = cell.pins["VDDV"].shapes[0].1;
+        for s in cell.on(Layer::Metal1).filter(|s| s.net.as_deref() == Some("VDD")) {
+            assert!(rail.p0.y.0 - s.rect.p1.y.0 >= t.rules.m1_space.0, "{:?}", s.rect);
+        }
+        assert!(c.report.strap_vias.iter().all(|(n, _, k)| n == "VDD" && *k >= 2), "{:?}", c.report.strap_vias);
+        assert_eq!(c.report.access["SLEEP"][0].0, 960);
+    }
+}

@@ -316,7 +316,7 @@ pub(crate) fn place_capped(cell: &StickCell, tech: &Tech, cap: usize) -> Result<
                 let line = if li == 0 { Line::P } else { Line::N };
                 return Err(PlaceError::TooManyFingers { cell: cname, line, count: finger_count(dev.w, limit, min_w) as usize, max: MAX_FINGERS });
             }
-            fold(dev.w, limit, min_w).widths
+            fold(dev.w, limit, min_w, tech.rules.grid).widths
         } else {
             dev.fingers.clone()
         };

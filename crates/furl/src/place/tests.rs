@@ -201,11 +201,16 @@ fn fold_four_fingers_drain_shared_and_mirrored() {
 #[test]
 fn fold_remainder_is_exact_and_reported() {
     let t = tech();
-    let text = std::fs::read_to_string(case("fold4p.stick")).unwrap().replace("w=4.4", "w=4.401");
+    let text = std::fs::read_to_string(case("fold4p.stick")).unwrap().replace("w=4.4", "w=4.405");
     let c = parse_str(&text, Path::new("rem.stick"), &t).unwrap();
     let mp = c.device("MP").unwrap();
-    assert_eq!(mp.fingers.len(), 6, "ceil(4401/1100) = 5, made even");
-    assert_eq!(mp.fingers.iter().map(|w| w.0).sum::<i64>(), 4401);
+    assert_eq!(mp.fingers.len(), 6, "ceil(4405/1100) = 5, made even");
+    assert_eq!(mp.fingers.iter().map(|w| w.0).sum::<i64>(), 4405);
+    assert!(mp.fingers.iter().all(|w| w.0 % t.rules.grid.0 == 0), "{:?}", mp.fingers);
+    // a W off the 5 nm drawing grid is refused where it is written
+    let off = std::fs::read_to_string(case("fold4p.stick")).unwrap().replace("w=4.4", "w=4.401");
+    let e = parse_str(&off, Path::new("rem.stick"), &t).unwrap_err().to_string();
+    assert!(e.contains("rem.stick:") && e.contains("not on the 5 nm drawing grid"), "{e}");
     assert!(mp.fingers.iter().all(|w| *w >= t.rules.act_width && *w <= t.template.fold_max_wp));
     let pl = place(&c, &t).unwrap();
     check_valid(&c, &pl);

@@ -34,33 +34,36 @@ pub fn finger_count(w: Dbu, limit: Dbu, min_w: Dbu) -> i64 {
     nf
 }
 
-/// Split `w` into fingers no wider than `limit` (see [`finger_count`]).  The
-/// finger widths sum to `w` exactly; when `w` does not divide evenly the
-/// first fingers get one nanometre more, and the note says so.
+/// Split `w` into fingers no wider than `limit` (see [`finger_count`]),
+/// every finger a whole number of drawing-grid steps `grid` (`w` itself
+/// must be one: the parser checks).  The finger widths sum to `w` exactly;
+/// when `w` does not divide evenly the first fingers get one grid step
+/// more, and the note says so.
 ///
 /// ```
 /// use furl::stick::fold::fold;
 /// use furl_geom::Dbu;
-/// let f = fold(Dbu(4560), Dbu(1140), Dbu(150));
+/// let f = fold(Dbu(4560), Dbu(1140), Dbu(150), Dbu(5));
 /// assert_eq!(f.widths, vec![Dbu(1140); 4]);
-/// let f = fold(Dbu(2001), Dbu(1140), Dbu(150));
-/// assert_eq!(f.widths, vec![Dbu(1001), Dbu(1000)]);
+/// let f = fold(Dbu(2005), Dbu(1140), Dbu(150), Dbu(5));
+/// assert_eq!(f.widths, vec![Dbu(1005), Dbu(1000)]);
 /// assert!(f.note.is_some());
 /// ```
-pub fn fold(w: Dbu, limit: Dbu, min_w: Dbu) -> Fold {
+pub fn fold(w: Dbu, limit: Dbu, min_w: Dbu, grid: Dbu) -> Fold {
     let nf = finger_count(w, limit, min_w);
     if nf <= 1 {
         return Fold { widths: vec![w], note: None };
     }
-    let base = w.0 / nf;
-    let rem = w.0 % nf;
-    let widths: Vec<Dbu> = (0..nf).map(|k| Dbu(base + i64::from(k < rem))).collect();
+    let g = grid.0.max(1);
+    let base = w.0 / g / nf * g;
+    let rem = w.0 / g % nf;
+    let widths: Vec<Dbu> = (0..nf).map(|k| Dbu(base + g * i64::from(k < rem))).collect();
     let note = (rem != 0).then(|| {
         format!(
-            "W {} µm does not divide into {nf} fingers: fingers 0..{} are {} nm, the others {} nm (sum {} nm exact)",
+            "W {} µm does not divide into {nf} fingers on the {g} nm grid: fingers 0..{} are {} nm, the others {} nm (sum {} nm exact)",
             w.to_um_string(),
             rem - 1,
-            base + 1,
+            base + g,
             base,
             w.0
         )
@@ -75,17 +78,21 @@ mod tests {
     #[test]
     fn even_and_exact() {
         // 2.5 x limit: ceil = 3, raised to 4.
-        let f = fold(Dbu(2850), Dbu(1140), Dbu(150));
+        let f = fold(Dbu(2850), Dbu(1140), Dbu(150), Dbu(5));
         assert_eq!(f.widths.len(), 4);
         assert_eq!(f.widths.iter().map(|d| d.0).sum::<i64>(), 2850);
         assert!(f.widths.iter().all(|d| d.0 <= 1140 && d.0 >= 150));
         // Below the limit: untouched.
-        assert_eq!(fold(Dbu(1140), Dbu(1140), Dbu(150)).widths, vec![Dbu(1140)]);
-        // Remainder distributed, sum exact.
-        let f = fold(Dbu(4561), Dbu(1140), Dbu(150));
-        assert_eq!(f.widths.iter().map(|d| d.0).sum::<i64>(), 4561);
-        assert_eq!(f.widths.len(), 6); // ceil(4561/1140) = 5, raised to 6
+        assert_eq!(fold(Dbu(1140), Dbu(1140), Dbu(150), Dbu(5)).widths, vec![Dbu(1140)]);
+        // Remainder distributed in grid steps, sum exact.
+        let f = fold(Dbu(4565), Dbu(1140), Dbu(150), Dbu(5));
+        assert_eq!(f.widths.iter().map(|d| d.0).sum::<i64>(), 4565);
+        assert_eq!(f.widths.len(), 6); // ceil(4565/1140) = 5, raised to 6
+        assert!(f.widths.iter().all(|d| d.0 % 5 == 0), "{:?}", f.widths);
         assert!(f.note.unwrap().contains("does not divide"));
+        // The x16 header: 32 um in 30 fingers of 1.070 / 1.065 um, not 1.067 / 1.066.
+        let f = fold(Dbu(32000), Dbu(1100), Dbu(150), Dbu(5));
+        assert_eq!((f.widths.len(), f.widths[0], f.widths[29]), (30, Dbu(1070), Dbu(1065)));
     }
 
     #[test]

@@ -992,6 +992,17 @@ impl<'t> Parser<'t> {
             };
             let (w, wat) = um("w")?;
             let (l, lat) = um("l")?;
+            // every drawn width and length lies on the drawing grid (3.1)
+            let g = tech.rules.grid.0.max(1);
+            for (v, at, k) in [(w, &wat, "w"), (l, &lat, "l")] {
+                if v.0 % g != 0 {
+                    return Err(StickError::BadNumber {
+                        at: at.clone(),
+                        text: v.to_um_string(),
+                        reason: format!("`{k}=` is not on the {g} nm drawing grid (3.1 Grid Rules)"),
+                    });
+                }
+            }
             if w < dt.min_w {
                 return Err(StickError::WidthBelowMin {
                     at: wat,
@@ -1065,7 +1076,7 @@ impl<'t> Parser<'t> {
                 Polarity::P => tech.template.fold_max_wp,
                 Polarity::N => tech.template.fold_max_wn,
             };
-            let f = fold::fold(w, limit, dt.min_w);
+            let f = fold::fold(w, limit, dt.min_w, tech.rules.grid);
             // The model's W range is per finger; a device has at most max_ng fingers.
             let widest = f.widths.iter().copied().max().unwrap_or(w);
             if widest > dt.max_w || f.widths.len() > dt.max_ng as usize {

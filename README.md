@@ -54,7 +54,7 @@ failed; views 2019 s, sign-off 142 s, damaged copies 286 s, block 213 s.
 |---|---|
 | `tech/sg13g2.toml` | the template and rule values, each naming the kit rule it comes from (`M1.b`, `NW.c`, `LU.a`…) or its derivation; the layer map (GDS, LEF, Magic names) and device names |
 | `crates/geom` | geometry core: `Dbu` (1 nm), `Rect`, `Polygon`, the eight `Orient`s (mirror before rotate), `Cell`, pins, labels; exact µm conversion that fails on a remainder |
-| `crates/furl` | the generator, by stage: `tech` (template loader) → `stick` (parser) → `place` (Euler-path placer, folding) → `draw` (geometry, routing, polish, pin access) with `route` (FURL's grid router: A* trees, PathFinder rip-up, legal by construction) → `write` (GDS via gds21, LEF via lef21, `cells.json`); `cells` (row frame, tap, fills, endcap) and `switch` (headers, staged headers) are drawn by code; everything else, the footers included, comes from stick files |
+| `crates/furl` | the generator, by stage: `tech` (template loader) → `stick` (parser) → `place` (Euler-path placer, folding) → `draw` (geometry, routing, polish, pin access) with `route` (FURL's grid router: A* trees, PathFinder rip-up, legal by construction) → `write` (GDS via gds21, LEF via lef21, `cells.json`); `cells` (row frame, tap, fills, endcap) and `switch` (the staged headers) are drawn by code; everything else, headers and footers included, comes from stick files |
 | `crates/furl-cli` | the `furl` binary (`furl build`) |
 | `cells/` | hand-written sources: a stick file per logic cell and a hand-written CDL per cell |
 | `docs/stick-format.md` | the stick-diagram format, with worked examples |
@@ -103,11 +103,14 @@ switch the bottom rail: in a footer-gated row that rail is the virtual ground
 **VSSV** (the logic cells' `VSS` pins join it), the true **VSS** enters on
 Metal2 straps that stop 0.21 µm short of the row edges (a full-height VSS strap
 would touch a VDD strap stacked above), and the footer ties the substrate to the
-true VSS itself. The footers are drawn from their stick files
-(`cells/furl_ftr_*.stick`: `rail=VSSV`, `tie VSS`, `pin NSLEEP x=0.96`) by the
+true VSS itself. Headers and footers are drawn from their stick files
+(`cells/furl_hdr_*.stick`: `tie VDD`, `pin SLEEP x=0.96`;
+`cells/furl_ftr_*.stick`: `rail=VSSV`, `tie VSS`, `pin NSLEEP x=0.96`) by the
 same placer and router as the logic cells; the router joins the sources, the
-substrate tie and the VSS straps, the polish step widens that bus and adds
-Via1s onto the straps. Measured Ron/Ioff: `reports/switches.md`.
+body tie and the supply straps, the polish step widens that bus and adds
+Via1s onto the straps (4–33 per cell). `furl_hdr_16` folds 32 µm into 30
+fingers of 1.065–1.070 µm (the PMOS band's 1.10 µm limit, whole 5 nm grid
+steps): 35 sites. Only the staged headers are still drawn by code. Measured Ron/Ioff: `reports/switches.md`.
 
 ### Always-on cells
 

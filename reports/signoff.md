@@ -1,6 +1,6 @@
 # FURL sign-off
 
-Generated 2026-12-16T08:48:33 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
+Generated 2026-12-16T08:58:38 by `$PYTHON_EXE scripts/signoff/signoff.py report` from `build/signoff/*.json` (kit IHP SG13G2 KLayout DRC/LVS decks).
 
 DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), counted from the `<item>`s of the kit's `*_full.lyrdb`; "in cell" = items the deep-mode DRC stored inside the cell itself (any placement); "arrays" = items of abut_array/tap_column touching a placement of the cell (an item at an abutment touches both cells). LVS: kit `run_lvs.py --run_mode=deep` of `row_<cell>` against the hand-composed row netlist (`build/signoff/lvs/row_<cell>.cdl`), verdict read from the log.
 
@@ -12,11 +12,6 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | furl_fill_4 | spacer | 4 | 6.4512 | 0 | 0 | 0 | match | ok |
 | furl_fill_8 | spacer | 8 | 12.9024 | 0 | 0 | 0 | match | ok |
 | furl_endcap | endcap | 1 | 1.6128 | 0 | 0 | 0 | match | ok |
-| furl_hdr_1 | switch | 5 | 8.0640 | 0 | 0 | 0 | match | ok |
-| furl_hdr_2 | switch | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
-| furl_hdr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
-| furl_hdr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
-| furl_hdr_16 | switch | 37 | 59.6736 | 0 | 0 | 0 | match | ok |
 | furl_hdrchain_small | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
 | furl_hdrchain_large | switch | 16 | 25.8048 | 0 | 0 | 0 | match | ok |
 | furl_a21oi_1 | core | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
@@ -31,6 +26,11 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | furl_ftr_2 | switch | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
 | furl_ftr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
 | furl_ftr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
+| furl_hdr_1 | switch | 5 | 8.0640 | 0 | 0 | 0 | match | ok |
+| furl_hdr_16 | switch | 35 | 56.4480 | 0 | 0 | 0 | match | ok |
+| furl_hdr_2 | switch | 7 | 11.2896 | 0 | 0 | 0 | match | ok |
+| furl_hdr_4 | switch | 11 | 17.7408 | 0 | 0 | 0 | match | ok |
+| furl_hdr_8 | switch | 20 | 32.2560 | 0 | 0 | 0 | match | ok |
 | furl_inv_1 | core | 3 | 4.8384 | 0 | 0 | 0 | match | ok |
 | furl_inv_2 | core | 4 | 6.4512 | 0 | 0 | 0 | match | ok |
 | furl_inv_4 | core | 6 | 9.6768 | 0 | 0 | 0 | match | ok |
@@ -50,17 +50,17 @@ DRC: occurrences per rule in `row_<cell>` (tap | cell | furl_inv_1 | tap), count
 | abut_array | 0 | ok |
 | tap_column | 0 | ok (Metal2 supply VDD is one net over all rows of the tap column) |
 
-abut_array: 4900 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 686 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
+abut_array: 4900 ordered pairs of (cell, N/FN) abutted once each (Eulerian sequence), 678 rows N/FS alternating, taps at most 81 sites apart (largest 38880 nm), endcaps at row ends.
 
 ## Wall time per stage (measured, this machine)
 
 | stage | seconds |
 |---|---:|
 | rows | 0.14 |
-| drc | 88.86 |
-| lvs | 13.61 |
-| conn | 6.74 |
-| pins | 0.13 |
+| drc | 101.25 |
+| lvs | 20.01 |
+| conn | 8.52 |
+| pins | 0.14 |
 | report | 0.01 |
 
 Commands: `$PYTHON_EXE scripts/signoff/signoff.py all --build build --repo .` (or one stage: rows, drc, lvs, conn, pins, report).

@@ -1,6 +1,6 @@
 # Power switches
 
-Measured by `python3 scripts/switches/switch_dc.py --report reports/switches.md furl_hdr_1 furl_hdr_2 furl_hdr_4 furl_hdr_8 furl_hdr_16 furl_hdrchain_small furl_hdrchain_large furl_ftr_2 furl_ftr_4 furl_ftr_8` (ngspice on the hand-written
+Measured by `python3 scripts/switches/switch_dc.py --report reports/switches.md furl_hdrchain_small furl_hdrchain_large furl_ftr_2 furl_ftr_4 furl_ftr_8 furl_hdr_1 furl_hdr_16 furl_hdr_2 furl_hdr_4 furl_hdr_8` (ngspice on the hand-written
 schematic `cells/<cell>.cdl`, kit models `cornerMOSlv.lib`; typ = mos_tt 1.20 V 25 °C,
 slow = mos_ss 1.08 V 125 °C). Headers are `sg13_lv_pmos`, footers `sg13_lv_nmos`, both
 L = 0.13 µm in fingers of 1.00 µm; x1 = 2.0 µm, doubled per drive.
@@ -20,11 +20,11 @@ study (a later issue) compares longer L and `sg13_hv_pmos`, which trade Ron·are
 | furl_ftr_2 | footer | 4 | 4 | 7 | 11.290 | 182.6 | 284.2 | 0.091 | 0.704 | 2062 | 1.605 | 1.76e+07 | 2: 5+3 = 8 (3.2 mA) |
 | furl_ftr_4 | footer | 8 | 8 | 11 | 17.741 | 91.3 | 142.1 | 0.182 | 1.407 | 1620 | 3.209 | 1.76e+07 | 3: 5+3+3 = 11 (4.4 mA) |
 | furl_ftr_8 | footer | 16 | 16 | 20 | 32.256 | 45.7 | 71.1 | 0.365 | 2.815 | 1473 | 6.418 | 1.76e+07 | 5: 5+3+3+3+5 = 19 (7.6 mA) |
-| furl_hdr_1 | header | 2 | 2 | 5 | 8.064 | 987.0 | 1457.0 | 0.082 | 0.780 | 7959 | 0.423 | 5.14e+06 | 1: 2 = 2 (0.8 mA) |
-| furl_hdr_2 | header | 4 | 4 | 7 | 11.290 | 493.5 | 728.5 | 0.165 | 1.559 | 5571 | 0.847 | 5.14e+06 | 2: 2+2 = 4 (1.6 mA) |
-| furl_hdr_4 | header | 8 | 8 | 11 | 17.741 | 246.7 | 364.2 | 0.329 | 3.119 | 4377 | 1.694 | 5.14e+06 | 3: 2+2+2 = 6 (2.4 mA) |
-| furl_hdr_8 | header | 16 | 16 | 20 | 32.256 | 123.4 | 182.1 | 0.659 | 6.237 | 3979 | 3.387 | 5.14e+06 | 5: 2+2+2+2+2 = 10 (4.0 mA) |
-| furl_hdr_16 | header | 32 | 32 | 37 | 59.674 | 61.7 | 91.1 | 1.318 | 12.474 | 3681 | 6.774 | 5.14e+06 | 9: 2+2+2+2+2+2+2+2+2 = 18 (7.2 mA) |
+| furl_hdr_1 | header | 2 | 2 | 5 | 8.064 | 987.0 | 1457.0 | 0.082 | 0.780 | 7959 | 0.423 | 5.14e+06 | 1: 4 = 4 (1.6 mA) |
+| furl_hdr_2 | header | 4 | 4 | 7 | 11.290 | 493.5 | 728.5 | 0.165 | 1.559 | 5571 | 0.847 | 5.14e+06 | 2: 5+3 = 8 (3.2 mA) |
+| furl_hdr_4 | header | 8 | 8 | 11 | 17.741 | 246.7 | 364.2 | 0.329 | 3.119 | 4377 | 1.694 | 5.14e+06 | 3: 5+3+3 = 11 (4.4 mA) |
+| furl_hdr_8 | header | 16 | 16 | 20 | 32.256 | 123.4 | 182.1 | 0.659 | 6.237 | 3979 | 3.387 | 5.14e+06 | 5: 5+3+3+3+5 = 19 (7.6 mA) |
+| furl_hdr_16 | header | 32 | 30 | 35 | 56.448 | 61.9 | 91.3 | 1.301 | 12.464 | 3492 | 6.768 | 5.20e+06 | 9: 5+3+3+3+5+5+3+3+3 = 33 (13.2 mA) |
 
 ## Staged wake-up headers
 
@@ -62,9 +62,10 @@ in 9.12 × 3.33 µm = 30.4 µm².
 
 Current per via assumed: Via1 0.4 mA, Cont 0.3 mA (process spec 2.15, JMAXVIA1 and
 JMAXCNT). The last column counts the Via1 cuts inside each Metal2 strap in
-`build/gds/<cell>.gds` (headers: two per strap on the code-drawn 0.85 µm source bus;
-footers: as many as FURL's router and polish step put on each strap, see
-`strap_vias` in `build/draw.json`) and gives their capacity at 0.4 mA each; compare it
-with Isat typ, the inrush of the switch alone. A 0.26 µm Metal2 strap carries 0.6 mA
+`build/gds/<cell>.gds` (headers and footers come from stick files: FURL's router joins
+the sources to the straps, the polish step widens that bus and puts a Via1 on each strap
+wherever it reaches a track row, see `strap_vias` in `build/draw.json`; the staged
+headers are drawn by code with two per strap) and gives their capacity at 0.4 mA each;
+compare it with Isat typ, the inrush of the switch alone. A 0.26 µm Metal2 strap carries 0.6 mA
 (IMAXM2, w 0.2–0.3 µm): a column of switches needs the block's grid to feed each strap
 within a few cells.
