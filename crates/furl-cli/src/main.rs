@@ -7,15 +7,17 @@ use furl::cells::{max_tap_pitch_sites, physical_cells};
 use furl::tech::{default_path, Tech};
 use furl::write::{cells_json, gds_bytes, lef_cells, lef_site, write_atomic};
 
-const USAGE: &str = "usage: furl build [--root DIR] [--out DIR]\n\
+const USAGE: &str = "usage: furl build [--root DIR] [--out DIR] | furl place [--root DIR] FILE.stick\n\
   build   generate every cell: OUT/gds/<cell>.gds, OUT/gds/furl.gds, OUT/cells.json,\n\
-          ROOT/views/lef/furl.lef and ROOT/views/lef/furl_tech.lef";
+          ROOT/views/lef/furl.lef and ROOT/views/lef/furl_tech.lef\n\
+  place   parse and place one stick file and print its placement dump (JSON)";
 
 fn main() -> Result<()> {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let mut root = PathBuf::from(".");
     let mut out: Option<PathBuf> = None;
     let mut cmd = None;
+    let mut file: Option<PathBuf> = None;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         match a.as_str() {
@@ -26,12 +28,21 @@ fn main() -> Result<()> {
                 return Ok(());
             }
             c if cmd.is_none() && !c.starts_with('-') => cmd = Some(c.to_string()),
+            f if cmd.as_deref() == Some("place") && file.is_none() && !f.starts_with('-') => file = Some(f.into()),
             o => bail!("unknown argument '{o}'\n{USAGE}"),
         }
     }
     let out = out.unwrap_or_else(|| root.join("build"));
     match cmd.as_deref() {
         Some("build") => build(&root, &out),
+        Some("place") => {
+            let f = file.context("furl place needs a stick file")?;
+            let tech = Tech::load(default_path(&root))?;
+            let sc = furl::stick::parse_file(&f, &tech)?;
+            let pl = furl::place::place(&sc, &tech).with_context(|| format!("{}: placement", f.display()))?;
+            print!("{}", pl.to_json());
+            Ok(())
+        }
         _ => bail!("{USAGE}"),
     }
 }

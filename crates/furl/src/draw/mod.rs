@@ -570,7 +570,7 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
         c.add(Layer::Metal1, st.rect, Some(&st.net));
     }
     // Metal2 supply straps on the tracks x = strap_x + k * strap_pitch, for
-    // every Metal2 supply with a diffusion in the cell.  The true VDD's run
+    // every Metal2 supply with a diffusion in the cell, over its diffusions.  The true VDD's run
     // edge to edge (a column of headers and taps shares them); a true VSS
     // strap stops Mn.b short of both edges (a full-height one would touch a
     // VDD strap of a cell stacked above or below at the same x).
@@ -582,13 +582,29 @@ fn devices(p: &Placement, t: &Tech, ex: &rules::Extra, x: &[i64], sites: i64) ->
         }
         let hw = tp.vdd_m2_width.0 / 2;
         let inset = if q.rail == Some(Rail::Vdd) { 0 } else { r.m2_space.0 };
+        // Only over the net's own diffusions (within half a strap pitch): a
+        // strap takes a whole Metal2 track, which a cell whose true-VDD part
+        // is small (a balloon latch) needs for its signals elsewhere.  The
+        // strap nearest the diffusions is always kept.
+        let pitch = crate::switch::VDD_STRAP_PITCH;
+        let xs: Vec<i64> = strips.iter().filter(|s| s.net == q.name).map(|s| s.x).collect();
+        let (lo, hi) = (xs.iter().min().copied().unwrap_or(0) - pitch / 2, xs.iter().max().copied().unwrap_or(0) + pitch / 2);
+        let mut cand = Vec::new();
         let mut sx = crate::switch::VDD_STRAP_X;
         while sx + hw <= w - r.m2_space.0 / 2 {
+            cand.push(sx);
+            sx += pitch;
+        }
+        let mut keep: Vec<i64> = cand.iter().copied().filter(|x| *x >= lo && *x <= hi).collect();
+        if keep.is_empty() {
+            let mid = (lo + hi) / 2;
+            keep.extend(cand.iter().copied().min_by_key(|x| ((x - mid).abs(), *x)));
+        }
+        for sx in keep {
             let rect = Rect::new(sx - hw, inset, sx + hw, h - inset);
             c.add(Layer::Metal2, rect, Some(&q.name));
             cells::add_pin(&mut c, &q.name, q.direction, q.use_, Layer::Metal2, rect);
             straps.push((rect, q.name.clone()));
-            sx += crate::switch::VDD_STRAP_PITCH;
         }
         if !straps.iter().any(|(_, n)| *n == q.name) {
             return Err(DrawError::Unsupported {

@@ -433,3 +433,14 @@ fn headers_double_and_keep_the_strap() {
         assert_eq!(c.report.access["SLEEP"][0].0, 960);
     }
 }
+
+#[test]
+fn supply_straps_only_over_their_diffusions() {
+    let t = tech();
+    let d = draw_stick(&root().join("tests/cases/draw/aon_strap_span.stick"), &t).unwrap();
+    let straps: Vec<i64> = d.lib.cell.pins["VDD"].shapes.iter().map(|(_, r)| r.center().x.0).collect();
+    let pitch = crate::switch::VDD_STRAP_PITCH;
+    assert!(d.lib.sites * t.template.site_width.0 > crate::switch::VDD_STRAP_X + pitch, "the cell is wider than one strap pitch");
+    assert_eq!(straps, vec![crate::switch::VDD_STRAP_X], "one strap, over the VDD inverter only");
+    assert!(d.report.strap_vias.iter().all(|(_, _, k)| *k >= 1));
+}

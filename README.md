@@ -55,7 +55,7 @@ failed; views 2019 s, sign-off 142 s, damaged copies 286 s, block 213 s.
 | `tech/sg13g2.toml` | the template and rule values, each naming the kit rule it comes from (`M1.b`, `NW.c`, `LU.a`…) or its derivation; the layer map (GDS, LEF, Magic names) and device names |
 | `crates/geom` | geometry core: `Dbu` (1 nm), `Rect`, `Polygon`, the eight `Orient`s (mirror before rotate), `Cell`, pins, labels; exact µm conversion that fails on a remainder |
 | `crates/furl` | the generator, by stage: `tech` (template loader) → `stick` (parser) → `place` (Euler-path placer, folding) → `draw` (geometry, routing, polish, pin access) with `route` (FURL's grid router: A* trees, PathFinder rip-up, legal by construction) → `write` (GDS via gds21, LEF via lef21, `cells.json`); `cells` (row frame, tap, fills, endcap) and `switch` (the staged headers) are drawn by code; everything else, headers and footers included, comes from stick files |
-| `crates/furl-cli` | the `furl` binary (`furl build`) |
+| `crates/furl-cli` | the `furl` binary (`furl build`; `furl place FILE.stick` prints a stick file's placement dump) |
 | `cells/` | hand-written sources: a stick file per logic cell and a hand-written CDL per cell |
 | `docs/stick-format.md` | the stick-diagram format, with worked examples |
 | `views/` | committed LEF, Liberty, Verilog |
