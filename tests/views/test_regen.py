@@ -4,7 +4,7 @@
   (the extracted netlist's text, the characterizer's source, the corner, the
   indices, ngspice's version, the kit's model files) is unchanged -- cheap;
 * at least one full re-simulation: FURL_FULL_RESIM (default 1) timed cells,
-  chosen in cells.json order ("all" for every one), are simulated again at every
+  the cheapest first (fewest arcs; "all" for every one), are simulated again at every
   corner into a temporary folder, ignoring the cache, and their Liberty cell
   groups must equal the committed ones byte for byte.  ngspice gives the same
   numbers for the same deck (checked: two runs, identical results files), so
@@ -53,8 +53,13 @@ def _cell_block(lib_text: str, cell: str) -> str:
 
 
 def _resim_cells():
+    # the cheapest cells first (fewest arcs, then name): the re-simulation checks
+    # that a forced, uncached run reproduces the committed numbers, which any
+    # cell shows; in a fresh clone the `characterized` fixture has already
+    # simulated every cell from scratch for test_liberty_regenerates_from_cache
     n = os.environ.get("FURL_FULL_RESIM", "1")
-    return TIMED if n == "all" else TIMED[:int(n)]
+    order = sorted(TIMED, key=lambda c: (len(C.arcs_of(c)), c.name))
+    return TIMED if n == "all" else order[:int(n)]
 
 
 @pytest.mark.parametrize("cell", [c.name for c in _resim_cells()])

@@ -45,8 +45,15 @@ OpenSTA); and the damaged copies each check must catch.  The views check
 characterizes every cell from scratch in a fresh clone: the latch and the
 flip-flop alone take about 35 CPU-minutes of ngspice (setup / hold searches),
 so on 2 cores it is the longest step.  Measured in a fresh clone pinned to 2
-cores (`taskset -c 0,1 .ci/run`, 2026-12-16): 2802 s in all, 450 passed, 0
-failed; views 2019 s, sign-off 142 s, damaged copies 286 s, block 213 s.
+cores of the 8-core session machine (`taskset -c 0,1 bash .ci/run`; the pool
+still starts `nproc` = 8 ngspice/LVS jobs on the 2 cores), 2026-12-16:
+commit 664c485, 3197 s, 455 passed, 0 failed (views 2248 s, sign-off 140 s,
+block 285 s, damaged copies 366 s); commit fa763b9, 4593 s, 479 passed, 0
+failed (views 3211 s, sign-off 270 s, block 348 s, damaged copies 496 s).
+The second run did the same work about 1.5-1.8x slower throughout (its
+`cargo build` took 105 s against 58 s, the same characterization decks
+30-50 % longer): the host's speed, not the tree, set that figure.  The
+project's CI took 1948 s for a tree that measured 2802 s here.
 
 ## Layout of the repository
 
