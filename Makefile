@@ -11,7 +11,7 @@ SIGNOFF := $(PY) scripts/signoff/signoff.py --build $(BUILD) --repo .
 RUST_SRC := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
 CHECK_LOG := $(BUILD)/check
 
-.PHONY: all help deps cells views switches sim datasheets rust-test signoff drc lvs pins damaged check clean block block-gcd
+.PHONY: all help deps cells views switches leakage sim datasheets rust-test signoff drc lvs pins damaged check clean block block-gcd
 
 all: deps cells views datasheets ## build every cell and view (GDS in build/gds, LEF in views/lef, Liberty in views/lib, Verilog in views/verilog, datasheets in build/datasheets)
 
@@ -35,6 +35,9 @@ views: cells ## extract (Magic), characterize (ngspice) and write views/lib/*.li
 
 switches: cells ## Ron/Ioff of the switches at typ and slow, reports/switches.md
 	python3 scripts/switches/switch_dc.py --report reports/switches.md $$($(PY) -c "import json;print(' '.join(c['name'] for c in json.load(open('$(BUILD)/cells.json'))['cells'] if c['class']=='switch'))")
+
+leakage: ## leakage study of header devices (lv/hv PMOS, gate lengths, four conditions): reports/header_leakage.md
+	python3 scripts/switches/leakage_study.py
 
 sim: cells ## function check of every cell on its extracted netlist at typ and slow (build/sim/func.json)
 	python3 scripts/sim/func.py

@@ -73,7 +73,7 @@ project's CI took 1948 s for a tree that measured 2802 s here.
 | `scripts/openroad/` | OpenROAD scripts |
 | `flow/`, `scripts/block/` | the block flow: FURL's ORFS platform (overlaid at run time on the kit's ORFS ihp-sg13g2 platform in `build/`), design configs, the driver (`block.py run|check|report`) |
 | `scripts/ci/check.sh` | `make check` |
-| `reports/` | `signoff.md`, `cells.md`, `switches.md`, `timing.md`, `block.md` |
+| `reports/` | `signoff.md`, `cells.md`, `switches.md`, `header_leakage.md` (`make leakage`: which PMOS a header should use), `timing.md`, `block.md` |
 | `tests/cases/`, `tests/fixtures/` | test inputs written here / taken from elsewhere |
 | `build/` | everything generated (git-ignored) |
 
