@@ -61,7 +61,7 @@ pins: cells ## LEF/GDS pin consistency
 	$(SIGNOFF) pins
 
 damaged: cells ## damaged copies that the checks must catch
-	$(PY) -m pytest -q tests/signoff tests/xor tests/sim tests/draw
+	$(PY) -m pytest -q tests/signoff tests/xor tests/sim tests/draw tests/switches
 
 # counter16 needs furl_dfrbp_1 in views/lib (until then: make block BLOCK_DESIGNS=alu8)
 BLOCK_DESIGNS ?= counter16

@@ -74,7 +74,7 @@ p=$(grep -Ec '^ *PASS ' "$L/block.log"); f=$(grep -Ec '^ *FAIL ' "$L/block.log")
 pass=$((pass+p)); fail=$((fail+f))
 [ $rc -ne 0 ] && [ "$f" = 0 ] && fail=$((fail+1))
 [ $rc -ne 0 ] && tail -30 "$L/block.log"
-step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor tests/sim tests/draw; rc=$?
+step damaged $PY -m pytest -q -p no:cacheprovider tests/signoff tests/xor tests/sim tests/draw tests/switches; rc=$?
 count_cargo damaged
 [ $rc -ne 0 ] && tail -30 "$L/damaged.log"
 echo "check took $(( $(date +%s) - t0 )) s on $(nproc) cores"
