@@ -5,9 +5,12 @@ active breaks, input capacitance and FO4 delay from scripts/ngspice/fo4.py).
     python3 scripts/ngspice/fo4.py && python3 scripts/ngspice/cells_report.py
 """
 import json, os, re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts/views"))
+import common as C  # noqa: E402
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_LEF = PDK / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT = {"furl_inv_1": "sg13g2_inv_1", "furl_inv_2": "sg13g2_inv_2", "furl_inv_4": "sg13g2_inv_4",
@@ -80,32 +83,63 @@ def seq_rows(cells, draw, ka):
     return rows
 
 
+def at(table, slew, load):
+    """A Liberty table (index_1 slew, index_2 load) at `slew` (an index_1
+    point) and `load`, linear between the two nearest index_2 points."""
+    i1, i2, rows = table
+    row = rows[min(range(len(i1)), key=lambda i: abs(i1[i] - slew))]
+    j = max(1, min(len(i2) - 1, next((k for k, v in enumerate(i2) if v >= load), len(i2) - 1)))
+    x0, x1 = i2[j - 1], i2[j]
+    return row[j - 1] + (row[j] - row[j - 1]) * (load - x0) / (x1 - x0)
+
+def timing(lib, cell, pin):
+    """The cell group and its timing group related to `pin` (None if absent)."""
+    try:
+        g = lib.one("cell", cell)
+    except Exception:
+        return None, None
+    for p in g.find("pin"):
+        for t in p.find("timing"):
+            if pin and str(t.attrs.get("related_pin", "")).strip('"') == pin:
+                return g, t
+    return g, None
+
+def lib_figs(lib, cell, pin, load=None):
+    """(leakage pW, delay ps from `pin` at slew index_1[1] and `load` pF --
+    the cell's own index_2[1] if None --, the load used) from a typ Liberty."""
+    g, t = timing(lib, cell, pin)
+    if g is None:
+        return None, None, None
+    leak = g.attrs.get("cell_leakage_power")
+    leak = float(str(leak)) if leak is not None else None
+    if t is None:
+        return leak, None, None
+    rise, fall = C.table_of(t.one("cell_rise")), C.table_of(t.one("cell_fall"))
+    slew, load = rise[0][1], rise[1][1] if load is None else load
+    return leak, 0.5 * (at(rise, slew, load) + at(fall, slew, load)) * 1000, load
+
+
 AON = {"furl_aonbuf_1": ("furl_buf_1", "sg13g2_buf_1"), "furl_aonbuf_4": ("furl_buf_4", "sg13g2_buf_4")}
 
 
 def aon_rows(cells, ka):
     """Always-on buffers against FURL's plain buffer and the kit's, from the typ
     Liberty (FURL's from the extracted layout): A -> X delay (mean of rise and
-    fall at index point [1][1]), cell leakage."""
-    import sys
-    sys.path.insert(0, str(ROOT / "scripts/views"))
-    import common as C
+    fall at slew index_1[1] and the kit cell's own second load point), cell
+    leakage."""
     furl = C.parse_liberty((ROOT / "views/lib/furl_typ_1p20V_25C.lib").read_text())
     kit = C.parse_liberty((C.KIT_LIB_DIR / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
 
-    def figs(lib, cell):
-        g = lib.one("cell", cell)
-        out = {"leak": float(str(g.attrs["cell_leakage_power"]))}
-        pin = next(p for p in g.find("pin") if str(p.attrs.get("direction")) == "output")
-        t = pin.find("timing")[0]
-        out["d"] = 0.5 * (C.table_of(t.one("cell_rise"))[2][1][1] + C.table_of(t.one("cell_fall"))[2][1][1]) * 1000
-        return out
+    def figs(lib, cell, load=None):
+        leak, d, load = lib_figs(lib, cell, "A", load)
+        return {"leak": leak, "d": d, "load": load}
 
     rows = []
     for a, (b, k) in AON.items():
         if a not in cells or b not in cells:
             continue
-        fa, fb, fk = figs(furl, a), figs(furl, b), figs(kit, k)
+        fk = figs(kit, k)
+        fa, fb = figs(furl, a, fk["load"]), figs(furl, b, fk["load"])
         area = lambda c: cells[c]["width_nm"] * cells[c]["height_nm"] / 1e6
         kw, kh = ka[k]
         rows.append(f"| {a} | {cells[a]['sites']} | {area(a):.4f} | {area(b):.4f} / {kw * kh:.4f} | "
@@ -120,6 +154,12 @@ def main():
     draw = {d["cell"]: d for d in json.loads((ROOT / "build/draw.json").read_text())}
     fo4 = json.loads((ROOT / "build/fo4/fo4.json").read_text())
     ka = kit_areas()
+    flib = C.parse_liberty((ROOT / "views/lib/furl_typ_1p20V_25C.lib").read_text())
+    klib = C.parse_liberty((C.KIT_LIB_DIR / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
+
+    def pair(a, b, fmt):
+        return (f"{a:{fmt}} / {b:{fmt}} (**{a / b:.2f}**)" if a is not None and b is not None and b > 0 else "–")
+    from fo4 import DRIVEN  # the input the FO4 bench drives
     rows = []
     for f, k in KIT.items():
         if f not in cells:
@@ -132,9 +172,13 @@ def main():
         delay = f"{fd['delay_ps']:.1f} / {kd['delay_ps']:.1f}" if fd and kd else "–"
         cin = f"{fd['cin_ff']:.2f} / {kd['cin_ff']:.2f}" if fd and kd else "–"
         ratio_d = f"{fd['delay_ps'] / kd['delay_ps']:.3f}" if fd and kd else "–"
+        pin = DRIVEN.get(f, "A") if fd else None
+        kl, kdl, kload = lib_figs(klib, k, pin)  # the kit's own load point (it scales with drive)
+        fl, fdl, _ = lib_figs(flib, f, pin, kload)
         rows.append(f"| {f} | {c['sites']} | {area:.4f} | {k} | {round(kw / 0.48)} | {karea:.4f} | "
                     f"**{area / karea:.2f}** | {d.get('transistors', '–')} | "
-                    f"{d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | {cin} | {delay} | {ratio_d} |")
+                    f"{d.get('breaks_p', '–')}/{d.get('breaks_n', '–')} | {cin} | {delay} | {ratio_d} | "
+                    f"{pair(fdl, kdl, '.1f')} | {pair(fl, kl, '.0f')} |")
     seq = seq_rows(cells, draw, ka)
     aon = aon_rows(cells, ka)
     md = f"""# FURL row cells beside the kit's
@@ -145,11 +189,15 @@ Areas: FURL from `build/cells.json` (rows of 3.36 µm), kit from
 0→VDD ramp / VDD, no load) and FO4 delay (60 ps input ramp, four copies of the
 same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
 **hand-written schematics** of both libraries with one bench, typ corner (mos_tt,
-1.20 V, 25 °C). Delays after extraction at three corners are in
-`views/lib/*.lib` and `reports/timing.md`.
+1.20 V, 25 °C). The last two columns come from the typ Liberty of both libraries
+(FURL's characterized on its Magic-extracted layout, the kit's as shipped): the
+delay from the bench's input at input slew 0.0966 ns and the kit cell's own
+second load point (23.4 fF for x1 cells, 93.6 fF for x4: the kit scales its load
+index with the drive; FURL's table is interpolated there), mean of rise and
+fall, and the cell leakage (mean over the input states). Delays at three corners are in `views/lib/*.lib` and `reports/timing.md`.
 
-| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio |
-|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio | delay ps from Liberty FURL / kit | leakage pW FURL / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 """ + "\n".join(rows) + """
 
 What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
@@ -193,8 +241,8 @@ cell), so they keep working with their row's VDDV off; `make sim` checks every
 vector also with VDDV = 0, and a plain buffer put in their place fails it (and
 LVS). The kit has no always-on cell: they are set beside FURL's plain buffer of
 the same sizes and the kit's buffer. Delay A -> X (mean of rise and fall at input
-slew 0.0966 ns, load 23.4 fF, index point [1][1]) and cell leakage from the typ
-Liberty (FURL's from the extracted layout).
+slew 0.0966 ns and the kit buffer's second load point, 23.4 fF for x1, 93.6 fF
+for x4) and cell leakage from the typ Liberty (FURL's from the extracted layout).
 
 | cell | sites | area µm² | area µm² furl_buf / kit buf | area ratio to kit | delay ps aon / furl_buf / kit | delay ratio to kit | leakage pW aon / furl_buf / kit | leakage ratio to kit |
 |---|---|---|---|---|---|---|---|---|

@@ -6,29 +6,33 @@ Areas: FURL from `build/cells.json` (rows of 3.36 µm), kit from
 0→VDD ramp / VDD, no load) and FO4 delay (60 ps input ramp, four copies of the
 same cell as load, mean of rise and fall at 50 %) are measured in ngspice on the
 **hand-written schematics** of both libraries with one bench, typ corner (mos_tt,
-1.20 V, 25 °C). Delays after extraction at three corners are in
-`views/lib/*.lib` and `reports/timing.md`.
+1.20 V, 25 °C). The last two columns come from the typ Liberty of both libraries
+(FURL's characterized on its Magic-extracted layout, the kit's as shipped): the
+delay from the bench's input at input slew 0.0966 ns and the kit cell's own
+second load point (23.4 fF for x1 cells, 93.6 fF for x4: the kit scales its load
+index with the drive; FURL's table is interpolated there), mean of rise and
+fall, and the cell leakage (mean over the input states). Delays at three corners are in `views/lib/*.lib` and `reports/timing.md`.
 
-| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| furl_inv_1 | 3 | 4.8384 | sg13g2_inv_1 | 3 | 5.4432 | **0.89** | 2 | 0/0 | 3.71 / 3.75 | 50.8 / 50.9 | 1.000 |
-| furl_inv_2 | 4 | 6.4512 | sg13g2_inv_2 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 6.65 / 6.72 | 46.8 / 46.8 | 1.000 |
-| furl_inv_4 | 6 | 9.6768 | sg13g2_inv_4 | 6 | 10.8864 | **0.89** | 8 | 0/0 | 12.53 / 12.66 | 45.2 / 45.2 | 1.000 |
-| furl_buf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 |
-| furl_buf_4 | 9 | 14.5152 | sg13g2_buf_4 | 8 | 14.5152 | **1.00** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 |
-| furl_nand2_1 | 4 | 6.4512 | sg13g2_nand2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.71 / 3.75 | 66.3 / 66.5 | 0.997 |
-| furl_nor2_1 | 4 | 6.4512 | sg13g2_nor2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.56 / 3.59 | 80.3 / 80.2 | 1.002 |
-| furl_tiehi | 3 | 4.8384 | sg13g2_tiehi | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – |
-| furl_tielo | 3 | 4.8384 | sg13g2_tielo | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – |
-| furl_decap_4 | 4 | 6.4512 | sg13g2_decap_4 | 4 | 7.2576 | **0.89** | 2 | 0/0 | – | – | – |
-| furl_decap_8 | 8 | 12.9024 | sg13g2_decap_8 | 7 | 12.7008 | **1.02** | 2 | 0/0 | – | – | – |
-| furl_a21oi_1 | 7 | 11.2896 | sg13g2_a21oi_1 | 5 | 9.0720 | **1.24** | 6 | 0/0 | 3.55 / 3.59 | 98.2 / 98.2 | 0.999 |
-| furl_o21ai_1 | 6 | 9.6768 | sg13g2_o21ai_1 | 5 | 9.0720 | **1.07** | 6 | 0/0 | 3.49 / 3.87 | 106.8 / 127.9 | 0.835 |
-| furl_mux2_1 | 13 | 20.9664 | sg13g2_mux2_1 | 10 | 18.1440 | **1.16** | 14 | 0/1 | 3.71 / 3.52 | 106.1 / 123.4 | 0.859 |
-| furl_xor2_1 | 10 | 16.1280 | sg13g2_xor2_1 | 8 | 14.5152 | **1.11** | 10 | 1/0 | 5.78 / 5.81 | 168.9 / 168.5 | 1.002 |
-| furl_xnor2_1 | 10 | 16.1280 | sg13g2_xnor2_1 | 8 | 14.5152 | **1.11** | 10 | 0/1 | 5.79 / 5.82 | 153.4 / 152.9 | 1.003 |
-| furl_aonbuf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 |
-| furl_aonbuf_4 | 12 | 19.3536 | sg13g2_buf_4 | 8 | 14.5152 | **1.33** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 |
+| cell | sites | area µm² | kit cell | kit sites | kit area µm² | area ratio | transistors | breaks P/N | Cin fF FURL / kit | FO4 ps FURL / kit | delay ratio | delay ps from Liberty FURL / kit | leakage pW FURL / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| furl_inv_1 | 3 | 4.8384 | sg13g2_inv_1 | 3 | 5.4432 | **0.89** | 2 | 0/0 | 3.71 / 3.75 | 50.8 / 50.9 | 1.000 | 111.9 / 122.6 (**0.91**) | 59 / 63 (**0.94**) |
+| furl_inv_2 | 4 | 6.4512 | sg13g2_inv_2 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 6.65 / 6.72 | 46.8 / 46.8 | 1.000 | 110.6 / 122.0 (**0.91**) | 119 / 126 (**0.94**) |
+| furl_inv_4 | 6 | 9.6768 | sg13g2_inv_4 | 6 | 10.8864 | **0.89** | 8 | 0/0 | 12.53 / 12.66 | 45.2 / 45.2 | 1.000 | 110.7 / 122.3 (**0.91**) | 238 / 252 (**0.94**) |
+| furl_buf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 | 149.0 / 145.7 (**1.02**) | 104 / 110 (**0.94**) |
+| furl_buf_4 | 9 | 14.5152 | sg13g2_buf_4 | 8 | 14.5152 | **1.00** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 | 163.8 / 177.2 (**0.92**) | 327 / 337 (**0.97**) |
+| furl_nand2_1 | 4 | 6.4512 | sg13g2_nand2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.71 / 3.75 | 66.3 / 66.5 | 0.997 | 138.2 / 147.6 (**0.94**) | 77 / 81 (**0.94**) |
+| furl_nor2_1 | 4 | 6.4512 | sg13g2_nor2_1 | 4 | 7.2576 | **0.89** | 4 | 0/0 | 3.56 / 3.59 | 80.3 / 80.2 | 1.002 | 156.8 / 163.6 (**0.96**) | 78 / 83 (**0.94**) |
+| furl_tiehi | 3 | 4.8384 | sg13g2_tiehi | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – | – | 17 / 58 (**0.29**) |
+| furl_tielo | 3 | 4.8384 | sg13g2_tielo | 4 | 7.2576 | **0.67** | 2 | 0/0 | – | – | – | – | 19 / 58 (**0.33**) |
+| furl_decap_4 | 4 | 6.4512 | sg13g2_decap_4 | 4 | 7.2576 | **0.89** | 2 | 0/0 | – | – | – | – | – |
+| furl_decap_8 | 8 | 12.9024 | sg13g2_decap_8 | 7 | 12.7008 | **1.02** | 2 | 0/0 | – | – | – | – | – |
+| furl_a21oi_1 | 7 | 11.2896 | sg13g2_a21oi_1 | 5 | 9.0720 | **1.24** | 6 | 0/0 | 3.55 / 3.59 | 98.2 / 98.2 | 0.999 | 191.3 / 193.7 (**0.99**) | 109 / 114 (**0.95**) |
+| furl_o21ai_1 | 6 | 9.6768 | sg13g2_o21ai_1 | 5 | 9.0720 | **1.07** | 6 | 0/0 | 3.49 / 3.87 | 106.8 / 127.9 | 0.835 | 196.4 / 216.3 (**0.91**) | 109 / 127 (**0.86**) |
+| furl_mux2_1 | 13 | 20.9664 | sg13g2_mux2_1 | 10 | 18.1440 | **1.16** | 14 | 0/1 | 3.71 / 3.52 | 106.1 / 123.4 | 0.859 | 187.5 / 193.4 (**0.97**) | 302 / 246 (**1.23**) |
+| furl_xor2_1 | 10 | 16.1280 | sg13g2_xor2_1 | 8 | 14.5152 | **1.11** | 10 | 1/0 | 5.78 / 5.81 | 168.9 / 168.5 | 1.002 | 225.9 / 210.5 (**1.07**) | 174 / 185 (**0.94**) |
+| furl_xnor2_1 | 10 | 16.1280 | sg13g2_xnor2_1 | 8 | 14.5152 | **1.11** | 10 | 0/1 | 5.79 / 5.82 | 153.4 / 152.9 | 1.003 | 219.2 / 188.3 (**1.16**) | 184 / 195 (**0.94**) |
+| furl_aonbuf_1 | 5 | 8.0640 | sg13g2_buf_1 | 4 | 7.2576 | **1.11** | 4 | 0/0 | 2.80 / 2.80 | 74.7 / 74.7 | 1.000 | 155.1 / 145.7 (**1.06**) | 104 / 110 (**0.94**) |
+| furl_aonbuf_4 | 12 | 19.3536 | sg13g2_buf_4 | 8 | 14.5152 | **1.33** | 12 | 0/0 | 5.02 / 4.52 | 70.3 / 75.8 | 0.926 | 167.2 / 177.2 (**0.94**) | 327 / 337 (**0.97**) |
 
 What sets the widths (from the draw stage): `furl_inv_1` needs 1.17 µm of rule content
 (0.18 P-Activ edge margin + 0.15 + 2 × 0.255 contacted pitch + 0.15 + 0.18), so it cannot
@@ -72,13 +76,13 @@ cell), so they keep working with their row's VDDV off; `make sim` checks every
 vector also with VDDV = 0, and a plain buffer put in their place fails it (and
 LVS). The kit has no always-on cell: they are set beside FURL's plain buffer of
 the same sizes and the kit's buffer. Delay A -> X (mean of rise and fall at input
-slew 0.0966 ns, load 23.4 fF, index point [1][1]) and cell leakage from the typ
-Liberty (FURL's from the extracted layout).
+slew 0.0966 ns and the kit buffer's second load point, 23.4 fF for x1, 93.6 fF
+for x4) and cell leakage from the typ Liberty (FURL's from the extracted layout).
 
 | cell | sites | area µm² | area µm² furl_buf / kit buf | area ratio to kit | delay ps aon / furl_buf / kit | delay ratio to kit | leakage pW aon / furl_buf / kit | leakage ratio to kit |
 |---|---|---|---|---|---|---|---|---|
-| furl_aonbuf_1 | 5 | 8.0640 | 8.0640 / 7.2576 | **1.11** | 153.6 / 149.0 / 145.7 | **1.05** | 104 / 104 / 110 | **0.94** |
-| furl_aonbuf_4 | 12 | 19.3536 | 14.5152 / 14.5152 | **1.33** | 120.1 / 116.7 / 177.2 | **0.68** | 327 / 327 / 337 | **0.97** |
+| furl_aonbuf_1 | 5 | 8.0640 | 8.0640 / 7.2576 | **1.11** | 155.1 / 149.0 / 145.7 | **1.06** | 104 / 104 / 110 | **0.94** |
+| furl_aonbuf_4 | 12 | 19.3536 | 14.5152 / 14.5152 | **1.33** | 167.2 / 163.8 / 177.2 | **0.94** | 327 / 327 / 337 | **0.97** |
 
 `furl_aonbuf_4` takes 12 sites against `furl_buf_4`'s 9: the well tie sits left
 of the P line and the two VDD straps inside the cell take two Metal2 tracks that
