@@ -151,3 +151,9 @@ fixed dates, `rust_decimal` (lef21's number type) exact LEF numbers; `serde`,
   25 µm apart so none borrows another's ties (a test shows 5 µm hides a fault).
 - KLayout 0.30.8 crashed (SIGSEGV) in the kit's DRC in about 1 of 7 runs; the
   harness re-runs a crashed DRC and never counts it as a pass.
+- The kit's DRC checks the 5 nm drawing grid (3.1) on Activ (`activ_drw_Offgrid`):
+  a 32 µm device folded into 30 fingers of whole nanometres (1067/1066 nm) fired
+  it; folding now works in grid steps (1070/1065 nm) and a stick W or L off the
+  grid is refused where it is written.
+- The kit's own `sg13g2_buf_16` has `w=17.92u ng=16`: the models' 10 µm W range
+  (`nmos_maxW` in `sg13g2_tech_mod.json`) is per finger, and FURL checks it so.
