@@ -49,8 +49,10 @@ cores of the 8-core session machine (`taskset -c 0,1 bash .ci/run`; the pool
 still starts `nproc` = 8 ngspice/LVS jobs on the 2 cores), 2026-12-16:
 commit 664c485, 3197 s, 455 passed, 0 failed (views 2248 s, sign-off 140 s,
 block 285 s, damaged copies 366 s); commit fa763b9, 4593 s, 479 passed, 0
-failed (views 3211 s, sign-off 270 s, block 348 s, damaged copies 496 s).
-The second run did the same work about 1.5-1.8x slower throughout (its
+failed (views 3211 s, sign-off 270 s, block 348 s, damaged copies 496 s);
+commit 494e111 (re-simulation check on the cheapest cell), 4046 s, 480
+passed, 0 failed (views 2822 s, sign-off 272 s, block 287 s, damaged 427 s).
+The last two runs did the same work about 1.5-1.8x slower throughout (its
 `cargo build` took 105 s against 58 s, the same characterization decks
 30-50 % longer): the host's speed, not the tree, set that figure.  The
 project's CI took 1948 s for a tree that measured 2802 s here.
