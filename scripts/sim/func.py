@@ -280,7 +280,7 @@ def check_logic(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d
     conn = dict(SUPPLY_NODE)
     # An always-on cell (its PMOS sources on the true VDD) must also work with
     # the switched rail off: its VDDV pin gets its own source, run at VDD and at 0.
-    aon = is_always_on(cell)
+    aon = C.is_always_on(cell, C.read_cdl(cell))
     if aon:
         conn["VDDV"] = "vddv"
         L.append(f"Vvddv vddv 0 {corner.vdd:g}")
@@ -347,14 +347,6 @@ def check_logic(cell: C.CellInfo, corner: C.Corner, netlist: Path, load: Path, d
     extra += ", also with VDDV = 0 (always-on)" if aon else ""
     return (f"PASS {len(vecs)} vectors x {len(cell.outputs)} output(s) match Verilog, FO{FANOUT} load{extra}, "
             f"worst {worst * 100:.2f} % of VDD from the rail")
-
-
-def is_always_on(cell: C.CellInfo) -> bool:
-    """A logic cell whose PMOS sources are all on the true VDD (furl_aonbuf_*)."""
-    cdl = C.read_cdl(cell)
-    sig = {p.name for p in cell.signal_pins}
-    pw = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig] if cdl else []
-    return pw == [C.SUPPLY_TRUE]
 
 
 def decap_estimate(sub: C.Subckt) -> float:

@@ -23,13 +23,14 @@ each deck, "Unknown model type" or "ignored" fails the run.
 import argparse
 import json
 import os
-import re
-import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.dont_write_bytecode = True  # no __pycache__ in the repository
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from switch_dc import PDK, ngspice  # noqa: E402  (one ngspice runner for the switch benches)
 CONDITIONS = {  # name: (corner, VDD, temperature)
     "typ": ("mos_tt", 1.20, 25.0),
     "slow": ("mos_ss", 1.08, 125.0),
@@ -52,8 +53,6 @@ RON_TARGET = 987.0  # furl_hdr_1 Ron at typ (reports/switches.md)
 def run(model: str, lib: str, l_um: float, cond: str, out: Path) -> dict:
     corner, vdd, temp = CONDITIONS[cond]
     d = out / f"{model}_L{l_um:g}" / cond
-    d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set num_threads=1\n" + (PDK / "libs.tech/ngspice/.spiceinit").read_text())
     deck = f"""* {model} L={l_um} W={W_UM} ng={NG}, {cond}
 .lib {PDK}/libs.tech/ngspice/models/{lib} {corner}
 .temp {temp}
@@ -77,13 +76,7 @@ quit
 .endc
 .end
 """
-    (d / "dc.cir").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", "dc.cir"], cwd=d, capture_output=True, text=True, timeout=300, env=env)
-    log = r.stdout + r.stderr
-    (d / "dc.log").write_text(log)
-    if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
-        raise RuntimeError(f"{model} L={l_um} {cond}: ngspice did not load the models (see {d / 'dc.log'})")
+    ngspice(d, "dc.cir", deck, f"{model} L={l_um} {cond}")
     res = (d / "result.txt").read_text().split() if (d / "result.txt").exists() else []
     if len(res) != 4:
         raise RuntimeError(f"{model} L={l_um} {cond}: no result (see {d / 'dc.log'})")

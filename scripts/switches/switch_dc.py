@@ -49,14 +49,28 @@ def ports(cdl: str, cell: str):
     return m.group(1).split()
 
 
+def ngspice(d: Path, name: str, deck: str, what: str) -> str:
+    """Run `deck` as d/name in ngspice with the kit's .spiceinit (one OpenMP
+    thread) beside it; the log is kept as d/<name>.log.  A model that did not
+    load fails the run, naming `what`."""
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text("set num_threads=1\n" + (PDK / "libs.tech/ngspice/.spiceinit").read_text())
+    (d / name).write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
+    r = subprocess.run(["ngspice", "-b", name], cwd=d, capture_output=True, text=True, timeout=300, env=env)
+    log = r.stdout + r.stderr
+    logf = d / (Path(name).stem + ".log")
+    logf.write_text(log)
+    if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
+        raise RuntimeError(f"{what}: ngspice did not load the models (see {logf})")
+    return log
+
+
 def run(cell: str, corner: str, out: Path):
     lib, vdd, temp = CORNERS[corner]
     cdl = (ROOT / "cells" / f"{cell}.cdl").read_text()
     p = ports(cdl, cell)
     d = out / cell / corner
-    d.mkdir(parents=True, exist_ok=True)
-    # one OpenMP thread per ngspice: the pool runs one per core (see scripts/views/common.py)
-    (d / ".spiceinit").write_text("set num_threads=1\n" + (PDK / "libs.tech/ngspice/.spiceinit").read_text())
     chain = "SLEEP_OUT" in p
     if "SLEEP" in p or chain:  # PMOS header: VDD -> VDDV, on when SLEEP = 0
         conn = {"VDD": "vsup", "VDDV": "sw", "VSS": "0", "SLEEP": "en", "SLEEP_IN": "en", "SLEEP_OUT": "out"}
@@ -104,13 +118,7 @@ quit
 .endc
 .end
 """
-    (d / "dc.cir").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", "dc.cir"], cwd=d, capture_output=True, text=True, timeout=300, env=env)
-    log = r.stdout + r.stderr
-    (d / "dc.log").write_text(log)
-    if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
-        raise RuntimeError(f"{cell} {corner}: ngspice did not load the models (see {d/'dc.log'})")
+    ngspice(d, "dc.cir", deck, f"{cell} {corner}")
     res = (d / "result.txt").read_text().split() if (d / "result.txt").exists() else []
     if len(res) != 5:
         raise RuntimeError(f"{cell} {corner}: no result (see {d/'dc.log'})")
@@ -145,13 +153,7 @@ quit
 .endc
 .end
 """
-    (d / "tran.cir").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", "tran.cir"], cwd=d, capture_output=True, text=True, timeout=300, env=env)
-    log = r.stdout + r.stderr
-    (d / "tran.log").write_text(log)
-    if re.search(r"Unknown model type|- ignored|couldn.t be loaded", log):
-        raise RuntimeError(f"{cell} {corner}: ngspice did not load the models (see {d/'tran.log'})")
+    ngspice(d, "tran.cir", deck, f"{cell} {corner}")
     res = (d / "tran.txt").read_text().split() if (d / "tran.txt").exists() else []
     if len(res) != 7:
         raise RuntimeError(f"{cell} {corner}: SLEEP_OUT does not follow SLEEP_IN (see {d/'tran.log'})")

@@ -274,6 +274,15 @@ def body_only_pins(sub: Subckt) -> dict[str, str]:
     return out
 
 
+def is_always_on(cell: "CellInfo", sub: "Subckt | None") -> bool:
+    """A logic cell whose PMOS sources are all on the true VDD (furl_aonbuf_*):
+    its logic runs while the switched rail VDDV is off."""
+    if sub is None:
+        return False
+    sig = {p.name for p in cell.signal_pins}
+    return [n for n in supply_pins_of(sub, "pmos") if n not in sig] == [SUPPLY_TRUE]
+
+
 def supply_pins_of(sub: Subckt, polarity: str) -> list[str]:
     """Ports on the source/drain of MOS devices of `polarity` ('pmos'/'nmos')
     that are not signal pins (caller filters) -- the logic supplies."""

@@ -225,7 +225,7 @@ def cell_lines(cell: C.CellInfo, raw: dict | None) -> list[str]:
     sw_cell, sw_pg, sw_pin = switch_attrs(cell, cdl, pgs)
     L = [f"  cell ({cell.name}) {{", f"    area : {f(cell.area_um2, 'area')};"] + sw_cell
     pw, gd, bias = related_supplies(cell, cdl, pgs)
-    if cell.kind != "physical" and pw == C.SUPPLY_TRUE:
+    if cell.kind != "physical" and C.is_always_on(cell, cdl):
         # an always-on cell: its logic runs on the true VDD (backup_power);
         # placed by hand or by the power-intent flow, never by synthesis
         L += ["    always_on : true;", "    dont_touch : true;", "    dont_use : true;"]

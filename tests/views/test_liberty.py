@@ -47,8 +47,7 @@ def test_cell_group(cell):
         if ci.kind == "physical":
             assert g.attrs.get("dont_use") == "true" and not timing, f"{cell} ({corner})"
         else:
-            sig = {p.name for p in ci.signal_pins}
-            aon = [n for n in C.supply_pins_of(cdl, "pmos") if n not in sig] == ["VDD"]
+            aon = C.is_always_on(ci, cdl)
             if aon:  # an always-on cell: logic on the true VDD, placed on purpose
                 assert g.attrs.get("always_on") == "true" and g.attrs.get("dont_use") == "true", cell
                 assert pgs.get("VDD") == "backup_power" and pgs.get("VDDV") == "primary_power", pgs

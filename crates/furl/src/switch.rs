@@ -78,18 +78,17 @@ pub const CHAIN_BUF_WP: i64 = 800;
 pub fn header_chain(t: &Tech, large: bool) -> (LibCell, HeaderSpec) {
     let name = if large { "furl_hdrchain_large" } else { "furl_hdrchain_small" };
     let (nf, gl) = if large { (8, tp_gate_l(t)) } else { (2, CHAIN_SMALL_L) };
-    build(t, name, nf, gl, true)
+    build(t, name, nf, gl)
 }
 
-fn build(t: &Tech, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, HeaderSpec) {
+fn build(t: &Tech, name: &str, nf: i64, gl: i64) -> (LibCell, HeaderSpec) {
     let r = &t.rules;
     let tp = &t.template;
     let h = tp.height.0;
     let (cs, enc, cg) = (r.cnt_size.0, r.cnt_act_enc.0, r.cnt_act_to_gat.0);
     let drive = nf / 2;
     let pitch = cs + 2 * cg + gl; // contact column to contact column
-    let (supply, rail, gate) = ("VDD", "VDDV", "SLEEP");
-    let gate = if chain { "SLEEP_IN" } else { gate };
+    let (supply, rail, gate) = ("VDD", "VDDV", "SLEEP_IN");
     let wf = HEADER_FINGER_W;
     let site = tp.site_width.0;
     let ec = r.m1_cnt_endcap.0;
@@ -118,7 +117,7 @@ fn build(t: &Tech, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, Heade
     // pSD.b below the band; its top (1.105) puts two contacts on the 5 nm grid.
     let psd_isl_x0 = bc2 + cs / 2 + enc + r.psd_space_nact.0;
     let ptie = Rect::new(psd_isl_x0 + r.psd_enc_pact_pw.0, isl + r.psd_enc_pact_pw.0, psd_isl_x0 + r.psd_enc_pact_pw.0 + cs + 2 * enc, 1105);
-    let right = if chain { ptie.p1.x.0 + r.psd_enc_pact_pw.0 + isl } else { ax1 + tp.edge_pact.0 };
+    let right = ptie.p1.x.0 + r.psd_enc_pact_pw.0 + isl;
     let sites = (right + site - 1) / site;
     let name = name.to_string();
     let act = Rect::new(ax0, tp.pmos_y1.0 - wf, ax1, tp.pmos_y1.0);
@@ -136,7 +135,7 @@ fn build(t: &Tech, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, Heade
     let bar = Rect::new(
         cols[0] + pitch / 2 - gl / 2,
         tp.gate_cnt_y.0 - cs / 2 - r.cnt_gat_enc.0,
-        if chain { bc0 + bp / 2 + lmin / 2 } else { cols[nf as usize] - pitch / 2 + gl / 2 },
+        bc0 + bp / 2 + lmin / 2,
         tp.gate_cnt_y.0 + cs / 2 + r.cnt_gat_enc.0,
     );
     c.add(Layer::GatPoly, bar, Some(gate));
@@ -217,10 +216,8 @@ fn build(t: &Tech, name: &str, nf: i64, gl: i64, chain: bool) -> (LibCell, Heade
     c.add(Layer::Metal1, pad, Some(gate));
     add_pin(&mut c, gate, Direction::Input, PinUse::Signal, Layer::Metal1, pad);
 
-    if chain {
-        let straps_last = *straps.last().expect("a staged header has a VDD strap");
-        add_buffer(t, &mut c, [bc0, bc1, bg2, bc2], ptie, bar, straps_last);
-    }
+    let straps_last = *straps.last().expect("a staged header has a VDD strap");
+    add_buffer(t, &mut c, [bc0, bc1, bg2, bc2], ptie, bar, straps_last);
 
     let spec = HeaderSpec {
         name: name.clone(),
